@@ -1,0 +1,98 @@
+.subckt s2_sample inp inm clk amp done stop stop_b closed outp_a outm_a outp_b outm_b vdd vss
+* STOP
+* done reaches the latch tail through this one gate
+XMsn1 stop_b amp sn1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMsn2 sn1 done sn2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMsn3 sn2 closed vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMsp1 stop_b amp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMsp2 stop_b done vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMsp3 stop_b closed vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMhn stop stop_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMhp stop stop_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+
+* SETTLING DELAY
+* four long-channel inverters, so the switches open about 1.9 ns after done at tt, five time
+* constants of the switches into the DAC load
+XMd1n d1 done vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMd1p d1 done vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMd2n d2 d1 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMd2p d2 d1 vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMd3n d3 d2 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMd3p d3 d2 vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMd4n settled d3 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMd4p settled d3 vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* OPEN LATCH
+* set once the DACs have settled, cleared only by amp falling
+* The set gate also takes done, because settled lags the latch reset by the whole delay and
+* amp may rise within that time after a comparator decision.
+XMan amp_b amp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMap amp_b amp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMtn1 set_b settled tn1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMtn2 tn1 amp tn2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMtn3 tn2 done vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMtp1 set_b settled vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMtp2 set_b amp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMtp3 set_b done vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMqn1 open set_b qn1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMqn2 qn1 open_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMqp1 open set_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMqp2 open open_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMbn1 open_b amp bn1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMbn2 bn1 open vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMbp1 open_b amp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMbp2 open_b open vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* SWITCH DRIVER
+* pass = amp & !open. closed follows pass_b, so stop is released and valid enabled only after
+* both halves of every switch are off.
+XMpn1 pass amp_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMpn2 pass open vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMpp1 pp1 amp_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.816p as=0.816p pd=6.16u ps=6.16u
+XMpp2 pass open pp1 vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.816p as=0.816p pd=6.16u ps=6.16u
+XMbbn pass_b pass vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
+XMbbp pass_b pass vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMln closed pass_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMlp closed pass_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* DAC EQUALIZERS
+* The switches and the latch reset alone left 6 mV of the last held residue on the DACs when
+* clk_ra rose, which moved the threshold of the next conversion by more than its residue. A small
+* equalizer across each DAC, on while amp is high and clk_ra low, clears it.
+XMcn clk_b clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMcp clk_b clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMrn1 pre_b amp rn1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMrn2 rn1 clk_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMrp1 pre_b amp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMrp2 pre_b clk_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMeqa outp_a pre_b outm_a vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMeqb outp_b pre_b outm_b vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+
+* SWITCHES
+* CMOS pairs, about 1.7 kohm at tt from 0.4 to 1.2 V into 285 fF of DAC top plate. They sit at the
+* DACs with the top plate on the shared middle drain, so a top plate sees one drain strip of each
+* device and a short stub. The DAC top plates are precharged through them and the latch reset
+* while amp is high and clk_ra low.
+XMpan outp_a pass inp vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u
+XMpap outp_a pass_b inp vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.408p as=0.816p pd=3.08u ps=6.16u
+XMman outm_a pass inm vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u
+XMmap outm_a pass_b inm vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.408p as=0.816p pd=3.08u ps=6.16u
+XMpbn outp_b pass inp vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u
+XMpbp outp_b pass_b inp vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.408p as=0.816p pd=3.08u ps=6.16u
+XMmbn outm_b pass inm vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u
+XMmbp outm_b pass_b inm vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.408p as=0.816p pd=3.08u ps=6.16u
+
+* WIRE LOADS
+* 40 um of Metal3 from the core to the switches at each DAC, two runs on each latch output
+cw_inp inp vss 8f
+cw_inm inm vss 8f
+* 10 um stub from each switch to its DAC top plate
+cw_outp_a outp_a vss 1f
+cw_outm_a outm_a vss 1f
+cw_outp_b outp_b vss 1f
+cw_outm_b outm_b vss 1f
+* 80 um of Metal2 from the driver to both switch pairs and equalizers
+cw_pass pass vss 8f
+cw_pass_b pass_b vss 8f
+cw_pre_b pre_b vss 8f
+.ends

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who saw only the specification and the plan, and a second review of the plan followed. Each finding below gives the failing case, its severity, what we changed (or why nothing), and the bench or recorded run that covers it. Figures named here come from the schematic unless a row says otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``done`` went through the sequencer's standard cells before the stage-2 switches opened, so the latch kept regenerating for 0.25 to 0.6 ns more than ``ra_gain`` saw, a gain error of 2 to 5 times.
+     - fatal
+     - ``done`` asserts ``stop`` inside ``ra_core``, which freezes both latch outputs, then opens ``s2_sample``. The sequencer never carries the hold instant.
+     - ``ra_gain`` simulates the stop path with the stage-2 DACs as load. The held residue inside a whole conversion against ``ra_gain`` is recorded in ``doc/notes``.
+   * - 2
+     - Integration alone gives a gain of about 10, not 32.
+     - fatal
+     - The gain is A_int times exp(t_r / tau), and the timer fires during regeneration.
+     - ``ra_gain`` prints ``gain_trip`` and ``gain_hold`` and the gain at all eight codes.
+   * - 3
+     - gm/ID of the input pair moves by +10% and -12.5% from 27 C to 0 and 70 C, taking the gain outside 10% with a 27 C trim.
+     - fatal
+     - Input pair inversion level, timer node capacitance and tail-current coefficient are balanced for the temperature terms.
+     - ``ra_temp`` at every corner (rows residue_gain_cold and residue_gain_hot).
+   * - 4
+     - A separate stage-1 comparator shifts the held span by 32 times its offset against the latch.
+     - serious
+     - The residue amplifier latch makes every stage-1 decision.
+     - ``adc_dc`` places two inputs within 0.05 LSB1 of a stage-1 transition.
+   * - 5
+     - At ss_cold the falling output compresses near 0.26 V, the timer fires early on large residues, and CMOS switches near mid-rail conduct weakly.
+     - serious
+     - The latch is frozen before ``s2_sample`` opens. Switches are sized at ss_cold.
+     - ``ra_gain`` prints ``linearity_lsb2`` and ``monotonic`` over plus or minus 0.75 LSB1 at every corner.
+   * - 6
+     - Binary timer segments stepped unevenly and the trim range did not cover the corners.
+     - serious
+     - The trim code is decoded in ``ra_timer`` into even steps of at most 6%.
+     - ``ra_gain`` prints ``trim_step_max_pct`` and ``trim_step_min_pct``, held by goals. A planted fault swaps two trim bits.
+   * - 7
+     - One valid-derived clock on every flip-flop cost 125 uW.
+     - serious
+     - Token register with one strobe a decision register, so no flip-flop is clocked more than twice a conversion.
+     - ``adc_dc`` prints the power and the sequencer's share apart.
+   * - 8
+     - Whole-circuit conversions could take 60 to 150 s each, 3 to 8 CPU-hours in all.
+     - fatal for CI
+     - Short trim by conversions, ramp split over four processes, KLU, only measured nodes saved.
+     - The README's table of run times per bench.
+   * - 9
+     - A slow tail bias and a sequencer that waits for ``done`` could hang after power-up.
+     - serious
+     - ``ra_bias`` is always on. A rising clock edge ends any conversion and still raises ``drdy``.
+     - ``adc_startup`` (rows startup_drdy and startup_time). ``logic_bench`` withholds ``valid`` and ``done``.
+   * - 10
+     - The SNDR budget left out quantisation.
+     - serious
+     - The budget lists quantisation and takes the worst of 20 seeds.
+     - Waits for the model, which is not built yet (listed in ``signoff/pending``).
+   * - 11
+     - ``2 * code = 32 * D1 + D2 + 1023`` gave 511 at mid-scale, and D2's coding was open.
+     - minor
+     - ``2 * code + e = 32 * D1 + D2 + 1024`` with D2 in two's complement, floor quantisation.
+     - ``logic_bench`` checks every (D1, D2) pair on the RTL and the netlist.
+   * - 12
+     - 40 ns of acquisition plus 70 ns of conversion missed the 100 ns stretch row.
+     - serious (stretch)
+     - 20 ns of acquisition, 90 ns cycle budget.
+     - ``adc_speed`` at ss_cold, 0 and 70 C.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The gain-setting edge passed through synthesised logic outside the judged core.
+     - fatal
+     - As first review finding 1: the hold instant stays inside ``ra_core``.
+     - ``ra_gain`` with the stop path and both stage-2 DACs as load.
+   * - 2
+     - Stage-1 top plates reach 1.33 V above a 1.08 V supply, where a PMOS reset leaks.
+     - serious
+     - Confirmed on the first cut: 7% of an MSB move lost and 19.6 mV of droop in 28 ns at ff, 70 C, 1.08 V. The reset is now an NMOS with a bootstrapped gate (droop 0.003 mV).
+     - ``s1_dac_tran`` at ff_hot and 1.08 V, kept as a project row.
+   * - 3
+     - Evenly spaced DC inputs and a 32-point ramp with a step of exactly 2 LSB1 test one residue.
+     - serious
+     - The eight DC inputs spread their residues over both signs and the quarters they reach. The ramp advances 2.019 LSB1 a conversion.
+     - ``adc_dc`` and ``adc_ramp``. A pytest case checks the spread of the inputs.
+   * - 4
+     - A 12 mV offset between comparator and latch would need 834 mV of held swing.
+     - serious
+     - One latch makes both kinds of decision, so the offset is common to both modes.
+     - ``ra_gain`` sweeps to plus or minus 0.75 LSB1. The mode-to-mode offset over mismatch is not measured yet (listed).
+   * - 5
+     - Nothing told the sequencer when the latch's sign was valid after amplification.
+     - serious
+     - After the switches open, ``stop`` is released and the latch regenerates fully. ``ra_decision`` raises ``valid`` only at logic levels, and in amplifier mode not before the switches are open.
+     - ``ra_core_tran`` and the whole-circuit benches.

@@ -1,0 +1,62 @@
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+STDCELL_TYPICAL := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SLOW := $(STDCELL)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+STDCELL_FAST := $(STDCELL)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+SEQUENCER_NETLISTS := build/rtl/sequencer.sp build/rtl/sequencer_mos.txt build/rtl/sequencer_synth.v \
+                      build/rtl/sequencer_typ.sdf build/rtl/sequencer_slow.sdf build/rtl/sequencer_fast.sdf
+
+.PHONY: rtl logic_bench logic_spice logic_timing
+
+# SEQUENCER NETLISTS
+rtl: $(SEQUENCER_NETLISTS)
+	@awk '/sg13g2_dfrbpq/ { flops += $$1 } /[0-9] +cells$$/ { cells = $$1 } \
+	     END { print "sequencer: " cells " cells, " flops " flip-flops" }' build/rtl/sequencer_stat.txt
+	@echo "sequencer: $$(cat build/rtl/sequencer_mos.txt) MOS in build/rtl/sequencer.sp"
+
+build/rtl/sequencer.json build/rtl/sequencer_synth.v &: rtl/sequencer.sv rtl/set_latch.sv scripts/synth_sequencer.tcl $(STDCELL_TYPICAL)
+	@mkdir -p build/rtl
+	@rm -f build/rtl/synth.log
+	@yosys -q -l build/rtl/synth.log -c scripts/synth_sequencer.tcl > /dev/null 2>&1 \
+	    || { grep -si "error" build/rtl/synth.log >&2; echo "rtl: synthesis of the sequencer failed" >&2; \
+	         rm -f build/rtl/sequencer.json build/rtl/sequencer_synth.v; exit 1; }
+
+build/rtl/sequencer.sp build/rtl/sequencer_mos.txt &: build/rtl/sequencer.json scripts/netlist_spice.py $(STDCELL)/spice/sg13g2_stdcell.spice
+	@$(PYTHON) scripts/netlist_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice build/rtl/sequencer.sp --count build/rtl/sequencer_mos.txt
+
+# SDF FOR THE GATE-LEVEL BENCH
+build/rtl/sequencer_typ.sdf: SDF_LIBERTY := $(STDCELL_TYPICAL)
+build/rtl/sequencer_slow.sdf: SDF_LIBERTY := $(STDCELL_SLOW)
+build/rtl/sequencer_fast.sdf: SDF_LIBERTY := $(STDCELL_FAST)
+
+# Icarus cannot read the empty typical field of the operating-condition lines, which carry no delay.
+build/rtl/sequencer_%.sdf: build/rtl/sequencer_synth.v tests/logic/sdf_sequencer.tcl $(STDCELL_TYPICAL) $(STDCELL_SLOW) $(STDCELL_FAST)
+	@rm -f $@
+	@SDF_LIBERTY=$(SDF_LIBERTY) SDF_FILE=$@ sta -no_init -exit tests/logic/sdf_sequencer.tcl > build/rtl/sdf_$*.log 2>&1 \
+	    && grep -q IOPATH $@ \
+	    || { tail -5 build/rtl/sdf_$*.log >&2; echo "rtl: OpenSTA could not write $@" >&2; rm -f $@; exit 1; }
+	@sed -i '/^ (VOLTAGE\|^ (PROCESS\|^ (TEMPERATURE/d' $@
+
+# LOGIC BENCH
+logic_bench: $(SEQUENCER_NETLISTS)
+	@tests/logic/run_bench.sh
+
+# LATCH TIMING
+# Each corner with the valid pulse that async_clock gives there
+logic_timing: build/rtl/sequencer_synth.v tests/logic/latch_timing.tcl
+	@for run in "slow $(STDCELL_SLOW) 0.73" "fast $(STDCELL_FAST) 0.30"; do \
+	    set -- $$run; \
+	    TIMING_LIBERTY=$$2 TIMING_PULSE=$$3 sta -no_init -exit tests/logic/latch_timing.tcl \
+	        > build/rtl/timing_$$1.log 2>&1 && ! grep -q "^Error" build/rtl/timing_$$1.log \
+	        || { tail -3 build/rtl/timing_$$1.log >&2; echo "logic_timing: the $$1 run failed" >&2; exit 1; }; \
+	    echo "$$1 Liberty, $$3 ns valid pulse, times in ns"; \
+	    sed -n '/^latch/,$$p' build/rtl/timing_$$1.log; \
+	done
+
+# NETLIST SMOKE RUN
+logic_spice: build/rtl/sequencer.sp
+	@mkdir -p build/logic
+	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/logic/
+	@cd build/logic && PDK=ihp-sg13g2 ngspice -b ../../tests/logic/sequencer_smoke.sp > smoke.log 2>&1 \
+	    || { tail -20 smoke.log >&2; exit 1; }
+	@! grep -iE "^error|failed|timestep too small" build/logic/smoke.log >&2
+	@grep -E "^[a-z_0-9]+_ps = |^(code|en_ra_abort) = |^Total analysis" build/logic/smoke.log

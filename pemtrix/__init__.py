@@ -1,0 +1,1 @@
+"""Scripts, measurements and benches of the Pemtrix ADC."""

@@ -1,0 +1,185 @@
+"""Whole-converter transient runs: the deck, the run, and the codes that come out."""
+
+import dataclasses
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import codes
+from .ngspice import SimulationError, run, run_folder, signoff_files
+
+STDCELLS = "{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SOURCE_OHMS = 50
+POWER_UP = 10e-9
+EDGE = 100e-12
+PORTS = ("vinp vinn vref clk rst_n trim0 trim1 trim2 " + " ".join(f"dout{bit}" for bit in range(10))
+         + " drdy vdd vddd vss")
+
+
+@dataclasses.dataclass
+class Corner:
+    vdd: float
+    vref: float
+    vicm: float
+    temp: float
+    name: str
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_VICM"]),
+                       float(os.environ["SIGNOFF_TEMP"]), os.environ.get("SIGNOFF_CORNER", "?"))
+        except (KeyError, ValueError) as error:
+            raise SimulationError(f"corner not given by signoff: {error}") from None
+
+
+@dataclasses.dataclass
+class Timing:
+    period: float = 200e-9
+    acquisition: float = 40e-9
+    start: float = 20e-9
+    reset: float = 5e-9
+
+    def sampling(self, index):
+        return self.start + index * self.period + self.acquisition
+
+    def window(self, index):
+        """From conversion index's sampling edge to the next one, when drdy falls again."""
+        return self.sampling(index), self.sampling(index + 1)
+
+
+@dataclasses.dataclass
+class Result:
+    vin: list
+    codes: list
+    strobes: list
+    sampling: list
+    waves: dict
+    run_seconds: float
+
+    def cycle_times(self):
+        """Time from each sampling edge to its code's strobe, or None where the code never came."""
+        return [None if strobe is None else strobe - edge for strobe, edge in zip(self.strobes, self.sampling)]
+
+
+def input_wave(vin, timing, ramp, ramp_from=0):
+    """PWL points of the differential input: steps just after each sampling edge, or a straight ramp from one."""
+    if ramp:
+        first, last = timing.sampling(ramp_from), timing.sampling(len(vin) - 1)
+        return [(0.0, vin[0]), (first, vin[0]), (last, vin[-1]), (last + timing.period, vin[-1])]
+    points = [(0.0, vin[0])]
+    for index in range(1, len(vin)):
+        edge = timing.sampling(index - 1) + 2e-9
+        points += [(edge, vin[index - 1]), (edge + EDGE, vin[index])]
+    return points
+
+
+def pwl(points, scale=1.0, offset=0.0):
+    return "pwl(" + " ".join(f"{time:.6e} {offset + scale * value:.6f}" for time, value in points) + ")"
+
+
+def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_from=0):
+    """A deck of len(vin) conversions, from every supply ramped up from zero (startup seconds) with uic.
+
+    The bootstrapped and floating nodes of the converter have no operating point, so no run starts from one.
+    """
+    header, netlist = signoff_files()
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    count = len(vin)
+    stop = timing.sampling(count) + 2e-9
+    wave = input_wave(vin, timing, ramp, ramp_from)
+    trim_bits = [(trim >> bit) & 1 for bit in range(3)]
+    startup = startup or POWER_UP
+    supply = f"pwl(0 0 {startup:.4e} {corner.vdd})"
+    reference = f"pwl(0 0 {startup:.4e} {corner.vref})"
+    # reset is released inside an acquisition, once the supplies are up
+    rise = timing.start
+    while rise < startup:
+        rise += timing.period
+    release = rise + timing.reset
+    high, period = timing.acquisition, timing.period
+    lines = [
+        "pemtrix conversions",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{STDCELLS.format(root=root)}"',
+        "",
+        "* SUPPLIES",
+        f"vsup vdd 0 {supply}",
+        f"vlogic vddd 0 {supply}",
+        f"vref_src vref_board 0 {reference}",
+        f"rref vref_board vref {SOURCE_OHMS}",
+        "",
+        "* INPUT, CLOCK, RESET AND TRIM",
+        f"vinp_src vinp_board 0 {pwl(wave, 0.5, corner.vicm)}",
+        f"vinn_src vinn_board 0 {pwl(wave, -0.5, corner.vicm)}",
+        f"rinp vinp_board vinp {SOURCE_OHMS}",
+        f"rinn vinn_board vinn {SOURCE_OHMS}",
+        f"vclk_src clk_board 0 pulse(0 {corner.vdd} {timing.start:.4e} {EDGE:.1e} {EDGE:.1e} {high - EDGE:.4e} {period:.4e})",
+        f"rclk clk_board clk {SOURCE_OHMS}",
+        f"vrst_src rst_board 0 pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {corner.vdd})",
+        f"rrst rst_board rst_n {SOURCE_OHMS}",
+        *[f"vtrim{bit} trim{bit}_board 0 {corner.vdd * value}" for bit, value in enumerate(trim_bits)],
+        *[f"rtrim{bit} trim{bit}_board trim{bit} {SOURCE_OHMS}" for bit in range(3)],
+        "",
+        "* CONVERTER",
+        f"xadc {PORTS.replace(' vss', ' 0')} pemtrix_adc",
+        *[f"cload{bit} dout{bit} 0 10f" for bit in range(10)],
+        "cload_drdy drdy 0 10f",
+        extra,
+        "",
+        ".options klu method=trap",
+        f".tran 0.2n {stop:.6e} 0 2n uic",
+        ".control",
+        "run",
+        "wrdata waves.txt v(drdy) " + " ".join(f"v(dout{bit})" for bit in range(10))
+        + " v(clk) i(vsup) i(vlogic) i(vref_src)",
+        "rusage",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+WAVES = ["drdy", *[f"dout{bit}" for bit in range(10)], "clk", "i_vdd", "i_logic", "i_vref"]
+
+
+def run_seconds(log):
+    found = re.findall(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)", log)
+    if not found:
+        raise SimulationError("ngspice printed no CPU time")
+    return float(found[-1])
+
+
+def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False, startup=None, warmup=0):
+    """Run len(vin) conversions and read their codes, after warmup conversions of the first input that are not read."""
+    timing = timing or Timing()
+    vin = list(vin)
+    folder = Path(folder or run_folder()) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    played = [vin[0]] * warmup + vin
+    text, stop = deck(corner, played, trim, timing, ramp, startup, ramp_from=warmup)
+    log = run(text, folder, "conversions", minutes=60)
+    seconds = run_seconds(log)
+    table = codes.read_table(folder / "waves.txt", WAVES)
+    if table["time"][-1] < stop * 0.999:
+        raise SimulationError(f"{name}: the run ended at {table['time'][-1]:.3e} s, before {stop:.3e} s")
+    indices = range(warmup, len(played))
+    found, strobes = codes.read_codes(table, corner.vdd, [timing.window(index) for index in indices])
+    edges = [timing.sampling(index) for index in indices]
+    if ramp:
+        sampled = [float(np.interp(edge, [edges[0], edges[-1]], [vin[0], vin[-1]])) for edge in edges]
+    else:
+        sampled = vin
+    return Result(sampled, found, strobes, edges, table, seconds)
+
+
+def convert_parts(corner, parts, trim, timing=None, folder=None, name="adc", ramp=False):
+    """Several independent runs side by side, one ngspice process each."""
+    with ThreadPoolExecutor(len(parts)) as pool:
+        futures = [pool.submit(convert, corner, part, trim, timing, folder, f"{name}{index}", ramp)
+                   for index, part in enumerate(parts)]
+        return [future.result() for future in futures]

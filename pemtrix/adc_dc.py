@@ -1,0 +1,72 @@
+"""Trim by conversions, then eight DC inputs: linearity, worst error and power."""
+
+import sys
+
+from . import codes
+from .adc import Corner, Timing, convert
+from .ngspice import SimulationError, report
+from .trim import search
+
+# Residues spread over both signs and the stage-2 quarters; the second and fifth lie within 0.05 LSB1 of a transition
+DC_INPUTS_LSB1 = (-27.93, -19.04, -10.62, -3.19, 2.03, 9.71, 17.44, 26.88)
+
+# Two inputs 0.9 LSB1 apart inside one stage-1 bin, whose code difference is 14.4 codes at a gain of 32
+TRIM_INPUTS_LSB1 = (5.05, 5.95)
+
+
+def gain_from_codes(low, high, inputs=TRIM_INPUTS_LSB1):
+    """Residue gain implied by two codes of one stage-1 bin."""
+    if low is None or high is None:
+        raise codes.MeasurementError("a trim conversion gave no code")
+    span = (inputs[1] - inputs[0]) * codes.LSB1 / codes.LSB
+    return 32.0 * (high - low) / span
+
+
+def trim_by_conversions(corner, folder):
+    """Three binary steps of two conversions, each in the same netlist and mismatch sample."""
+    measured = {}
+
+    def measure(code):
+        result = convert(corner, [value * codes.LSB1 for value in TRIM_INPUTS_LSB1], code, folder=folder, name=f"trim{code}")
+        measured[code] = gain_from_codes(*result.codes)
+        return measured[code]
+
+    code, _ = search(measure, 32.0, bits=3)
+    return code, measured
+
+
+def main():
+    corner = Corner.from_environment()
+    folder = None
+    code, measured = trim_by_conversions(corner, folder)
+    vin = [value * codes.LSB1 for value in DC_INPUTS_LSB1]
+    timing = Timing()
+    result = convert(corner, vin, code, timing, folder, name="dc")
+    if any(found is None for found in result.codes):
+        missing = [index for index, found in enumerate(result.codes) if found is None]
+        raise SimulationError(f"no code for inputs {missing}")
+    waves = result.waves
+    start, stop = timing.start + timing.period, timing.start + len(vin) * timing.period
+    logic = codes.average_power(waves["time"], waves["i_logic"], corner.vdd, start, stop)
+    analog = codes.average_power(waves["time"], waves["i_vdd"], corner.vdd, start, stop)
+    reference = codes.average_power(waves["time"], waves["i_vref"], corner.vref, start, stop)
+    figures = {
+        "inl_lsb": codes.line_distance(result.codes, result.vin),
+        "worst_error_lsb": codes.worst_error(result.codes, result.vin),
+        "power_uw": (logic + analog + reference) * 1e6,
+        "power_logic_uw": logic * 1e6,
+        "power_analog_uw": analog * 1e6,
+        "power_vref_uw": reference * 1e6,
+        "trim_code": code,
+        "run_seconds": result.run_seconds,
+    }
+    figures |= {f"trim_gain_code{key}": value for key, value in sorted(measured.items())}
+    figures |= {f"code{index}": value for index, value in enumerate(result.codes)}
+    report(codes.check_finite(figures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, codes.MeasurementError) as error:
+        sys.exit(f"adc_dc: {error}")

@@ -1,0 +1,43 @@
+"""Slow full-scale ramp of 32 conversions, after a trim by conversions."""
+
+import sys
+
+import numpy as np
+
+from . import codes
+from .adc import Corner, Timing, convert_parts
+from .adc_dc import trim_by_conversions
+from .ngspice import SimulationError, report
+
+# 2.019 LSB1 a conversion, so successive residues differ
+RAMP_LSB1 = (-31.3, 31.3)
+CONVERSIONS = 32
+PROCESSES = 4
+
+
+def main():
+    corner = Corner.from_environment()
+    code, _ = trim_by_conversions(corner, None)
+    vin = np.linspace(*RAMP_LSB1, CONVERSIONS) * codes.LSB1
+    parts = [list(part) for part in np.split(vin, PROCESSES)]
+    results = convert_parts(corner, parts, code, Timing(), name="ramp", ramp=True)
+    found = [value for result in results for value in result.codes]
+    sampled = [value for result in results for value in result.vin]
+    missing = sum(value is None for value in found)
+    if missing:
+        raise SimulationError(f"{missing} of {CONVERSIONS} conversions gave no code")
+    errors = codes.code_errors(found, sampled)
+    figures = {
+        "worst_error_lsb": codes.worst_error(found, sampled),
+        "mean_error_lsb": float(np.mean(errors)),
+        "trim_code": code,
+        "run_seconds_longest": max(result.run_seconds for result in results),
+    }
+    report(codes.check_finite(figures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, codes.MeasurementError) as error:
+        sys.exit(f"adc_ramp: {error}")

@@ -1,0 +1,31 @@
+"""Three conversions with full-scale steps, 20 ns of acquisition and the slowest trim code."""
+
+import sys
+
+from . import codes
+from .adc import Corner, Timing, convert
+from .ngspice import SimulationError, report
+
+SLOWEST_TRIM = 0
+STEPS_V = (-0.88, 0.88, -0.88)
+
+
+def main():
+    corner = Corner.from_environment()
+    timing = Timing(acquisition=20e-9)
+    result = convert(corner, STEPS_V, SLOWEST_TRIM, timing, name="speed")
+    cycles = result.cycle_times()
+    if any(cycle is None for cycle in cycles):
+        raise SimulationError("a conversion gave no code before the next sampling edge")
+    figures = {
+        "cycle_ns": (timing.acquisition + max(cycles)) * 1e9,
+        "worst_error_lsb": codes.worst_error(result.codes, result.vin),
+    }
+    report(codes.check_finite(figures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, codes.MeasurementError) as error:
+        sys.exit(f"adc_speed: {error}")

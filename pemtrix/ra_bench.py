@@ -1,0 +1,194 @@
+"""Conversions of ra_core on the stage-1 array, loaded by both stage-2 DACs and their comparators."""
+
+import os
+import re
+
+from pemtrix import ngspice
+
+LSB1 = 0.028125  # input-referred stage-1 step, V
+LSB2 = 0.028125  # held residue step at the stage-2 DACs, V
+TARGET = 32.0
+
+# CONVERSION TIMING
+# Every deck starts from zero with uic and ramps the supplies, the reference and the inputs over
+# POWER_UP, as the converter's own benches do. The stage-1 array holds until START so that the
+# bootstrap of its top-plate reset charges. amp rises after the ramp and stays high to the end of
+# the hold, so that the DAC top plates charge with the latch outputs; amp low through the ramp
+# clears the switch latch of s2_sample, which may power up set.
+POWER_UP = 10e-9
+START = 20e-9
+PERIOD = 24e-9  # leaves 15 ns from clk_ra to amp falling, so that a slow amplification is measured
+TRACK_END = 4e-9  # sample falls; sample_early falls 0.2 ns before
+AMP_RISE = 4.3e-9
+CLK_RISE = 6.3e-9  # 2 ns of precharge, a little under the shortest clk_ra settling delay
+HOLD_READ = 21.5e-9
+AMP_FALL = 22e-9
+CLK_FALL = 22.5e-9
+EDGE = 100e-12
+STEP = "100p"
+
+
+def corner():
+    """Supply, reference and input common mode that signoff hands the bench."""
+    names = {"vdd": "SIGNOFF_VDD", "vref": "SIGNOFF_VREF", "vicm": "SIGNOFF_VICM", "temp": "SIGNOFF_TEMP"}
+    found = {}
+    for key, variable in names.items():
+        text = os.environ.get(variable)
+        try:
+            found[key] = float(text)
+        except (TypeError, ValueError):
+            raise ngspice.SimulationError(f"{variable} is {text!r}, not a number; run this bench through signoff") from None
+    return found
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def _sampling(count, fall, vdd):
+    """High while tracking, from the start of each period to fall within it."""
+    points = [(0.0, 0.0), (START - EDGE, 0.0), (START, vdd)]
+    for k in range(count):
+        t0 = START + k * PERIOD
+        points += [(t0 + fall, vdd), (t0 + fall + EDGE, 0.0), (t0 + PERIOD - EDGE, 0.0), (t0 + PERIOD, vdd)]
+    return _pwl(points)
+
+
+def _pulse_train(count, rise, fall, vdd):
+    """One high pulse a period, from rise to fall within it."""
+    points = [(0.0, 0.0)]
+    for k in range(count):
+        t0 = START + k * PERIOD
+        points += [(t0 + rise, 0.0), (t0 + rise + EDGE, vdd), (t0 + fall, vdd), (t0 + fall + EDGE, 0.0)]
+    return _pwl(points)
+
+
+def _amp(count, vdd):
+    """amp as a pulse train, and high through the end of the hold."""
+    points = [(0.0, 0.0), (POWER_UP + 2e-9, 0.0), (POWER_UP + 2e-9 + EDGE, vdd), (START, vdd), (START + EDGE, 0.0)]
+    for k in range(count):
+        t0 = START + k * PERIOD
+        points += [(t0 + AMP_RISE, 0.0), (t0 + AMP_RISE + EDGE, vdd), (t0 + AMP_FALL, vdd), (t0 + AMP_FALL + EDGE, 0.0)]
+    return _pwl(points)
+
+
+def _input(count, residues, vicm, sign):
+    points = [(0.0, 0.0), (POWER_UP, vicm + sign * residues[0] / 2)]
+    for k, residue in enumerate(residues):
+        t0 = START + k * PERIOD
+        level = vicm + sign * residue / 2
+        points += [(t0 + 0.5e-9, points[-1][1]), (t0 + 0.5e-9 + EDGE, level)]
+    return _pwl(points)
+
+
+def _trim(codes, bit, vdd):
+    """Trim bit as a level a conversion, changed while the array tracks."""
+    points = [(0.0, 0.0), (POWER_UP, vdd * ((codes[0] >> bit) & 1))]
+    for k, code in enumerate(codes):
+        t0 = START + k * PERIOD
+        points += [(t0 + 0.5e-9, points[-1][1]), (t0 + 0.5e-9 + EDGE, vdd * ((code >> bit) & 1))]
+    return _pwl(points)
+
+
+def deck(codes, residues, vdd, vref, vicm, temp=None):
+    """A deck of one conversion a residue (input-referred, V), each at its own trim code."""
+    header, netlist = ngspice.signoff_files()
+    count = len(residues)
+    if isinstance(codes, int):
+        codes = [codes] * count
+    if len(codes) != count or not all(isinstance(c, int) and 0 <= c <= 7 for c in codes):
+        raise ValueError(f"trim codes {codes!r} do not give one code from 0 to 7 a residue")
+    lines = [
+        "ra_core conversions on the stage-1 array",
+        f".include {header}",
+        f".include {netlist}",
+    ]
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    lines += [
+        "",
+        "* SUPPLIES",
+        f"vsup vdd 0 pwl(0 0 {POWER_UP:.6g} {vdd:g})",
+        f"vref_src vref_in 0 pwl(0 0 {POWER_UP:.6g} {vref:g})",
+        "rref vref_in vref 50",
+        "cref vref 0 4p",
+        "vlo lo 0 0",
+        "",
+        "* INPUT",
+        f"vp vp_src 0 {_input(count, residues, vicm, +1)}",
+        f"vn vn_src 0 {_input(count, residues, vicm, -1)}",
+        "rp vp_src vinp 50",
+        "rn vn_src vinn 50",
+        "",
+        "* CLOCKS",
+        f"vsample sample 0 {_sampling(count, TRACK_END, vdd)}",
+        f"vearly sample_early 0 {_sampling(count, TRACK_END - 0.2e-9, vdd)}",
+        f"vamp amp 0 {_amp(count, vdd)}",
+        f"vclk clk_ra 0 {_pulse_train(count, CLK_RISE, CLK_FALL, vdd)}",
+        "",
+        "* TRIM",
+    ]
+    for b in range(3):
+        lines += [f"vtrim{b} trim_src{b} 0 {_trim(codes, b, vdd)}", f"rtrim{b} trim_src{b} trim{b} 1k"]
+    lines += [
+        "",
+        "* STAGE 1, CORE AND STAGE 2",
+        "xs1 vinp vinn vref topp topm sample sample_early " + " ".join(["lo"] * 14) + " vdd 0 s1_dac",
+        "xcore topm topp clk_ra amp trim0 trim1 trim2 outp_a outm_a outp_b outm_b dec valid done vdd 0 ra_core",
+        "xdac_a outp_a outm_a vref " + " ".join(["lo"] * 10) + " vdd 0 s2_dac",
+        "xdac_b outp_b outm_b vref " + " ".join(["lo"] * 10) + " vdd 0 s2_dac",
+        "xcomp_a outp_a outm_a lo comp_ap comp_am comp_av vdd 0 s2_comp",
+        "xcomp_b outp_b outm_b lo comp_bp comp_bm comp_bv vdd 0 s2_comp",
+        "xcomp_i outp_a outm_a outp_b outm_b lo comp_ip comp_im comp_iv vdd 0 s2_interp",
+        "",
+        "* MEASUREMENTS",
+    ]
+    half = vdd / 2
+    for k in range(count):
+        t0 = START + k * PERIOD
+        fire = t0 + CLK_RISE
+        lines += [
+            f".meas tran held_{k} find par('v(outp_a)-v(outm_a)') at={t0 + HOLD_READ:.6g}",
+            f".meas tran heldb_{k} find par('v(outp_b)-v(outm_b)') at={t0 + HOLD_READ:.6g}",
+            f".meas tran tdone_{k} when v(done)={half:g} rise=1 td={fire:.6g}",
+            f".meas tran trip_{k} find par('v(xcore.outp)-v(xcore.outm)') when v(done)={half:g} rise=1 td={fire:.6g}",
+            f".meas tran topen_{k} when v(xcore.closed)={half:g} fall=1 td={fire:.6g}",
+            f".meas tran frozen_{k} find par('v(xcore.outp)-v(xcore.outm)') when v(xcore.xsample.pass)={0.9 * vdd:g} fall=1 td={fire:.6g}",
+            f".meas tran tvalid_{k} when v(valid)={half:g} rise=1 td={fire:.6g}",
+            f".meas tran dec_{k} find v(dec) at={t0 + HOLD_READ:.6g}",
+        ]
+    lines += [
+        "",
+        ".save v(outp_a) v(outm_a) v(outp_b) v(outm_b) v(done) v(valid) v(dec) v(xcore.outp) v(xcore.outm) v(xcore.closed) v(xcore.xsample.pass)",
+        f".tran {STEP} {START + count * PERIOD:.6g} 0 {STEP} uic",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def conversions(found, count, vdd):
+    """Per-conversion figures from the printed values, with times from clk_ra rising."""
+    out = []
+    for k in range(count):
+        held, heldb, tdone, trip, topen, frozen, tvalid, dec = ngspice.require(
+            found, [f"{name}_{k}" for name in ("held", "heldb", "tdone", "trip", "topen", "frozen", "tvalid", "dec")],
+            f"conversion {k}")
+        fire = START + k * PERIOD + CLK_RISE
+        if not fire < tdone < topen < tvalid < START + k * PERIOD + AMP_FALL:
+            raise ngspice.SimulationError(
+                f"conversion {k}: done, switch opening and valid out of order or late "
+                f"({(tdone - fire) * 1e9:.2f}, {(topen - fire) * 1e9:.2f}, {(tvalid - fire) * 1e9:.2f} ns)")
+        out.append({"held": held, "heldb": heldb, "trip": trip, "frozen": frozen, "dec": dec > vdd / 2,
+                    "t_done": tdone - fire, "t_open": topen - fire, "t_valid": tvalid - fire})
+    return out
+
+
+def run(codes, residues, name, vdd, vref, vicm, temp=None):
+    folder = ngspice.run_folder()
+    text = ngspice.run(deck(codes, residues, vdd, vref, vicm, temp), folder, name)
+    if temp is not None:
+        seen = [float(t) for t in re.findall(r"TEMP\s*=\s*([-+\d.eE]+)", text)]
+        if not seen or any(abs(t - temp) > 1e-6 for t in seen):
+            raise ngspice.SimulationError(f"{name}: ran at {seen} C, not {temp:g} C")
+    return conversions(ngspice.values(text), len(residues), vdd)

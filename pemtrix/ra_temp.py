@@ -1,0 +1,36 @@
+"""Residue gain at 0 and 70 C with the trim code found at 27 C."""
+
+import sys
+
+from pemtrix import ngspice, ra_bench, residue, trim
+from pemtrix.ra_gain import CODE_POINTS, LSB1, measure_codes
+
+
+def gain_at(corner, code, temp):
+    points = [p * LSB1 for p in CODE_POINTS]
+    conversions = ra_bench.run(code, points, f"temp{temp:g}", corner["vdd"], corner["vref"], corner["vicm"], temp)
+    return residue.slope(points, [c["held"] for c in conversions])
+
+
+def figures(corner):
+    gains, _ = measure_codes(corner, temp=27, tag="_27c")
+    code, _ = trim.search(lambda k: gains[k], ra_bench.TARGET)
+    return {
+        "gain_27c": gains[code],
+        "gain_0c": gain_at(corner, code, 0),
+        "gain_70c": gain_at(corner, code, 70),
+        "trim_code": code,
+    }
+
+
+def main():
+    try:
+        ngspice.report(figures(ra_bench.corner()))
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"ra_temp: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

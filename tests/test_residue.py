@@ -1,0 +1,181 @@
+import math
+
+import numpy as np
+import pytest
+
+from pemtrix import ngspice, ra_bench, residue
+
+LSB1 = 0.028125
+POINTS = [k * LSB1 / 8 for k in range(-6, 7)]
+
+
+# SLOPE
+def test_slope_of_an_exact_line():
+    held = [32 * x + 0.01 for x in POINTS]
+    assert residue.slope(POINTS, held) == pytest.approx(32, rel=1e-9)
+
+
+def test_slope_tells_16_from_32_and_keeps_the_sign():
+    assert residue.slope(POINTS, [16 * x for x in POINTS]) == pytest.approx(16, rel=1e-9)
+    assert residue.slope(POINTS, [-32 * x for x in POINTS]) == pytest.approx(-32, rel=1e-9)
+
+
+def test_slope_is_least_squares_not_end_points():
+    # Compression at both ends pulls the fitted slope below the centre's 32.
+    x = [-2.0, -1.0, 0.0, 1.0, 2.0]
+    y = [-60.0, -32.0, 0.0, 32.0, 60.0]
+    assert residue.slope(x, y) == pytest.approx(30.4, rel=1e-9)
+
+
+# DEVIATION AND MONOTONIC
+def test_deviation_finds_the_moved_point():
+    held = [32 * x for x in POINTS]
+    held[3] += 0.010
+    expected = max(abs(h - (a * x + b)) for x, h in zip(POINTS, held)
+                   for a, b in [residue.line(POINTS, held)])
+    assert residue.deviation(POINTS, held) == pytest.approx(expected, rel=1e-9)
+    assert 0.008 < residue.deviation(POINTS, held) < 0.010
+
+
+def test_deviation_takes_the_worst_whichever_side():
+    x = [0.0, 1.0, 2.0, 3.0, 4.0]
+    up = [0.0, 1.0, 2.4, 3.0, 4.0]
+    down = [0.0, 1.0, 1.6, 3.0, 4.0]
+    assert residue.deviation(x, up) == pytest.approx(0.32, rel=1e-9)
+    assert residue.deviation(x, down) == pytest.approx(0.32, rel=1e-9)
+    small_first = [0.0, 1.1, 2.0, 2.6, 4.0]
+    large_first = [0.0, 0.6, 2.0, 3.1, 4.0]
+    assert residue.deviation(x, small_first) > residue.deviation(x, [0.0, 1.1, 2.0, 3.0, 4.0])
+    assert residue.deviation(x, large_first) > residue.deviation(x, [0.0, 1.0, 2.0, 3.1, 4.0])
+
+
+def test_monotonic():
+    assert residue.monotonic(POINTS, [32 * x for x in POINTS]) == 1
+    assert residue.monotonic(POINTS, [-32 * x for x in POINTS]) == 0
+    folded = [32 * x for x in POINTS]
+    folded[-1] = folded[-2] - 0.001
+    assert residue.monotonic(POINTS, folded) == 0
+
+
+def test_monotonic_sorts_by_residue():
+    x = [0.5, -0.5, 0.0]
+    assert residue.monotonic(x, [16.0, -16.0, 0.0]) == 1
+    assert residue.monotonic(x, [-16.0, 16.0, 0.0]) == 0
+
+
+# TRIM STEPS
+def test_steps_are_falls_in_percent():
+    steps = residue.steps_pct([40.0, 38.0, 36.1])
+    assert steps == pytest.approx([5.0, 5.0], rel=1e-9)
+
+
+def test_a_wrong_way_step_is_negative_in_either_place():
+    assert min(residue.steps_pct([40.0, 42.0, 40.0])) == pytest.approx(-5.0, rel=1e-9)
+    assert min(residue.steps_pct([42.0, 40.0, 42.0])) == pytest.approx(-5.0, rel=1e-9)
+    assert max(residue.steps_pct([40.0, 36.0, 35.0])) == pytest.approx(10.0, rel=1e-9)
+    assert max(residue.steps_pct([40.0, 39.0, 35.1])) == pytest.approx(10.0, rel=1e-9)
+
+
+# BAD INPUT
+@pytest.mark.parametrize("x, y", [
+    ([], []),
+    ([0.1], [3.2]),
+    ([0.1, 0.2], [3.2]),
+    ([0.1, 0.1, 0.1], [1.0, 2.0, 3.0]),
+    ([0.1, math.nan], [1.0, 2.0]),
+    ([0.1, 0.2], [1.0, math.inf]),
+    (["a", "b"], [1.0, 2.0]),
+    ([0.1, None], [1.0, 2.0]),
+])
+def test_garbled_points_raise(x, y):
+    for function in (residue.slope, residue.deviation, residue.monotonic):
+        with pytest.raises(ValueError):
+            function(x, y)
+
+
+@pytest.mark.parametrize("gains", [[], [32.0], [32.0, math.nan], [32.0, 0.0], [32.0, -30.0], ["x", 30.0]])
+def test_garbled_gains_raise(gains):
+    with pytest.raises(ValueError):
+        residue.steps_pct(gains)
+
+
+# SIMULATOR OUTPUT
+def _printed(count, drop=None, **changes):
+    lines = []
+    for k in range(count):
+        t0 = ra_bench.START + k * ra_bench.PERIOD + ra_bench.CLK_RISE
+        row = {"held": 0.1, "heldb": 0.1, "tdone": t0 + 3e-9, "trip": 0.11, "topen": t0 + 5e-9,
+               "frozen": 0.1, "tvalid": t0 + 5.5e-9, "dec": 1.2}
+        row.update(changes)
+        for name, value in row.items():
+            if f"{name}_{k}" != drop:
+                lines.append(f"{name}_{k}            =  {value:e}")
+    return "\n".join(lines)
+
+
+def test_conversions_read_back():
+    out = ra_bench.conversions(ngspice.values(_printed(2)), 2, 1.2)
+    assert out[1]["held"] == pytest.approx(0.1)
+    assert out[1]["t_done"] == pytest.approx(3e-9, rel=1e-6)
+    assert out[0]["dec"] is True
+
+
+def test_a_missing_measure_raises():
+    with pytest.raises(ngspice.SimulationError):
+        ra_bench.conversions(ngspice.values(_printed(2, drop="held_1")), 2, 1.2)
+
+
+def test_garbled_output_raises():
+    text = _printed(1).replace("held_0            =  1.000000e-01", "held_0 = nan")
+    with pytest.raises(ngspice.SimulationError):
+        ra_bench.conversions(ngspice.values(text), 1, 1.2)
+    with pytest.raises(ngspice.SimulationError):
+        ra_bench.conversions(ngspice.values("no figures at all"), 1, 1.2)
+
+
+def test_valid_before_the_switches_open_raises():
+    with pytest.raises(ngspice.SimulationError):
+        ra_bench.conversions(ngspice.values(_printed(1, tvalid=ra_bench.START + ra_bench.CLK_RISE + 4e-9)), 1, 1.2)
+
+
+# DECKS
+def _level(pwl, time):
+    numbers = [float(v) for v in pwl[len("pwl("):-1].split()]
+    times, values = numbers[0::2], numbers[1::2]
+    return float(np.interp(time, times, values))
+
+
+def test_trim_bits_follow_each_conversion():
+    codes = [5, 2, 7]
+    for k, code in enumerate(codes):
+        fire = ra_bench.START + k * ra_bench.PERIOD + ra_bench.CLK_RISE
+        for bit in range(3):
+            expected = 1.2 * ((code >> bit) & 1)
+            assert _level(ra_bench._trim(codes, bit, 1.2), fire) == pytest.approx(expected)
+
+
+def test_supplies_start_from_zero_and_the_run_uses_uic(tmp_path, monkeypatch):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / key
+        path.write_text("* empty\n")
+        monkeypatch.setenv(key, str(path))
+    text = ra_bench.deck([4, 3], [0.01, -0.01], 1.2, 0.9, 0.45)
+    assert f"vsup vdd 0 pwl(0 0 {ra_bench.POWER_UP:.6g} 1.2)" in text
+    assert text.splitlines()[[line.startswith(".tran") for line in text.splitlines()].index(True)].endswith("uic")
+    with pytest.raises(ValueError):
+        ra_bench.deck([4], [0.01, -0.01], 1.2, 0.9, 0.45)
+    with pytest.raises(ValueError):
+        ra_bench.deck([8, 4], [0.01, -0.01], 1.2, 0.9, 0.45)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_measure_codes_gives_each_code_its_own_gain(monkeypatch, order):
+    from pemtrix import ra_gain
+
+    def fake_run(codes, residues, name, vdd, vref, vicm, temp=None):
+        return [{"held": (40.0 - order * 2.0 * code) * x} for code, x in zip(codes, residues)]
+
+    monkeypatch.setattr(ra_bench, "run", fake_run)
+    gains, runs = ra_gain.measure_codes({"vdd": 1.2, "vref": 0.9, "vicm": 0.45})
+    assert [gains[k] for k in range(8)] == pytest.approx([40.0 - order * 2.0 * k for k in range(8)], rel=1e-9)
+    assert len(runs[3]) == len(ra_gain.CODE_POINTS)

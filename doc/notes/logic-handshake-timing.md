@@ -1,0 +1,24 @@
+# Sequencer handshake timing
+
+The sequencer registers a decision on the rising strobe `valid & token_i & !token_(i+1)`, so the decision input must still hold when the strobe reaches the flip-flop. The stage-2 thresholds are combinational from the registers and tokens, so the comparator clock must wait until they have settled. Both margins shrink at the slow corner.
+
+## Runs
+
+We ran `make -s logic_bench` in a copy of the project with the SDF written from the slow Liberty (1.08 V, 125 C) in place of the typical one, and with the bench's valid pulse and settling delay changed. The bench drops `dec` together with `valid`, as `ra_decision` and the stage-2 comparators do when their clock falls. The figures come from the gate-level netlist with Liberty delays, not from transistors.
+
+| Valid pulse | Delay before the next comparator clock | failures | First failure |
+|---|---|---|---|
+| 0.25 ns | 1.0 ns | 81808 | sign lost in the amplifier step |
+| 0.30 ns | 1.5 ns | 49226 | stage-1 decision of 1 registered as 0 |
+| 0.40 ns | 1.0 ns | 3072 | cycle-2b threshold read before it settled |
+| 0.25 ns | 1.5 ns | 81808 | sign lost in the amplifier step |
+| 0.40 ns | 1.5 ns | 0 | |
+
+With the typical SDF the bench passes with a 0.25 ns pulse and a 1.0 ns delay, which are the values that the committed bench uses.
+
+## Requirements on the analog side
+
+- `valid_ra` and `valid_s2` must stay high for at least 0.4 ns at the slow corner, with the decisions held for the whole pulse. `async_clock` sets this pulse, because it drops the comparator clock when `valid` rises.
+- The settling delay of `clk_s2` must be at least 1.5 ns at the slow corner, which is well inside the 20 ns stage-2 budget.
+
+The slow Liberty is at 125 C, above the product's 70 C, so these margins are on the safe side. They still have to be checked against `async_clock` and the comparators when those blocks exist.
