@@ -30,6 +30,8 @@ XMhead head stop vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=2.04p as=2.04p pd=14.
 * RESET
 * The outputs precharge the DAC top plates through the closed stage-2 switches, and the equalizer
 * clears the last held residue from them, within the 2 ns from amp rising to clk_ra rising.
+* The equalizer has one finger so that both outputs carry the same junction, since a two-finger
+* device puts its two source strips on one output.
 XMrop outp clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XMrom outm clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XMreq outp clk outm vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

@@ -6,10 +6,11 @@ XC1 top bot cap_cmim w=1.67u l=1.67u
 .ends s2_dac_unit
 
 * BOTTOM-PLATE DRIVER
-* The PMOS sits in its own well at vref, so an input at vdd holds it off.
-.subckt s2_dac_driver a y vref vss wn=0.3u wp=0.6u
+* The PMOS well is at vdd. With the well at vref, a top-plate kick of 0.7 V at precharge
+* forward-biased the drain junction into vref and stalled the whole-converter runs.
+.subckt s2_dac_driver a y vref vss vdd wn=0.3u wp=0.6u
 XMN y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34u} as={wn*0.34u} pd={2*(wn+0.34u)} ps={2*(wn+0.34u)}
-XMP y a vref vref sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*(wp+0.34u)} ps={2*(wp+0.34u)}
+XMP y a vref vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34u} as={wp*0.34u} pd={2*(wp+0.34u)} ps={2*(wp+0.34u)}
 .ends s2_dac_driver
 
 .subckt s2_dac topp topm vref pos0 pos1 pos2 pos3 pos4 neg0 neg1 neg2 neg3 neg4 vdd vss
@@ -20,10 +21,10 @@ XMIPN0 posb0 pos0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad={0.3u*0.34u} as={0
 XMIPP0 posb0 pos0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*(0.6u+0.34u)} ps={2*(0.6u+0.34u)}
 XMINN0 negb0 neg0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad={0.3u*0.34u} as={0.3u*0.34u} pd={2*(0.3u+0.34u)} ps={2*(0.3u+0.34u)}
 XMINP0 negb0 neg0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*(0.6u+0.34u)} ps={2*(0.6u+0.34u)}
-XDPD0 pos0 bpd0 vref vss s2_dac_driver wn=0.3u wp=0.6u
-XDMU0 posb0 bmu0 vref vss s2_dac_driver wn=0.3u wp=0.6u
-XDPU0 negb0 bpu0 vref vss s2_dac_driver wn=0.3u wp=0.6u
-XDMD0 neg0 bmd0 vref vss s2_dac_driver wn=0.3u wp=0.6u
+XDPD0 pos0 bpd0 vref vss vdd s2_dac_driver wn=0.3u wp=0.6u
+XDMU0 posb0 bmu0 vref vss vdd s2_dac_driver wn=0.3u wp=0.6u
+XDPU0 negb0 bpu0 vref vss vdd s2_dac_driver wn=0.3u wp=0.6u
+XDMD0 neg0 bmd0 vref vss vdd s2_dac_driver wn=0.3u wp=0.6u
 XCPD0_0 topp bpd0 s2_dac_unit
 XCPU0_0 topp bpu0 s2_dac_unit
 XCMD0_0 topm bmd0 s2_dac_unit
@@ -34,10 +35,10 @@ XMIPN1 posb1 pos1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad={0.3u*0.34u} as={0
 XMIPP1 posb1 pos1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*(0.6u+0.34u)} ps={2*(0.6u+0.34u)}
 XMINN1 negb1 neg1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad={0.3u*0.34u} as={0.3u*0.34u} pd={2*(0.3u+0.34u)} ps={2*(0.3u+0.34u)}
 XMINP1 negb1 neg1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*(0.6u+0.34u)} ps={2*(0.6u+0.34u)}
-XDPD1 pos1 bpd1 vref vss s2_dac_driver wn=0.3u wp=0.6u
-XDMU1 posb1 bmu1 vref vss s2_dac_driver wn=0.3u wp=0.6u
-XDPU1 negb1 bpu1 vref vss s2_dac_driver wn=0.3u wp=0.6u
-XDMD1 neg1 bmd1 vref vss s2_dac_driver wn=0.3u wp=0.6u
+XDPD1 pos1 bpd1 vref vss vdd s2_dac_driver wn=0.3u wp=0.6u
+XDMU1 posb1 bmu1 vref vss vdd s2_dac_driver wn=0.3u wp=0.6u
+XDPU1 negb1 bpu1 vref vss vdd s2_dac_driver wn=0.3u wp=0.6u
+XDMD1 neg1 bmd1 vref vss vdd s2_dac_driver wn=0.3u wp=0.6u
 XCPD1_0 topp bpd1 s2_dac_unit
 XCPD1_1 topp bpd1 s2_dac_unit
 XCPU1_0 topp bpu1 s2_dac_unit
@@ -52,10 +53,10 @@ XMIPN2 posb2 pos2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad={0.3u*0.34u} as={0
 XMIPP2 posb2 pos2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*(0.6u+0.34u)} ps={2*(0.6u+0.34u)}
 XMINN2 negb2 neg2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad={0.3u*0.34u} as={0.3u*0.34u} pd={2*(0.3u+0.34u)} ps={2*(0.3u+0.34u)}
 XMINP2 negb2 neg2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*(0.6u+0.34u)} ps={2*(0.6u+0.34u)}
-XDPD2 pos2 bpd2 vref vss s2_dac_driver wn=0.3u wp=0.6u
-XDMU2 posb2 bmu2 vref vss s2_dac_driver wn=0.3u wp=0.6u
-XDPU2 negb2 bpu2 vref vss s2_dac_driver wn=0.3u wp=0.6u
-XDMD2 neg2 bmd2 vref vss s2_dac_driver wn=0.3u wp=0.6u
+XDPD2 pos2 bpd2 vref vss vdd s2_dac_driver wn=0.3u wp=0.6u
+XDMU2 posb2 bmu2 vref vss vdd s2_dac_driver wn=0.3u wp=0.6u
+XDPU2 negb2 bpu2 vref vss vdd s2_dac_driver wn=0.3u wp=0.6u
+XDMD2 neg2 bmd2 vref vss vdd s2_dac_driver wn=0.3u wp=0.6u
 XCPD2_0 topp bpd2 s2_dac_unit
 XCPD2_1 topp bpd2 s2_dac_unit
 XCPD2_2 topp bpd2 s2_dac_unit
@@ -78,10 +79,10 @@ XMIPN3 posb3 pos3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad={0.3u*0.34u} as={0
 XMIPP3 posb3 pos3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*(0.6u+0.34u)} ps={2*(0.6u+0.34u)}
 XMINN3 negb3 neg3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad={0.3u*0.34u} as={0.3u*0.34u} pd={2*(0.3u+0.34u)} ps={2*(0.3u+0.34u)}
 XMINP3 negb3 neg3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*(0.6u+0.34u)} ps={2*(0.6u+0.34u)}
-XDPD3 pos3 bpd3 vref vss s2_dac_driver wn=0.5u wp=1.0u
-XDMU3 posb3 bmu3 vref vss s2_dac_driver wn=0.5u wp=1.0u
-XDPU3 negb3 bpu3 vref vss s2_dac_driver wn=0.5u wp=1.0u
-XDMD3 neg3 bmd3 vref vss s2_dac_driver wn=0.5u wp=1.0u
+XDPD3 pos3 bpd3 vref vss vdd s2_dac_driver wn=0.5u wp=1.0u
+XDMU3 posb3 bmu3 vref vss vdd s2_dac_driver wn=0.5u wp=1.0u
+XDPU3 negb3 bpu3 vref vss vdd s2_dac_driver wn=0.5u wp=1.0u
+XDMD3 neg3 bmd3 vref vss vdd s2_dac_driver wn=0.5u wp=1.0u
 XCPD3_0 topp bpd3 s2_dac_unit
 XCPD3_1 topp bpd3 s2_dac_unit
 XCPD3_2 topp bpd3 s2_dac_unit
@@ -120,10 +121,10 @@ XMIPN4 posb4 pos4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad={0.3u*0.34u} as={0
 XMIPP4 posb4 pos4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*(0.6u+0.34u)} ps={2*(0.6u+0.34u)}
 XMINN4 negb4 neg4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad={0.3u*0.34u} as={0.3u*0.34u} pd={2*(0.3u+0.34u)} ps={2*(0.3u+0.34u)}
 XMINP4 negb4 neg4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad={0.6u*0.34u} as={0.6u*0.34u} pd={2*(0.6u+0.34u)} ps={2*(0.6u+0.34u)}
-XDPD4 pos4 bpd4 vref vss s2_dac_driver wn=1.0u wp=2.0u  $ 71 fF, a time constant of about 0.2 ns
-XDMU4 posb4 bmu4 vref vss s2_dac_driver wn=1.0u wp=2.0u
-XDPU4 negb4 bpu4 vref vss s2_dac_driver wn=1.0u wp=2.0u
-XDMD4 neg4 bmd4 vref vss s2_dac_driver wn=1.0u wp=2.0u
+XDPD4 pos4 bpd4 vref vss vdd s2_dac_driver wn=1.0u wp=2.0u  $ 71 fF, a time constant of about 0.2 ns
+XDMU4 posb4 bmu4 vref vss vdd s2_dac_driver wn=1.0u wp=2.0u
+XDPU4 negb4 bpu4 vref vss vdd s2_dac_driver wn=1.0u wp=2.0u
+XDMD4 neg4 bmd4 vref vss vdd s2_dac_driver wn=1.0u wp=2.0u
 XCPD4_0 topp bpd4 s2_dac_unit
 XCPD4_1 topp bpd4 s2_dac_unit
 XCPD4_2 topp bpd4 s2_dac_unit

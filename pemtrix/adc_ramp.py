@@ -39,5 +39,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, codes.MeasurementError) as error:
+    except (SimulationError, ValueError) as error:
         sys.exit(f"adc_ramp: {error}")

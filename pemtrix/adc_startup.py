@@ -8,14 +8,20 @@ from .adc import Corner, Timing, convert
 from .ngspice import SimulationError, report
 
 RAMP = 400e-9
-AFTER_RAMP = 10
+AFTER_RAMP = 6
+NEVER = 99
 VIN = 0.3
 LIMIT_LSB = 8
 
 
 def first_good(errors, limit=LIMIT_LSB):
-    """Conversions before every later code lies within limit; a missing code counts as bad."""
+    """Conversions before every later code lies within limit; a missing code counts as bad.
+
+    A run whose last code is bad never showed a good conversion, and gives NEVER.
+    """
     good = len(errors)
+    if not errors or errors[-1] is None or abs(errors[-1]) > limit:
+        return NEVER
     for index in range(len(errors) - 1, -1, -1):
         if errors[index] is None or abs(errors[index]) > limit:
             break
@@ -39,5 +45,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, codes.MeasurementError) as error:
+    except (SimulationError, ValueError) as error:
         sys.exit(f"adc_startup: {error}")

@@ -20,18 +20,26 @@ START = 20e-9
 PERIOD = 24e-9  # leaves 15 ns from clk_ra to amp falling, so that a slow amplification is measured
 TRACK_END = 4e-9  # sample falls; sample_early falls 0.2 ns before
 AMP_RISE = 4.3e-9
-CLK_RISE = 6.3e-9  # 2 ns of precharge, a little under the shortest clk_ra settling delay
+CLK_RISE = 6.3e-9  # with the 2 ns of precharge of tt
 HOLD_READ = 21.5e-9
 AMP_FALL = 22e-9
 CLK_FALL = 22.5e-9
 EDGE = 100e-12
 STEP = "100p"
 
+# Time from amp rising to clk_ra rising, a little under the clk_ra settling delay of async_clock at
+# each corner (2.53, 3.63 and 2.13 ns). The DAC top plates are precharged and equalized in it.
+PRECHARGE = {"tt": 2.0e-9, "ss_cold": 2.9e-9, "ff_hot": 2.0e-9}
+
 
 def corner():
     """Supply, reference and input common mode that signoff hands the bench."""
     names = {"vdd": "SIGNOFF_VDD", "vref": "SIGNOFF_VREF", "vicm": "SIGNOFF_VICM", "temp": "SIGNOFF_TEMP"}
     found = {}
+    name = os.environ.get("SIGNOFF_CORNER")
+    if name not in PRECHARGE:
+        raise ngspice.SimulationError(f"SIGNOFF_CORNER is {name!r}, not one of {sorted(PRECHARGE)}")
+    found["precharge"] = PRECHARGE[name]
     for key, variable in names.items():
         text = os.environ.get(variable)
         try:
@@ -90,8 +98,9 @@ def _trim(codes, bit, vdd):
     return _pwl(points)
 
 
-def deck(codes, residues, vdd, vref, vicm, temp=None):
+def deck(codes, residues, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_RISE):
     """A deck of one conversion a residue (input-referred, V), each at its own trim code."""
+    clk_rise = AMP_RISE + precharge
     header, netlist = ngspice.signoff_files()
     count = len(residues)
     if isinstance(codes, int):
@@ -124,7 +133,7 @@ def deck(codes, residues, vdd, vref, vicm, temp=None):
         f"vsample sample 0 {_sampling(count, TRACK_END, vdd)}",
         f"vearly sample_early 0 {_sampling(count, TRACK_END - 0.2e-9, vdd)}",
         f"vamp amp 0 {_amp(count, vdd)}",
-        f"vclk clk_ra 0 {_pulse_train(count, CLK_RISE, CLK_FALL, vdd)}",
+        f"vclk clk_ra 0 {_pulse_train(count, clk_rise, CLK_FALL, vdd)}",
         "",
         "* TRIM",
     ]
@@ -146,7 +155,7 @@ def deck(codes, residues, vdd, vref, vicm, temp=None):
     half = vdd / 2
     for k in range(count):
         t0 = START + k * PERIOD
-        fire = t0 + CLK_RISE
+        fire = t0 + clk_rise
         lines += [
             f".meas tran held_{k} find par('v(outp_a)-v(outm_a)') at={t0 + HOLD_READ:.6g}",
             f".meas tran heldb_{k} find par('v(outp_b)-v(outm_b)') at={t0 + HOLD_READ:.6g}",
@@ -167,14 +176,14 @@ def deck(codes, residues, vdd, vref, vicm, temp=None):
     return "\n".join(lines)
 
 
-def conversions(found, count, vdd):
+def conversions(found, count, vdd, clk_rise=CLK_RISE):
     """Per-conversion figures from the printed values, with times from clk_ra rising."""
     out = []
     for k in range(count):
         held, heldb, tdone, trip, topen, frozen, tvalid, dec = ngspice.require(
             found, [f"{name}_{k}" for name in ("held", "heldb", "tdone", "trip", "topen", "frozen", "tvalid", "dec")],
             f"conversion {k}")
-        fire = START + k * PERIOD + CLK_RISE
+        fire = START + k * PERIOD + clk_rise
         if not fire < tdone < topen < tvalid < START + k * PERIOD + AMP_FALL:
             raise ngspice.SimulationError(
                 f"conversion {k}: done, switch opening and valid out of order or late "
@@ -184,11 +193,11 @@ def conversions(found, count, vdd):
     return out
 
 
-def run(codes, residues, name, vdd, vref, vicm, temp=None):
+def run(codes, residues, name, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_RISE):
     folder = ngspice.run_folder()
-    text = ngspice.run(deck(codes, residues, vdd, vref, vicm, temp), folder, name)
+    text = ngspice.run(deck(codes, residues, vdd, vref, vicm, temp, precharge), folder, name)
     if temp is not None:
         seen = [float(t) for t in re.findall(r"TEMP\s*=\s*([-+\d.eE]+)", text)]
         if not seen or any(abs(t - temp) > 1e-6 for t in seen):
             raise ngspice.SimulationError(f"{name}: ran at {seen} C, not {temp:g} C")
-    return conversions(ngspice.values(text), len(residues), vdd)
+    return conversions(ngspice.values(text), len(residues), vdd, AMP_RISE + precharge)

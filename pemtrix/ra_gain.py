@@ -19,7 +19,8 @@ def measure_codes(corner, temp=None, tag=""):
     """Gain at all eight codes from one deck, and the conversions behind each."""
     codes = [code for code in range(8) for _ in CODE_POINTS]
     residues = [p * LSB1 for _ in range(8) for p in CODE_POINTS]
-    conversions = ra_bench.run(codes, residues, f"codes{tag}", corner["vdd"], corner["vref"], corner["vicm"], temp)
+    conversions = ra_bench.run(codes, residues, f"codes{tag}", corner["vdd"], corner["vref"], corner["vicm"], temp,
+                               corner["precharge"])
     runs, gains = {}, {}
     points = [p * LSB1 for p in CODE_POINTS]
     for code in range(8):
@@ -33,7 +34,7 @@ def figures(corner):
     code, _ = trim.search(lambda k: gains[k], ra_bench.TARGET)
 
     sweep = ra_bench.run(code, [p * LSB1 for p in SWEEP_POINTS], "sweep",
-                         corner["vdd"], corner["vref"], corner["vicm"])
+                         corner["vdd"], corner["vref"], corner["vicm"], precharge=corner["precharge"])
     points = [p * LSB1 for p in CODE_POINTS + SWEEP_POINTS]
     conversions = runs[code] + sweep
     held = [c["held"] for c in conversions]

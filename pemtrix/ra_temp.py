@@ -8,7 +8,8 @@ from pemtrix.ra_gain import CODE_POINTS, LSB1, measure_codes
 
 def gain_at(corner, code, temp):
     points = [p * LSB1 for p in CODE_POINTS]
-    conversions = ra_bench.run(code, points, f"temp{temp:g}", corner["vdd"], corner["vref"], corner["vicm"], temp)
+    conversions = ra_bench.run(code, points, f"temp{temp:g}", corner["vdd"], corner["vref"], corner["vicm"], temp,
+                               corner["precharge"])
     return residue.slope(points, [c["held"] for c in conversions])
 
 

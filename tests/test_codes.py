@@ -108,7 +108,9 @@ def test_gain_from_codes_scales_and_keeps_sign():
 def test_first_good_counts_from_the_last_bad_code():
     assert first_good([20, None, 3, 1, 0]) == 2
     assert first_good([0, 1, 2]) == 0
-    assert first_good([0, 1, 9]) == 3
+    assert first_good([0, 1, 9]) == 99
+    assert first_good([0, 1, None]) == 99
+    assert first_good([]) == 99
     assert first_good([0, -9, 1]) == 2
 
 

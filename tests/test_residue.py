@@ -172,10 +172,38 @@ def test_supplies_start_from_zero_and_the_run_uses_uic(tmp_path, monkeypatch):
 def test_measure_codes_gives_each_code_its_own_gain(monkeypatch, order):
     from pemtrix import ra_gain
 
-    def fake_run(codes, residues, name, vdd, vref, vicm, temp=None):
+    def fake_run(codes, residues, name, vdd, vref, vicm, temp=None, precharge=None):
         return [{"held": (40.0 - order * 2.0 * code) * x} for code, x in zip(codes, residues)]
 
     monkeypatch.setattr(ra_bench, "run", fake_run)
-    gains, runs = ra_gain.measure_codes({"vdd": 1.2, "vref": 0.9, "vicm": 0.45})
+    gains, runs = ra_gain.measure_codes({"vdd": 1.2, "vref": 0.9, "vicm": 0.45, "precharge": 2e-9})
     assert [gains[k] for k in range(8)] == pytest.approx([40.0 - order * 2.0 * k for k in range(8)], rel=1e-9)
     assert len(runs[3]) == len(ra_gain.CODE_POINTS)
+
+
+def test_the_corner_sets_the_precharge_time(monkeypatch):
+    for key, value in {"SIGNOFF_VDD": "1.08", "SIGNOFF_VREF": "0.9", "SIGNOFF_VICM": "0.45", "SIGNOFF_TEMP": "0"}.items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    assert ra_bench.corner()["precharge"] == pytest.approx(2.9e-9)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert ra_bench.corner()["precharge"] == pytest.approx(2.0e-9)
+    monkeypatch.setenv("SIGNOFF_CORNER", "sf")
+    with pytest.raises(ngspice.SimulationError):
+        ra_bench.corner()
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(ngspice.SimulationError):
+        ra_bench.corner()
+
+
+def test_the_clock_rises_one_precharge_after_amp(tmp_path, monkeypatch):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / key
+        path.write_text("* empty\n")
+        monkeypatch.setenv(key, str(path))
+    text = ra_bench.deck([4], [0.01], 1.2, 0.9, 0.45, precharge=2.9e-9)
+    clock = next(line for line in text.splitlines() if line.startswith("vclk"))
+    pwl = clock.split(" 0 ", 1)[1]
+    rise = ra_bench.START + ra_bench.AMP_RISE + 2.9e-9
+    assert _level(pwl, rise - 0.05e-9) == pytest.approx(0.0)
+    assert _level(pwl, rise + 0.2e-9) == pytest.approx(1.2)

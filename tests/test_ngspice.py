@@ -1,0 +1,34 @@
+import pytest
+
+from pemtrix import ngspice
+
+
+def test_values_reads_names_and_numbers_and_skips_prose():
+    found = ngspice.values("gain = 31.5\nnote = nan?\nTotal analysis time (seconds) = 3\noffset_mv=-4.2e-1\n")
+    assert found == {"gain": 31.5, "offset_mv": -0.42}
+
+
+def test_require_fails_on_a_missing_or_non_finite_value():
+    assert ngspice.require({"a": 1.0, "b": 2.0}, ["b", "a"]) == [2.0, 1.0]
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.require({"a": 1.0}, ["a", "b"])
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.require({"a": float("nan")}, ["a"])
+
+
+def test_signoff_files_fail_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.signoff_files()
+
+
+def test_run_fails_on_an_error_in_the_log(tmp_path):
+    deck = "broken deck\nv1 a 0 1\nr1 a 0 1k\n.tran 1n 10n\n.control\nrun\nmeas tran x find v(nowhere) at=5n\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck, tmp_path, "broken")
+
+
+def test_run_returns_the_printed_values(tmp_path):
+    deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.op\n.control\nrun\nlet half = v(b)\necho out = $&half\n.endc\n.end\n"
+    assert ngspice.values(ngspice.run(deck, tmp_path, "divider"))["out"] == pytest.approx(0.75)

@@ -42,11 +42,11 @@ The netlist deck `tests/logic/sequencer_smoke.sp` (`make logic_spice`, tt, 1.2 V
 
 | Figure | First cut, tt | Latches, tt | Latches, ss | Latches, ff |
 |---|---|---|---|---|
-| `en_ra` after the falling clock | 185 ps | TT_EN ps | SS_EN ps | FF_EN ps |
-| `ctl_p6` after `valid_ra` | 439 ps | TT_CTL ps | SS_CTL ps | FF_CTL ps |
-| `drdy` after the rising clock (abort) | 765 ps | TT_DRDY ps | SS_DRDY ps | FF_DRDY ps |
-| `drdy` fall after the next falling clock | 423 ps | TT_FALL ps | SS_FALL ps | FF_FALL ps |
-| `dout` after the abort | 472 | TT_CODE | SS_CODE | FF_CODE |
+| `en_ra` after the falling clock | 185 ps | 204 ps | 315 ps | 135 ps |
+| `ctl_p6` after `valid_ra` | 439 ps | 445 ps | 685 ps | 297 ps |
+| `drdy` after the rising clock (abort) | 765 ps | 634 ps | 992 ps | 431 ps |
+| `drdy` fall after the next falling clock | 423 ps | 441 ps | 696 ps | 292 ps |
+| `dout` after the abort | 472 | 472 | 472 | 472 |
 
 472 is what the reference model gives for one decision of 1.
 

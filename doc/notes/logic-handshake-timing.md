@@ -14,11 +14,31 @@ We ran `make -s logic_bench` in a copy of the project with the SDF written from 
 | 0.25 ns | 1.5 ns | 81808 | sign lost in the amplifier step |
 | 0.40 ns | 1.5 ns | 0 | |
 
-With the typical SDF the bench passes with a 0.25 ns pulse and a 1.0 ns delay, which are the values that the committed bench uses.
+With the typical SDF the bench passes with a 0.25 ns pulse and a 1.0 ns delay. These runs were made on the first-cut netlist of flip-flops.
+
+## Latch netlist
+
+`make -s logic_bench` now runs the gate level at three corners, each with the pulse that `async_clock` gives there. We also ran the bench alone with shorter pulses and delays, from a scratch copy of its Icarus command. The figures come from the gate-level netlist of 1686 devices with Liberty delays, not from transistors.
+
+| Liberty | Valid pulse | Delay | failures | First failure |
+|---|---|---|---|---|
+| typical | 0.25 ns | 1.0 ns | 0 | |
+| typical | 0.20 ns | 1.0 ns | 0 | |
+| typical | 0.15 ns | 1.0 ns | 186374 | cycle-1 decisions registered as 0 |
+| fast | 0.30 ns | 1.0 ns | 0 | |
+| fast | 0.20 ns | 1.0 ns | 0 | |
+| fast | 0.12 ns | 1.0 ns | 35786 | cycle-1 decisions registered as 0 |
+| slow | 0.73 ns | 1.5 ns | 0 | |
+| slow | 0.30 ns | 1.5 ns | 0 | |
+| slow | 0.20 ns | 1.5 ns | 187494 | cycle-1 decisions registered as 0 |
+| slow | 0.73 ns | 1.2 ns | 0 | |
+| slow | 0.73 ns | 1.0 ns | 20480 | cycle-2b threshold read before it settled |
+
+The shortest pulse is set by the stage-2 flip-flops, whose strobe must rise while `dec` still holds, not by the latches. The margins of the latches themselves are in the note on set-reset latches.
 
 ## Requirements on the analog side
 
-- `valid_ra` and `valid_s2` must stay high for at least 0.4 ns at the slow corner, with the decisions held for the whole pulse. `async_clock` sets this pulse, because it drops the comparator clock when `valid` rises.
-- The settling delay of `clk_s2` must be at least 1.5 ns at the slow corner, which is well inside the 20 ns stage-2 budget.
+- `valid_ra` and `valid_s2` must stay high for at least 0.3 ns at the slow corner and 0.2 ns at the fast one, with the decisions held for the whole pulse. `async_clock` gives 0.73 ns and 0.30 ns, because it drops the comparator clock when `valid` rises.
+- The settling delay of `clk_s2` must be at least 1.2 ns at the slow corner, which is well inside the 20 ns stage-2 budget. `async_clock` gives 3.7 ns there.
 
-The slow Liberty is at 125 C, above the product's 70 C, so these margins are on the safe side. They still have to be checked against `async_clock` and the comparators when those blocks exist.
+The slow Liberty is at 125 C, above the product's 70 C, so these margins are on the safe side. They still have to be checked in a whole-circuit run with the transistor netlists of `async_clock` and the comparators.

@@ -18,9 +18,9 @@ We ran the same deck on the latch netlist of 1686 devices and, in the same sessi
 | Netlist | MOS devices | Operating point | Time points | Transient time | Total analysis time |
 |---|---|---|---|---|---|
 | First cut | 2832 | gmin stepping fails, source stepping | 773 | 60.8 s | 127.2 s |
-| Latches | 1686 | dynamic gmin stepping | 653 | 26.0 s | 30.2 s |
+| Latches | 1686 | dynamic gmin stepping | 653 | 25.9 s | 29.4 s |
 
-`make logic_spice` on the latch netlist reports 30.5 s of total analysis time against the 65 s of the first-cut table above. The transient alone is 2.3 times faster, which is more than the device count gives, because the run needs fewer time points. The operating point of the first cut needed source stepping in this session, which took most of its total. One intermediate version, whose clear waited for the code latches to close, had the same trouble (see the note on the code latches).
+`make logic_spice` on the latch netlist reports 31.2 s of total analysis time against the 65 s of the first-cut table above. The transient alone is 2.3 times faster, which is more than the device count gives, because the run needs fewer time points. The operating point of the first cut needed source stepping in this session, which took most of its total. One intermediate version, whose clear waited for the code latches to close, had the same trouble (see the note on the code latches).
 
 ## Outlook
 

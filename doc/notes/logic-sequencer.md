@@ -18,7 +18,7 @@ Step 0 is enabled by `active = rst_n & !clk`, and a token latch enables each lat
 
 A stage-1 step is marked by its own pair of registers, since exactly one of them takes a 1. The sign and the stage-2 decisions can all be 0, so steps 7 to 10 each have a mark latch, set while the valid is high in that step (`valid & token_i`, with `done` for step 7). Its set pulse is the whole valid pulse.
 
-The latches read the valids through cells of their own, an inverter for low and a buffer for high, so the strobes keep their own path from the valid inputs. The inverters are `inv_4` for `valid_ra` and `inv_2` for `valid_s2`, so that they fall well before a mark can rise (the idle lead below). The input load is 11.2 fF on `valid_ra` and 5.7 fF on `valid_s2` for these inverters, plus the buffers and the strobe gates.
+The latches read the valids through cells of their own, an inverter for low and a buffer for high, so the strobes keep their own path from the valid inputs. The inverters are `inv_4` for `valid_ra` and `inv_2` for `valid_s2`, so that they fall well before a mark can rise (the idle lead below). From the typical Liberty these inverters load `valid_ra` with 11.2 fF and `valid_s2` with 5.7 fF, on top of the buffers and the strobe gates.
 
 Both polarities of a stage-1 decision are registered so that the DAC bit moves at the rising strobe, with no gate between the flip-flop and the switch driver. A decision that is never made leaves both flip-flops at 0, and it reads as 0 in the code.
 
@@ -48,8 +48,8 @@ From `make rtl` on the current sources, which counts the MOS devices of the kit'
 
 | Item | First cut | Now |
 |---|---|---|
-| Cells | 272 | 176 |
-| MOS devices in `build/rtl/sequencer.sp` | 2832 | 1690 |
+| Cells | 272 | 175 |
+| MOS devices in `build/rtl/sequencer.sp` | 2832 | 1686 |
 | Flip-flops (`sg13g2_dfrbpq_1`) | 44 | 23 |
 | Code latches (`sg13g2_dlhrq_1`) | 0 | 10 |
 | Token and mark latches (two gates each) | 0 | 15 |

@@ -8,7 +8,7 @@ The first cut added PMOS devices of 8 um to vdd on all four DAC nodes and an 8 u
 
 ## Precharge through the switches
 
-The DAC top plates are now precharged through the closed stage-2 switches by the latch reset, and the separate precharge devices are gone. The latch reset PMOS devices are 4 um, and a 4 um equalizer across the latch outputs is on with them. The gain benches allow 2 ns from `amp` rising to `clk_ra` rising, a little under the shortest settling delay of `async_clock` (2.13 ns at ff_hot).
+The DAC top plates are now precharged through the closed stage-2 switches by the latch reset, and the separate precharge devices are gone. The latch reset PMOS devices are 4 um, and a 4 um equalizer across the latch outputs is on with them. The runs below allow 2 ns from `amp` rising to `clk_ra` rising, a little under the shortest settling delay of `async_clock` (2.13 ns at ff_hot). The gain benches now take 2.9 ns at ss_cold (see the second-cut note).
 
 With the switches and the latch reset alone, a plain ngspice run at tt (schematic, code 4, residues +0.46 and -0.46 LSB1) left 5.9 mV of the previous held residue of 377 mV on DAC A when `clk_ra` rose. That was enough to turn the sign of the next conversion, and every conversion of the `ra_gain` deck at tt followed the sign of the first one. The latch sees the DAC through the switch resistance, so a small difference left on the 285 fF of a top plate keeps driving the latch's own small output nodes.
 

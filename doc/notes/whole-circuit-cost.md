@@ -1,0 +1,17 @@
+# Cost of a whole-circuit conversion
+
+We ran `pemtrix_adc` at tt from a supply ramp (schematic, one ngspice thread, KLU, at most 2 ns a step), first with the sequencer netlist alone and then with the whole converter.
+
+| Run | Simulated | Time points | Analysis time |
+|---|---|---|---|
+| sequencer netlist alone, 14 ns with one decision and an abort, gear, reltol 1e-4 | 14 ns | 210 | 48 s (22 s with reltol 1e-3) |
+| whole converter, one conversion, gear, reltol 1e-4 (`build/lead/one_p4.sp`) | 270 ns | 2959 | 360 s |
+| whole converter, two and a half conversions, trapezoidal (`build/lead/one_f3.sp`) | 520 ns | 4670 | 663 s |
+
+One conversion therefore costs about 260 s of CPU against the 30 s that the plan budgeted. Each time point costs about 0.14 s, and the sequencer's 2832 MOS are 80% of the devices that are evaluated at every Newton iteration. A conversion spends about 1300 points in its 55 ns of activity and only a few in the idle rest of the period.
+
+Looser tolerances did not hold up. trtol 20 cut the points by 43%, and reltol 1e-3 or 3e-4 cut them further, but each of those runs stopped with "timestep too small" somewhere in the first two conversions. The benches use KLU and the trapezoidal method with the kit's default truncation tolerance, which ran 2.5 conversions through.
+
+An attempt to replace the one-shot flip-flops by set-reset latches reached 1746 MOS but failed the gate-level bench (doc/notes/logic-set-latch.md).
+
+The sign-off run needs about 200 whole-circuit conversions (ten `adc_dc` runs of fourteen, the ramp with its trim, the speed and start-up runs), about 14 CPU-hours at this cost, which is the CI time on eight cores.
