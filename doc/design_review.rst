@@ -19,7 +19,7 @@ First review
      - ``done`` went through the sequencer's standard cells before the stage-2 switches opened, so the latch kept regenerating for 0.25 to 0.6 ns more than ``ra_gain`` saw, a gain error of 2 to 5 times.
      - fatal
      - ``done`` asserts ``stop`` inside ``ra_core``, which freezes both latch outputs, then opens ``s2_sample``. The sequencer never carries the hold instant.
-     - ``ra_gain`` simulates the stop path with the stage-2 DACs as load. The held residue inside a whole conversion against ``ra_gain`` is recorded in ``doc/notes``.
+     - ``ra_gain`` simulates the stop path with the stage-2 DACs as load. The comparison of the held residue inside a whole conversion with ``ra_gain``, and the run with 50 ps added after ``done``, have not been run yet and stand in ``signoff/pending`` (held_residue_check).
    * - 2
      - Integration alone gives a gain of about 10, not 32.
      - fatal
@@ -53,7 +53,7 @@ First review
    * - 8
      - Whole-circuit conversions could take 60 to 150 s each, 3 to 8 CPU-hours in all.
      - fatal for CI
-     - Short trim by conversions, ramp split over four processes, KLU, only measured nodes saved.
+     - Short trim by conversions, ramp and DC inputs split over parallel processes, KLU, only measured nodes saved. The sequencer was rebuilt from 2832 to 1686 MOS. A conversion still costs about 170 s at tt against the 30 s budget (doc/notes/whole-circuit-cost.md).
      - The README's table of run times per bench.
    * - 9
      - A slow tail bias and a sequencer that waits for ``done`` could hang after power-up.
@@ -107,9 +107,9 @@ Second review
      - A 12 mV offset between comparator and latch would need 834 mV of held swing.
      - serious
      - One latch makes both kinds of decision, so the offset is common to both modes.
-     - ``ra_gain`` sweeps to plus or minus 0.75 LSB1. The mode-to-mode offset over mismatch is not measured yet (listed).
+     - ``ra_gain`` sweeps to plus or minus 0.75 LSB1. The offset between the two modes over mismatch is not measured yet and stands in ``signoff/pending`` (mode_offset).
    * - 5
      - Nothing told the sequencer when the latch's sign was valid after amplification.
      - serious
      - After the switches open, ``stop`` is released and the latch regenerates fully. ``ra_decision`` raises ``valid`` only at logic levels, and in amplifier mode not before the switches are open.
-     - ``ra_core_tran`` and the whole-circuit benches.
+     - ``ra_core_tran`` prints ``valid_after_open_ns`` (0.04 ns at tt, 0.44 ns at ff_hot), and every whole-circuit bench registers the sign this way.

@@ -1,10 +1,9 @@
 """Trim by conversions, then eight DC inputs: linearity, worst error and power."""
 
-import sys
 
 from . import codes
 from .adc import Corner, Timing, convert, convert_parts
-from .ngspice import SimulationError, report
+from .ngspice import SimulationError, report, run_bench
 from .trim import search
 
 # Residues spread over both signs and the stage-2 quarters; the second and fifth lie within 0.05 LSB1 of a transition
@@ -74,7 +73,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as error:
-        sys.exit(f"adc_dc: {error}")
+    run_bench("adc_dc", main)

@@ -1,10 +1,9 @@
 """A few DC conversions at one corner, printing the codes."""
 
-import sys
 
 from . import codes
 from .adc import Corner, convert
-from .ngspice import SimulationError, report
+from .ngspice import report, run_bench
 
 INPUTS_V = (-0.6, 0.0123, 0.45)
 
@@ -19,7 +18,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as error:
-        sys.exit(f"adc_demo: {error}")
+    run_bench("adc_demo", main)

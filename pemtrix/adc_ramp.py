@@ -1,13 +1,12 @@
 """Slow full-scale ramp of 32 conversions, after a trim by conversions."""
 
-import sys
 
 import numpy as np
 
 from . import codes
 from .adc import Corner, Timing, convert_parts
 from .adc_dc import trim_by_conversions
-from .ngspice import SimulationError, report
+from .ngspice import SimulationError, report, run_bench
 
 # 2.019 LSB1 a conversion, so successive residues differ
 RAMP_LSB1 = (-31.3, 31.3)
@@ -37,7 +36,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as error:
-        sys.exit(f"adc_ramp: {error}")
+    run_bench("adc_ramp", main)

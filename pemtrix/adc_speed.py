@@ -1,10 +1,9 @@
 """Three conversions with full-scale steps, 20 ns of acquisition and the slowest trim code."""
 
-import sys
 
 from . import codes
 from .adc import Corner, Timing, convert
-from .ngspice import SimulationError, report
+from .ngspice import SimulationError, report, run_bench
 
 SLOWEST_TRIM = 0
 STEPS_V = (-0.88, 0.88, -0.88)
@@ -25,7 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as error:
-        sys.exit(f"adc_speed: {error}")
+    run_bench("adc_speed", main)

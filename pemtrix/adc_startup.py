@@ -1,11 +1,10 @@
 """Power-up with the clock running: missed drdy cycles and the first good conversion."""
 
 import math
-import sys
 
 from . import codes
 from .adc import Corner, Timing, convert
-from .ngspice import SimulationError, report
+from .ngspice import report, run_bench
 
 RAMP = 400e-9
 AFTER_RAMP = 6
@@ -43,7 +42,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as error:
-        sys.exit(f"adc_startup: {error}")
+    run_bench("adc_startup", main)

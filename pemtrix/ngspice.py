@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -83,3 +84,11 @@ def report(figures):
     """Print figures as signoff reads them."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def run_bench(name, main):
+    """Run a bench's main, turning a failed simulation or measurement into a non-zero exit."""
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        sys.exit(f"{name}: {error}")

@@ -16,7 +16,23 @@ Every device is an sg13_lv MOS or a cap_cmim. The blocks, their ports and the ha
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no block is drawn yet) and name the run that made them. The full table of the last sign-off run is in `build/signoff/pemtrix/spec/table.md` after `make test`.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Residue gain, trimmed, tt / ss_cold / ff_hot | 35.18 / 34.78 / 33.82 | 29.44 to 34.56 | `ra_gain` |
+| Residue gain, untrimmed, tt at 1.08 / 1.2 / 1.32 V | 26.98 / 31.30 / 33.32 | goal | `ra_gain` |
+| Residue gain with the 27 C code, tt, 0 / 27 / 70 C | 33.95 / 32.44 / 30.98 | 28.8 to 35.2 | `ra_temp` |
+| Trim step, largest, tt / ss_cold / ff_hot | 5.31% / 7.81% / 11.73% | 6% | `ra_gain` |
+| Stage-2 comparator offset sigma, 30 seeds, tt / ss_cold / ff_hot | 5.92 / 5.48 / 6.54 mV | 12 mV | `s2_comp` |
+| Stage-1 top-plate droop, ff, 70 C, 1.08 V | 0.003 mV | 0.2 mV | `s1_dac_tran` |
+| Codes for -0.6 / +0.0123 / +0.45 V, tt, trim code 4 | 170 / 517 / 773 (ideal 170.2 / 518.5 / 767.5) | | `adc_demo` |
+| Power at tt, 5 MS/s: analog / sequencer / reference | 35.4 / 41.3 / 2.7 uW | 100 uW in all | one conversion period of `build/lead/one_f3.sp` (first sequencer netlist) |
+| Sequencer | 175 cells, 23 flip-flops, 1686 MOS | | `make rtl` |
+| Logic bench, failures / unknown outputs | 0 / 0 | 0 / 0 | `logic_bench` |
+| CPU time of one conversion, tt, one thread | about 170 s | 30 s planned | `adc_demo` |
+
+The whole-circuit rows (linearity, worst error, ramp, conversion time, power and start-up) are judged in every sign-off run, and `signoff/pending` lists every row that is not met with its figure.
 
 ## Sign-off
 
@@ -48,4 +64,17 @@ Other targets are `make tables` (gm/ID and gate-delay tables in `build/tables`),
 
 ## Run times
 
-RUN_TIMES
+CPU time of the benches on one ngspice thread. The whole-circuit figures are estimates from 170 s a conversion (three conversions of `adc_demo` at tt); the others come from runs of each bench at tt on the development machine (schematic).
+
+| Bench | Runs in a sign-off | Minutes a run |
+|---|---|---|
+| `adc_dc` | 10 | about 40 (14 conversions, the eight DC inputs in two processes) |
+| `adc_ramp` | 1 | about 110 (38 conversions, the ramp in four processes) |
+| `adc_speed` | 2 | about 9 |
+| `adc_startup` | 3 | about 17 |
+| `ra_gain` | 3, and 3 more for the planted fault | about 2.5 |
+| `ra_temp` | 3 | about 2 |
+| `s2_comp` | 90 | under 0.1 |
+| `logic_bench` | 1, and 1 more for the planted fault | about 1 |
+
+A whole sign-off run takes over an hour on eight cores, against the 30 minutes that CI aims at (doc/notes/whole-circuit-cost.md).

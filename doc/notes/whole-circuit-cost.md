@@ -8,10 +8,10 @@ We ran `pemtrix_adc` at tt from a supply ramp (schematic, one ngspice thread, KL
 | whole converter, one conversion, gear, reltol 1e-4 (`build/lead/one_p4.sp`) | 270 ns | 2959 | 360 s |
 | whole converter, two and a half conversions, trapezoidal (`build/lead/one_f3.sp`) | 520 ns | 4670 | 663 s |
 
-One conversion therefore costs about 260 s of CPU against the 30 s that the plan budgeted. Each time point costs about 0.14 s, and the sequencer's 2832 MOS are 80% of the devices that are evaluated at every Newton iteration. A conversion spends about 1300 points in its 55 ns of activity and only a few in the idle rest of the period.
+With the first sequencer netlist (2832 MOS), one conversion cost about 260 s of CPU against the 30 s that the plan budgeted. Each time point cost about 0.14 s, and the sequencer was 80% of the devices that are evaluated at every Newton iteration. A conversion spends about 1300 points in its 55 ns of activity and only a few in the idle rest of the period.
 
-Looser tolerances did not hold up. trtol 20 cut the points by 43%, and reltol 1e-3 or 3e-4 cut them further, but each of those runs stopped with "timestep too small" somewhere in the first two conversions. The benches use KLU and the trapezoidal method with the kit's default truncation tolerance, which ran 2.5 conversions through.
+The sequencer was then rebuilt with latch tokens and latch outputs (1686 MOS, doc/notes/logic-set-latch.md). Three conversions of `adc_demo` at tt (`signoff sim signoff/pemtrix.toml adc_demo --corner tt`, gear, KLU, cshunt 0.1 fF) now take 510 s, or 170 s a conversion.
 
-An attempt to replace the one-shot flip-flops by set-reset latches reached 1746 MOS but failed the gate-level bench (doc/notes/logic-set-latch.md).
+Looser tolerances did not hold up. trtol 20 cut the points by 43%, and reltol 1e-3 or 3e-4 cut them further, but each of those runs stopped with "timestep too small" somewhere in the first two conversions. The trapezoidal method ran one deck through 2.5 conversions and stopped in another. The benches keep the kit's gear integration and default truncation tolerance, with KLU and 0.1 fF from every node to ground (cshunt).
 
-The sign-off run needs about 200 whole-circuit conversions (ten `adc_dc` runs of fourteen, the ramp with its trim, the speed and start-up runs), about 14 CPU-hours at this cost, which is the CI time on eight cores.
+The sign-off run needs about 200 whole-circuit conversions (ten `adc_dc` runs of fourteen, the ramp with its trim, the speed and start-up runs), about 9.5 CPU-hours at 170 s a conversion. On eight cores that is over an hour of CI, against the 30 minutes that CI aims at.
