@@ -13,6 +13,8 @@ from .ngspice import SimulationError, run, run_folder, signoff_files
 
 STDCELLS = "{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SOURCE_OHMS = 50
+# The board's reference buffer. With 50 ohm into the on-chip decoupling, ngspice stalled on vref
+REFERENCE_OHMS = 5
 POWER_UP = 10e-9
 EDGE = 100e-12
 PORTS = ("vinp vinn vref clk rst_n trim0 trim1 trim2 " + " ".join(f"dout{bit}" for bit in range(10))
@@ -111,7 +113,7 @@ def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_fro
         f"vsup vdd 0 {supply}",
         f"vlogic vddd 0 {supply}",
         f"vref_src vref_board 0 {reference}",
-        f"rref vref_board vref {SOURCE_OHMS}",
+        f"rref vref_board vref {REFERENCE_OHMS}",
         "",
         "* INPUT, CLOCK, RESET AND TRIM",
         f"vinp_src vinp_board 0 {pwl(wave, 0.5, corner.vicm)}",

@@ -10,3 +10,18 @@ We changed two things on that node.
 Of the simulator settings, trtol 20, reltol 1e-3 and 3e-4, and the trapezoidal method each still failed in the first two conversions. Gear integration with the default truncation tolerance, KLU and cshunt of 0.1 fF ran three conversions of `adc_demo` at tt through (codes 170, 517 and 773). The benches use those settings.
 
 Runs: the decks `build/lead/one_*.sp`, one to two and a half conversions of `pemtrix_adc` at tt from a supply ramp (schematic), and `signoff sim signoff/pemtrix.toml adc_demo --corner tt`.
+
+## Still failing at ss_cold
+
+In the first full sign-off run, `adc_dc` at ss_cold stopped the same way in mismatch samples 1 and 2, at 70.2 ns in the first trim conversion ("trouble with node vref"). We cut that deck to 80 ns (`build/lead/ss/r0.sp`, 90 s a run) and varied one thing at a time.
+
+| Change | Result |
+|---|---|
+| none | stops at 70.2 ns |
+| gmin 1e-10 | stops at 70.2 ns |
+| no VREF decoupling | runs through |
+| board source for VREF of 1 mohm instead of 50 ohm | runs through |
+| board source of 5 ohm | runs through |
+| 10 ohm in series with the decoupling | runs through |
+
+So the failure needs the 50 ohm board source and the 4.3 pF of gate capacitance together; why ngspice cannot step that node has not been found. A kit resistor in series with the decoupling, or a lower board impedance in the benches, each removed it in this deck. The whole-circuit benches now drive VREF from a 5 ohm board source, as a buffered board reference would; the inputs, clock, reset and trim pins keep 50 ohm.
