@@ -27,7 +27,7 @@ All figures come from the schematic (no block is drawn yet) and name the run tha
 | Stage-2 comparator offset sigma, 30 seeds, tt / ss_cold / ff_hot | 5.92 / 5.48 / 6.54 mV | 12 mV | `s2_comp` |
 | Stage-1 top-plate droop, ff, 70 C, 1.08 V | 0.003 mV | 0.2 mV | `s1_dac_tran` |
 | Codes for -0.6 / +0.0123 / +0.45 V, tt, trim code 4 | 170 / 517 / 773 (ideal 170.2 / 518.5 / 767.5) | | `adc_demo` |
-| Power at tt, 5 MS/s: analog / sequencer / reference | 35.4 / 41.3 / 2.7 uW | 100 uW in all | one conversion period of `build/lead/one_f3.sp` (first sequencer netlist) |
+| Power at tt, 5 MS/s: analog / sequencer / reference | 35.4 / 41.3 / 2.7 uW | 100 uW in all | one conversion period of a plain whole-converter deck at tt (first sequencer netlist) |
 | Sequencer | 175 cells, 23 flip-flops, 1686 MOS | | `make rtl` |
 | Logic bench, failures / unknown outputs | 0 / 0 | 0 / 0 | `logic_bench` |
 | CPU time of one conversion, tt, one thread | about 170 s | 30 s planned | `adc_demo` |

@@ -9,11 +9,11 @@ We changed two things on that node.
 
 Of the simulator settings, trtol 20, reltol 1e-3 and 3e-4, and the trapezoidal method each still failed in the first two conversions. Gear integration with the default truncation tolerance, KLU and cshunt of 0.1 fF ran three conversions of `adc_demo` at tt through (codes 170, 517 and 773). The benches use those settings.
 
-Runs: the decks `build/lead/one_*.sp`, one to two and a half conversions of `pemtrix_adc` at tt from a supply ramp (schematic), and `signoff sim signoff/pemtrix.toml adc_demo --corner tt`.
+Runs: plain decks written by `pemtrix/adc.py`, one to two and a half conversions of `pemtrix_adc` at tt from a supply ramp (schematic), and `signoff sim signoff/pemtrix.toml adc_demo --corner tt`.
 
 ## Still failing at ss_cold
 
-In the first full sign-off run, `adc_dc` at ss_cold stopped the same way in mismatch samples 1 and 2, at 70.2 ns in the first trim conversion ("trouble with node vref"). We cut that deck to 80 ns (`build/lead/ss/r0.sp`, 90 s a run) and varied one thing at a time.
+In the first full sign-off run, `adc_dc` at ss_cold stopped the same way in mismatch samples 1 and 2, at 70.2 ns in the first trim conversion ("trouble with node vref"). We cut that deck to 80 ns (90 s a run) and varied one thing at a time.
 
 | Change | Result |
 |---|---|

@@ -5,8 +5,8 @@ We ran `pemtrix_adc` at tt from a supply ramp (schematic, one ngspice thread, KL
 | Run | Simulated | Time points | Analysis time |
 |---|---|---|---|
 | sequencer netlist alone, 14 ns with one decision and an abort, gear, reltol 1e-4 | 14 ns | 210 | 48 s (22 s with reltol 1e-3) |
-| whole converter, one conversion, gear, reltol 1e-4 (`build/lead/one_p4.sp`) | 270 ns | 2959 | 360 s |
-| whole converter, two and a half conversions, trapezoidal (`build/lead/one_f3.sp`) | 520 ns | 4670 | 663 s |
+| whole converter, one conversion, gear, reltol 1e-4 (plain deck written by `pemtrix/adc.py`) | 270 ns | 2959 | 360 s |
+| whole converter, two and a half conversions, trapezoidal (the same deck) | 520 ns | 4670 | 663 s |
 
 With the first sequencer netlist (2832 MOS), one conversion cost about 260 s of CPU against the 30 s that the plan budgeted. Each time point cost about 0.14 s, and the sequencer was 80% of the devices that are evaluated at every Newton iteration. A conversion spends about 1300 points in its 55 ns of activity and only a few in the idle rest of the period.
 
