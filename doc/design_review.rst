@@ -54,7 +54,7 @@ First review
      - Whole-circuit conversions could take 60 to 150 s each, 3 to 8 CPU-hours in all.
      - fatal for CI
      - Short trim by conversions, ramp and DC inputs split over parallel processes, KLU, only measured nodes saved. The sequencer was rebuilt from 2832 to 1686 MOS. A conversion still costs about 170 s at tt against the 30 s budget (doc/notes/whole-circuit-cost.md).
-     - The README's table of run times per bench.
+     - The README's table of run times per bench. The last sign-off run took 69 minutes on eight cores.
    * - 9
      - A slow tail bias and a sequencer that waits for ``done`` could hang after power-up.
      - serious

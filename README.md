@@ -16,23 +16,33 @@ Every device is an sg13_lv MOS or a cap_cmim. The blocks, their ports and the ha
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet) and name the run that made them. The full table of the last sign-off run is in `build/signoff/pemtrix/spec/table.md` after `make test`.
+All figures come from the schematic (no block is drawn yet). Unless a row says otherwise they come from one sign-off run, `make test` on a clean clone of this tree, at the corners of the specification (tt 1.2 V 27 C, ss_cold 1.08 V 0 C, ff_hot 1.32 V 70 C). The run leaves its full table in `build/signoff/pemtrix/spec/table.md`.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Residue gain, trimmed, tt / ss_cold / ff_hot | 35.18 / 34.78 / 33.82 | 29.44 to 34.56 | `ra_gain` |
-| Residue gain, untrimmed, tt at 1.08 / 1.2 / 1.32 V | 26.98 / 31.30 / 33.32 | goal | `ra_gain` |
-| Residue gain with the 27 C code, tt, 0 / 27 / 70 C | 33.95 / 32.44 / 30.98 | 28.8 to 35.2 | `ra_temp` |
-| Trim step, largest, tt / ss_cold / ff_hot | 5.31% / 7.81% / 11.73% | 6% | `ra_gain` |
-| Stage-2 comparator offset sigma, 30 seeds, tt / ss_cold / ff_hot | 5.92 / 5.48 / 6.54 mV | 12 mV | `s2_comp` |
-| Stage-1 top-plate droop, ff, 70 C, 1.08 V | 0.003 mV | 0.2 mV | `s1_dac_tran` |
-| Codes for -0.6 / +0.0123 / +0.45 V, tt, trim code 4 | 170 / 517 / 773 (ideal 170.2 / 518.5 / 767.5) | | `adc_demo` |
-| Power at tt, 5 MS/s: analog / sequencer / reference | 35.4 / 41.3 / 2.7 uW | 100 uW in all | one conversion period of a plain whole-converter deck at tt (first sequencer netlist) |
-| Sequencer | 175 cells, 23 flip-flops, 1686 MOS | | `make rtl` |
-| Logic bench, failures / unknown outputs | 0 / 0 | 0 / 0 | `logic_bench` |
-| CPU time of one conversion, tt, one thread | about 170 s | 30 s planned | `adc_demo` |
+| Figure | tt | ss_cold | ff_hot | Limit | Bench |
+|---|---|---|---|---|---|
+| Residue gain, trimmed | 35.21 | 34.76 | 34.02 | 29.44 to 34.56 | `ra_gain` |
+| Residue gain, untrimmed (code 4) | 31.38 | 28.23 | 21.83 | goal | `ra_gain` |
+| Held residue, largest distance from its line | 5.40 LSB2 | 7.56 LSB2 | 3.97 LSB2 | 1 LSB2 (plan) | `ra_gain` |
+| Largest trim step | 5.31% | 7.81% | 11.55% | 6% | `ra_gain` |
+| Residue gain with the 27 C code, 0 / 70 C | 33.97 / 31.02 | 33.27 / 32.14 | 35.29 / 27.64 | 28.8 to 35.2 | `ra_temp` |
+| Stage-2 comparator offset sigma, 30 seeds | 5.91 mV | 5.48 mV | 6.54 mV | 12 mV | `s2_comp` |
+| Start-up: missed drdy, first good conversion | 0, 0 | 0, 0 | 0, 0 | 0, 8 | `adc_startup` |
+| DC inputs: distance from the fitted line, worst error | 10.31, 15.14 (sample 1); 7.36, 12.42 (sample 3) | no figure | 6.19, 9.42 (sample 2) | 2 LSB, 8 LSB | `adc_dc` |
+| Power at 5 MS/s | 73.8 uW (sequencer 33.3, rest 37.9, reference 2.7) | | | 100 uW | `adc_dc` |
+| Ramp, worst error | 5.3 LSB over 24 of 32 conversions | | | 3 LSB | `adc_ramp` |
+| Cycle, 20 ns acquisition, slowest trim, 0 / 70 C | | 98.7 ns / no figure | | 200 ns | `adc_speed` |
 
-The whole-circuit rows (linearity, worst error, ramp, conversion time, power and start-up) are judged in every sign-off run, and `signoff/pending` lists every row that is not met with its figure.
+Other figures:
+
+| Figure | Value | Run |
+|---|---|---|
+| Stage-1 top-plate droop at ff, 70 C, 1.08 V | 0.003 mV (limit 0.2 mV, a project row) | `s1_dac_tran` in the sign-off run |
+| Untrimmed residue gain at tt, 1.08 / 1.2 / 1.32 V | 26.98 / 31.30 / 33.32 | `signoff sim signoff/pemtrix.toml ra_gain --corner tt --at vdd=1.08,1.32` |
+| Sequencer | 175 cells, 23 flip-flops, 1686 MOS | `make rtl` |
+| Logic bench, failures and unknown outputs | 0 and 0 (RTL and three SDF corners) | `logic_bench` in the sign-off run |
+| CPU time of one conversion at tt, one thread | about 170 s (30 s planned) | `signoff sim signoff/pemtrix.toml adc_demo --corner tt` |
+
+"No figure" marks a run in which ngspice stopped with "timestep too small" (doc/notes/vref-decap-convergence.md); about a third of the whole-circuit runs stop this way, and the missing samples and ramp conversions above are those runs. The whole-circuit codes are far off because the stage-2 result stays the same from one conversion to the next (doc/notes/adc-stage2-stuck.md). Every row that is not met stands in `signoff/pending` with its figure and reason.
 
 ## Sign-off
 
@@ -64,17 +74,17 @@ Other targets are `make tables` (gm/ID and gate-delay tables in `build/tables`),
 
 ## Run times
 
-CPU time of the benches on one ngspice thread. The whole-circuit figures are estimates from 170 s a conversion (three conversions of `adc_demo` at tt); the others come from runs of each bench at tt on the development machine (schematic).
+Wall time of each bench run in the sign-off run on eight cores (schematic, one ngspice thread a run). The whole-circuit runs shared the cores, so their times are longer than on an idle machine.
 
 | Bench | Runs in a sign-off | Minutes a run |
 |---|---|---|
-| `adc_dc` | 10 | about 40 (14 conversions, the eight DC inputs in two processes) |
-| `adc_ramp` | 1 | about 110 (38 conversions, the ramp in four processes) |
-| `adc_speed` | 2 | about 9 |
-| `adc_startup` | 3 | about 17 |
+| `adc_dc` | 10 | 24 to 40 (14 conversions, the eight DC inputs in two processes) |
+| `adc_ramp` | 1 | about 60 (38 conversions, the ramp in four processes) |
+| `adc_speed` | 2 | about 10 |
+| `adc_startup` | 3 | about 15 |
 | `ra_gain` | 3, and 3 more for the planted fault | about 2.5 |
 | `ra_temp` | 3 | about 2 |
 | `s2_comp` | 90 | under 0.1 |
 | `logic_bench` | 1, and 1 more for the planted fault | about 1 |
 
-A whole sign-off run takes over an hour on eight cores, against the 30 minutes that CI aims at (doc/notes/whole-circuit-cost.md).
+The whole sign-off run took 69 minutes, against the 30 minutes that CI aims at. One conversion of the whole circuit costs about 170 s of CPU at tt (doc/notes/whole-circuit-cost.md).

@@ -25,3 +25,9 @@ In the first full sign-off run, `adc_dc` at ss_cold stopped the same way in mism
 | 10 ohm in series with the decoupling | runs through |
 
 So the failure needs the 50 ohm board source and the 4.3 pF of gate capacitance together; why ngspice cannot step that node has not been found. A kit resistor in series with the decoupling, or a lower board impedance in the benches, each removed it in this deck. The whole-circuit benches now drive VREF from a 5 ohm board source, as a buffered board reference would; the inputs, clock, reset and trim pins keep 50 ohm.
+
+## Not fixed by the board source
+
+With the 5 ohm board source, `adc_dc` at tt, mismatch sample 2, stopped the same way at 262.4 ns, at the first decision of the second trim conversion. Cut to 270 ns, that deck ran through with any one of these changes: no VREF decoupling, cshunt of 1 fF instead of 0.1 fF, or input and reset edges of 1 ns instead of 0.1 ns. A change that small moving the failure shows that the step control is on a knife edge somewhere near vref, not that any of these is the cure. We have not found the element.
+
+The next step is in the benches rather than the circuit: a run that stops with "timestep too small" is repeated once with cshunt of 1 fF, and the figure says that it came from the repeat. Until then, every whole-circuit row that such a stop leaves without a figure stands in `signoff/pending` with the run that stopped.
