@@ -13,7 +13,7 @@ from .ngspice import SimulationError, run, run_folder, signoff_files
 
 STDCELLS = "{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SOURCE_OHMS = 50
-# The board's reference buffer. With 50 ohm into the on-chip decoupling, ngspice stalled on vref
+# The board's reference buffer. With 50 ohm into the on-chip decoupling ngspice stopped more often on vref
 REFERENCE_OHMS = 5
 POWER_UP = 10e-9
 EDGE = 100e-12
