@@ -29,7 +29,7 @@ All figures come from the schematic (no block is drawn yet). Unless a row says o
 | Start-up: missed drdy, first good conversion | 0, 0 | 0, 0 | 0, 0 | 0, 8 | `adc_startup` |
 | DC inputs: distance from the fitted line, worst error | 10.31, 15.14 (sample 1); 7.36, 12.42 (sample 3) | no figure | 6.19, 9.42 (sample 2) | 2 LSB, 8 LSB | `adc_dc` |
 | Power at 5 MS/s | 73.8 uW (sequencer 33.3, rest 37.9, reference 2.7) | | | 100 uW | `adc_dc` |
-| Ramp, worst error | 5.3 LSB over 24 of 32 conversions | | | 3 LSB | `adc_ramp` |
+| Ramp, worst error | 5.3 LSB over the 26 of 32 conversions that gave codes | | | 3 LSB | `adc_ramp` |
 | Cycle, 20 ns acquisition, slowest trim, 0 / 70 C | | 98.7 ns / no figure | | 200 ns | `adc_speed` |
 
 Other figures:
