@@ -58,12 +58,13 @@ XMlp closed pass_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p 
 * DAC EQUALIZERS
 * The switches and the latch reset alone left 6 mV of the last held residue on the DACs when
 * clk_ra rose, which moved the threshold of the next conversion by more than its residue. A small
-* equalizer across each DAC, on while amp is high and clk_ra low, clears it.
+* equalizer across each DAC clears it while clk_ra is low. It takes pass, not amp: after the hold
+* clk_ra falls while amp is still high, and an equalizer on amp cleared the held residue there.
 XMcn clk_b clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMcp clk_b clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMrn1 pre_b amp rn1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMrn1 pre_b pass rn1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XMrn2 rn1 clk_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMrp1 pre_b amp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMrp1 pre_b pass vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMrp2 pre_b clk_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMeqa outp_a pre_b outm_a vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMeqb outp_b pre_b outm_b vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u

@@ -22,8 +22,8 @@ TRACK_END = 4e-9  # sample falls; sample_early falls 0.2 ns before
 AMP_RISE = 4.3e-9
 CLK_RISE = 6.3e-9  # with the 2 ns of precharge of tt
 HOLD_READ = 21.5e-9
-AMP_FALL = 22e-9
-CLK_FALL = 22.5e-9
+CLK_FALL = 22e-9  # before amp, as the converter has it
+AMP_FALL = 22.5e-9
 EDGE = 100e-12
 STEP = "100p"
 
