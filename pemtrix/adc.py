@@ -58,6 +58,7 @@ class Result:
     vin: list
     codes: list
     strobes: list
+    stage1: list
     sampling: list
     waves: dict
     run_seconds: float
@@ -134,12 +135,13 @@ def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_fro
         extra,
         "",
         ".options klu cshunt=1e-16",
-        ".save v(drdy) " + " ".join(f"v(dout{bit})" for bit in range(10)) + " v(clk) i(vsup) i(vlogic) i(vref_src)",
+        ".save v(drdy) " + " ".join(f"v(dout{bit})" for bit in range(10)) + " v(clk) i(vsup) i(vlogic) i(vref_src) "
+        + STAGE1_NODES,
         f".tran 0.2n {stop:.6e} 0 2n uic",
         ".control",
         "run",
         "wrdata waves.txt v(drdy) " + " ".join(f"v(dout{bit})" for bit in range(10))
-        + " v(clk) i(vsup) i(vlogic) i(vref_src)",
+        + " v(clk) i(vsup) i(vlogic) i(vref_src) " + STAGE1_NODES,
         "rusage",
         ".endc",
         ".end",
@@ -147,7 +149,8 @@ def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_fro
     return "\n".join(lines) + "\n", stop
 
 
-WAVES = ["drdy", *[f"dout{bit}" for bit in range(10)], "clk", "i_vdd", "i_logic", "i_vref"]
+STAGE1_NODES = " ".join(f"v(xadc.{name})" for name in codes.STAGE1_WEIGHTS)
+WAVES = ["drdy", *[f"dout{bit}" for bit in range(10)], "clk", "i_vdd", "i_logic", "i_vref", *codes.STAGE1_WEIGHTS]
 
 
 def run_seconds(log):
@@ -177,7 +180,8 @@ def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False,
         sampled = [float(np.interp(edge, [edges[0], edges[-1]], [vin[0], vin[-1]])) for edge in edges]
     else:
         sampled = vin
-    return Result(sampled, found, strobes, edges, table, seconds)
+    stage1 = codes.read_stage1(table, corner.vdd, strobes)
+    return Result(sampled, found, strobes, stage1, edges, table, seconds)
 
 
 def convert_parts(corner, parts, trim, timing=None, folder=None, name="adc", ramp=False):

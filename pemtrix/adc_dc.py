@@ -1,10 +1,10 @@
-"""Trim by conversions, then eight DC inputs: linearity, worst error and power."""
+"""Trim by conversions of the eight DC inputs, then their linearity, worst error and power."""
 
 
 from . import codes
-from .adc import Corner, Timing, convert, convert_parts
+from .adc import Corner, Timing, convert_parts
 from .ngspice import SimulationError, report, run_bench
-from .trim import search
+from .trim import walk
 
 # Residues spread over both signs and the stage-2 quarters; the second and fifth lie within 0.05 LSB1 of a transition
 DC_INPUTS_LSB1 = (-27.93, -19.04, -10.62, -3.19, 2.03, 9.71, 17.44, 26.88)
@@ -12,43 +12,47 @@ DC_INPUTS_LSB1 = (-27.93, -19.04, -10.62, -3.19, 2.03, 9.71, 17.44, 26.88)
 # The eight inputs run as two processes side by side, and power is taken over all but the first period of each
 PROCESSES = 2
 
-# Two inputs 0.9 LSB1 apart inside one stage-1 bin, whose code difference is 14.4 codes at a gain of 32
-TRIM_INPUTS_LSB1 = (5.05, 5.95)
+UNTRIMMED = 4
+TRIM_STEP = 0.05  # designed gain step a code
+TRIM_RUNS = 3
 
 
-def gain_from_codes(low, high, inputs=TRIM_INPUTS_LSB1):
-    """Residue gain implied by two codes of one stage-1 bin."""
-    if low is None or high is None:
-        raise codes.MeasurementError("a trim conversion gave no code")
-    span = (inputs[1] - inputs[0]) * codes.LSB1 / codes.LSB
-    return 32.0 * (high - low) / span
+class Trim:
+    """The eight DC inputs converted at each code that the walk tries, each in the same netlist and mismatch sample."""
 
+    def __init__(self, corner, timing, name="dc"):
+        self.corner, self.timing, self.name = corner, timing, name
+        self.vin = [value * codes.LSB1 for value in DC_INPUTS_LSB1]
+        self.results = {}
+        self.gains = {}
 
-def trim_by_conversions(corner, folder):
-    """Three binary steps of two conversions, each in the same netlist and mismatch sample."""
-    measured = {}
+    def measure(self, code):
+        size = len(self.vin) // PROCESSES
+        parts = [self.vin[index:index + size] for index in range(0, len(self.vin), size)]
+        results = convert_parts(self.corner, parts, code, self.timing, name=f"{self.name}_code{code}_")
+        found = [value for result in results for value in result.codes]
+        if any(value is None for value in found):
+            missing = [index for index, value in enumerate(found) if value is None]
+            raise SimulationError(f"code {code}: no code for inputs {missing}")
+        stage1 = [value for result in results for value in result.stage1]
+        sampled = [value for result in results for value in result.vin]
+        self.results[code] = results
+        self.gains[code] = codes.gain_from_codes(found, sampled, stage1)
+        return self.gains[code]
 
-    def measure(code):
-        result = convert(corner, [value * codes.LSB1 for value in TRIM_INPUTS_LSB1], code, folder=folder, name=f"trim{code}")
-        measured[code] = gain_from_codes(*result.codes)
-        return measured[code]
-
-    code, _ = search(measure, 32.0, bits=3)
-    return code, measured
+    def run(self):
+        code, _ = walk(self.measure, 32.0, start=UNTRIMMED, step=TRIM_STEP, limit=TRIM_RUNS)
+        return code
 
 
 def main():
     corner = Corner.from_environment()
-    code, measured = trim_by_conversions(corner, None)
-    vin = [value * codes.LSB1 for value in DC_INPUTS_LSB1]
     timing = Timing()
-    size = len(vin) // PROCESSES
-    results = convert_parts(corner, [vin[index:index + size] for index in range(0, len(vin), size)], code, timing, name="dc")
+    trim = Trim(corner, timing)
+    code = trim.run()
+    results = trim.results[code]
     found = [value for result in results for value in result.codes]
     sampled = [value for result in results for value in result.vin]
-    if any(value is None for value in found):
-        missing = [index for index, value in enumerate(found) if value is None]
-        raise SimulationError(f"no code for inputs {missing}")
     power = {"i_logic": [], "i_vdd": [], "i_vref": []}
     for result in results:
         waves = result.waves
@@ -65,9 +69,11 @@ def main():
         "power_analog_uw": analog * 1e6,
         "power_vref_uw": reference * 1e6,
         "trim_code": code,
-        "run_seconds": sum(result.run_seconds for result in results),
+        "gain_from_codes": trim.gains[code],
+        "trim_runs": len(trim.gains),
+        "run_seconds": sum(result.run_seconds for runs in trim.results.values() for result in runs),
     }
-    figures |= {f"trim_gain_code{key}": value for key, value in sorted(measured.items())}
+    figures |= {f"trim_gain_code{key}": value for key, value in sorted(trim.gains.items())}
     figures |= {f"code{index}": value for index, value in enumerate(found)}
     report(codes.check_finite(figures))
 

@@ -1,11 +1,11 @@
-"""Slow full-scale ramp of 32 conversions, after a trim by conversions."""
+"""Slow full-scale ramp of 32 conversions, after a trim by conversions of the DC inputs."""
 
 
 import numpy as np
 
 from . import codes
 from .adc import Corner, Timing, convert_parts
-from .adc_dc import trim_by_conversions
+from .adc_dc import Trim
 from .ngspice import SimulationError, report, run_bench
 
 # 2.019 LSB1 a conversion, so successive residues differ
@@ -16,7 +16,7 @@ PROCESSES = 4
 
 def main():
     corner = Corner.from_environment()
-    code, _ = trim_by_conversions(corner, None)
+    code = Trim(corner, Timing(), name="trim").run()
     vin = np.linspace(*RAMP_LSB1, CONVERSIONS) * codes.LSB1
     parts = [list(part) for part in np.split(vin, PROCESSES)]
     results = convert_parts(corner, parts, code, Timing(), name="ramp", ramp=True)

@@ -1,4 +1,4 @@
-"""Power-up with the clock running: missed drdy cycles and the first good conversion."""
+"""Power-up with the clock running: missed conversions and the first good conversion."""
 
 import math
 
@@ -9,23 +9,45 @@ from .ngspice import report, run_bench
 RAMP = 400e-9
 AFTER_RAMP = 6
 NEVER = 99
-VIN = 0.3
-LIMIT_LSB = 8
+# Residues of +0.2, +0.2 and -0.15 LSB1 in three stage-1 bins far apart
+INPUTS_LSB1 = (10.7, -18.3, 3.35)
+IDEAL_LIMIT_LSB = 8
+SETTLED_LIMIT_LSB = 2
+UNTRIMMED = 4
 
 
-def first_good(errors, limit=LIMIT_LSB):
-    """Conversions before every later code lies within limit; a missing code counts as bad.
+def missed(strobes, next_rises):
+    """Conversions with no drdy before the next rising clock edge.
 
-    A run whose last code is bad never showed a good conversion, and gives NEVER.
+    A rising clock edge ends an unfinished conversion and still raises drdy, so only a drdy before
+    that edge shows a conversion that finished.
     """
-    good = len(errors)
-    if not errors or errors[-1] is None or abs(errors[-1]) > limit:
+    if len(strobes) != len(next_rises):
+        raise codes.MeasurementError(f"{len(strobes)} strobes for {len(next_rises)} clock edges")
+    return sum(strobe is None or strobe >= rise for strobe, rise in zip(strobes, next_rises))
+
+
+def first_good(found, vin, ideal_limit=IDEAL_LIMIT_LSB, settled_limit=SETTLED_LIMIT_LSB):
+    """Conversions before every later code lies within ideal_limit of its ideal code and within settled_limit
+    of the last code of the same input; a missing code counts as bad.
+
+    A run whose last conversion of any input gave no code never showed a good conversion, and gives NEVER.
+    """
+    if len(found) != len(vin):
+        raise codes.MeasurementError(f"{len(found)} codes for {len(vin)} inputs")
+    settled = {}
+    for code, value in zip(found, vin):
+        settled[value] = code
+    if not found or any(code is None for code in settled.values()):
         return NEVER
-    for index in range(len(errors) - 1, -1, -1):
-        if errors[index] is None or abs(errors[index]) > limit:
+    good = len(found)
+    for index in range(len(found) - 1, -1, -1):
+        code, value = found[index], vin[index]
+        if (code is None or abs(code - codes.ideal_code(value)) > ideal_limit
+                or abs(code - settled[value]) > settled_limit):
             break
         good = index
-    return good
+    return NEVER if good == len(found) else good
 
 
 def main():
@@ -33,11 +55,14 @@ def main():
     timing = Timing(start=20e-9)
     skipped = math.ceil((RAMP - timing.start) / timing.period)
     count = skipped + AFTER_RAMP
-    result = convert(corner, [VIN] * count, 4, timing, name="startup", startup=RAMP)
+    vin = [INPUTS_LSB1[index % len(INPUTS_LSB1)] * codes.LSB1 for index in range(count)]
+    result = convert(corner, vin, UNTRIMMED, timing, name="startup", startup=RAMP)
     after = list(range(skipped, count))
-    missed = sum(result.codes[index] is None for index in after)
-    errors = [None if result.codes[index] is None else result.codes[index] - codes.ideal_code(VIN) for index in after]
-    figures = {"missed_drdy": missed, "first_good_conversion": first_good(errors)}
+    rises = [timing.start + (index + 1) * timing.period for index in after]
+    figures = {
+        "missed_drdy": missed([result.strobes[index] for index in after], rises),
+        "first_good_conversion": first_good([result.codes[index] for index in after], [vin[index] for index in after]),
+    }
     report(codes.check_finite(figures))
 
 

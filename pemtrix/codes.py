@@ -86,6 +86,46 @@ def read_codes(waves, vdd, windows, delay=0.5e-9):
     return codes, strobes
 
 
+# Stage-1 decisions as the DAC controls hold them, with their weights in half-LSB1
+STAGE1_WEIGHTS = {"ctl_p6": 32, "ctl_m5": 16, "ctl_m4": 8, "ctl_m3": 4, "ctl_m2": 4, "ctl_m1": 2, "ctl_m0": 1}
+
+
+def read_stage1(waves, vdd, strobes, lead=0.1e-9):
+    """The weighted sum of the stage-1 decisions of each conversion, read just before its strobe.
+
+    The controls hold the decisions until the clock clears them after drdy. A conversion with no
+    strobe gives None.
+    """
+    time = waves["time"]
+    sums = []
+    for strobe in strobes:
+        if strobe is None:
+            sums.append(None)
+            continue
+        when = strobe - lead
+        sums.append(sum(weight for name, weight in STAGE1_WEIGHTS.items() if value_at(time, waves[name], when) > vdd / 2))
+    return sums
+
+
+def gain_from_codes(codes, vin, stage1):
+    """Residue gain that a set of conversions shows: 32 times the slope of the stage-2 part of each code against its residue.
+
+    One half-LSB1 of the stage-1 sum is 8 codes, so code - 8 * sum is the stage-2 part plus a constant, and
+    vin / LSB - 8 * sum is the residue plus the same kind of constant. The fit needs no knowledge of the
+    latch offset or of which bin a conversion fell into.
+    """
+    codes, vin = _pair(codes, vin)
+    stage1 = np.asarray(stage1, float)
+    if stage1.shape != codes.shape or not np.all(np.isfinite(stage1)):
+        raise MeasurementError("a stage-1 sum is missing")
+    if len(codes) < 3:
+        raise MeasurementError("a gain fit needs at least three conversions")
+    residue = vin / LSB - 8 * stage1
+    if np.ptp(residue) < 4:
+        raise MeasurementError("the residues span less than a quarter of a stage-1 step")
+    return 32.0 * float(np.polyfit(residue, codes - 8 * stage1, 1)[0])
+
+
 def read_table(path, names):
     """A table that ngspice's wrdata wrote: a time column before each vector. Garbled or short files raise."""
     rows = []

@@ -31,3 +31,44 @@ def search(measure, target, bits=3):
         if abs(measured[above] - target) < abs(measured[code] - target):
             code = above
     return code, measured
+
+
+def _nearest(measured, target):
+    return min(measured, key=lambda code: abs(math.log(measured[code] / target)))
+
+
+def walk(measure, target, start=4, step=0.05, limit=3, codes=8):
+    """Code whose gain is nearest the target, predicted from the gain at start and the step a code.
+
+    Each further measurement is at the code that the gains so far predict, until a prediction repeats
+    a code or limit measurements have been made. With two codes measured, their own step replaces
+    the nominal one. Returns the code and every gain measured.
+    """
+    if not (isinstance(target, (int, float)) and math.isfinite(target) and target > 0):
+        raise ValueError(f"target gain {target!r} is not a positive number")
+    if not 0 < step < 1 or limit < 1 or not 0 <= start < codes:
+        raise ValueError("the walk needs a step between 0 and 1, a limit of at least 1 and a start code in range")
+    measured = {}
+
+    def take(code):
+        gain = measure(code)
+        if not isinstance(gain, (int, float)) or not math.isfinite(gain) or gain <= 0:
+            raise ValueError(f"code {code} measured {gain!r}, not a gain")
+        measured[code] = float(gain)
+
+    take(start)
+    while len(measured) < limit:
+        code = _nearest(measured, target)
+        fall = -math.log(1 - step)
+        if len(measured) >= 2:
+            low, high = min(measured), max(measured)
+            seen = math.log(measured[low] / measured[high]) / (high - low)
+            # a gain that rose with the code is noise, so the nominal step stays
+            if seen > 0.2 * fall:
+                fall = seen
+        trial = code + round(math.log(measured[code] / target) / fall)
+        trial = min(max(trial, 0), codes - 1)
+        if trial in measured:
+            break
+        take(trial)
+    return _nearest(measured, target), measured

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from pemtrix import codes
-from pemtrix.adc_dc import DC_INPUTS_LSB1, gain_from_codes
-from pemtrix.adc_startup import first_good
+from pemtrix.adc_dc import DC_INPUTS_LSB1
+from pemtrix.adc_startup import first_good, missed
 
 
 def test_ideal_code_at_mid_scale_and_ends():
@@ -97,21 +97,50 @@ def test_average_power_sign_and_value():
         codes.average_power(time, current, 1.2, 0, 2e-6)
 
 
-def test_gain_from_codes_scales_and_keeps_sign():
-    assert gain_from_codes(100, 114.4) == pytest.approx(32.0)
-    assert gain_from_codes(100, 128.8) == pytest.approx(64.0)
-    assert gain_from_codes(114.4, 100) == pytest.approx(-32.0)
-    with pytest.raises(codes.MeasurementError):
-        gain_from_codes(None, 100)
+def ideal(values):
+    return [int(round(float(codes.ideal_code(value)))) for value in values]
 
 
 def test_first_good_counts_from_the_last_bad_code():
-    assert first_good([20, None, 3, 1, 0]) == 2
-    assert first_good([0, 1, 2]) == 0
-    assert first_good([0, 1, 9]) == 99
-    assert first_good([0, 1, None]) == 99
-    assert first_good([]) == 99
-    assert first_good([0, -9, 1]) == 2
+    vin = [0.1, -0.3, 0.2] * 2
+    good = ideal(vin)
+    assert first_good(good, vin) == 0
+    assert first_good([good[0] + 20, None] + good[2:], vin) == 2
+    assert first_good(good[:5] + [None], vin) == 99
+    assert first_good([], []) == 99
+    with pytest.raises(codes.MeasurementError):
+        first_good(good, vin[:-1])
+
+
+def test_first_good_catches_a_stage_2_that_starts_dead():
+    # the first two conversions keep only the stage-1 part, 5 codes off but inside the ideal limit
+    vin = [0.1, -0.3, 0.2] * 2
+    good = ideal(vin)
+    dead = [good[0] - 5, good[1] + 5] + good[2:]
+    assert first_good(dead, vin) == 2
+    late = good[:2] + [good[2] + 5] + good[3:]
+    assert first_good(late, vin) == 3
+
+
+def test_missed_counts_drdy_from_an_abort():
+    rises = [200.0, 400.0, 600.0]
+    assert missed([150.0, 350.0, 550.0], rises) == 0
+    # drdy only from the clock edge that ends each conversion
+    assert missed([200.4, 400.4, 600.4], rises) == 3
+    assert missed([150.0, None, 600.4], rises) == 2
+    with pytest.raises(codes.MeasurementError):
+        missed([150.0], rises)
+
+
+def test_startup_bench_on_waveforms_with_aborts_only():
+    period, count = 10.0, 3
+    waves = waves_for([700, 300, 600], period=period)
+    # drdy rises only just after each next clock edge, as the abort path raises it
+    time = waves["time"]
+    waves["drdy"] = np.where(((time % period) >= 0.5) & ((time % period) < 2.5) & (time >= period), 1.2, 0.0)
+    windows = [(index * period + 3, (index + 1) * period + 3) for index in range(count)]
+    found, strobes = codes.read_codes(waves, 1.2, windows, delay=0.2)
+    assert missed(strobes, [(index + 1) * period for index in range(count)]) == count
 
 
 def test_dc_inputs_spread_their_residues():
