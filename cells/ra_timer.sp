@@ -4,40 +4,43 @@ XMrstinv rst clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd
 XMrstinvp rst clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMrst x rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
+* COMMON MODE
+* A MIM from each output averages them on cm, so the timer devices see the common mode only and the
+* trip does not depend on the residue. cm is reset with the latch to lvl, one diode drop of a
+* timer-like PMOS below vdd, so the timer starts to conduct as soon as the outputs fall and the trip
+* follows |Vtp|. The reference sink takes about 1 uA.
+XCcp outp cm cap_cmim w=3.6u l=3.6u
+XCcm outm cm cap_cmim w=3.6u l=3.6u
+XMcmr cm clk lvl vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMlvd lvl lvl vdd vdd sg13_lv_pmos w=2u l=0.39u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMlvs lvl vdd vss vss sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
 * BASE SEGMENT
-* sets the untrimmed gain with four segments on
-XMbp x outp vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
-XMbm x outm vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+* Long channels, so that the timer node needs the whole integration and the start of regeneration to
+* reach the inverter's threshold
+XMb x cm vdd vdd sg13_lv_pmos w=2.4u l=0.39u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 
 * TRIM SEGMENTS
-* Thermometer segment k is on for code >= k. The widths grow with k because each added width
-* shortens the delay less than the one before, which keeps the steps near 5%. Segments 1 to 3
-* take a longer channel in place of a width below the 0.15 um minimum.
+* Thermometer segment k is on for code >= k. Minimum width, with the channel length setting each
+* segment's share, because one step of 5% is only about 20 ps of regeneration at tt.
 XMe1 s1 en1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM1p x outp s1 vdd sg13_lv_pmos w=0.15u l=0.2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XM1m x outm s1 vdd sg13_lv_pmos w=0.15u l=0.2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM1 x cm s1 vdd sg13_lv_pmos w=0.15u l=0.6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMe2 s2 en2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM2p x outp s2 vdd sg13_lv_pmos w=0.15u l=0.17u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XM2m x outm s2 vdd sg13_lv_pmos w=0.15u l=0.17u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM2 x cm s2 vdd sg13_lv_pmos w=0.15u l=0.8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMe3 s3 en3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM3p x outp s3 vdd sg13_lv_pmos w=0.15u l=0.15u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XM3m x outm s3 vdd sg13_lv_pmos w=0.15u l=0.15u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM3 x cm s3 vdd sg13_lv_pmos w=0.15u l=0.8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMe4 s4 en4 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM4p x outp s4 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XM4m x outm s4 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM4 x cm s4 vdd sg13_lv_pmos w=0.15u l=0.68u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMe5 s5 en5 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM5p x outp s5 vdd sg13_lv_pmos w=0.17u l=0.13u ng=1 ad=0.0578p as=0.0578p pd=1.02u ps=1.02u
-XM5m x outm s5 vdd sg13_lv_pmos w=0.17u l=0.13u ng=1 ad=0.0578p as=0.0578p pd=1.02u ps=1.02u
+XM5 x cm s5 vdd sg13_lv_pmos w=0.15u l=0.6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMe6 s6 en6 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM6p x outp s6 vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
-XM6m x outm s6 vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+XM6 x cm s6 vdd sg13_lv_pmos w=0.15u l=0.52u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMe7 s7 en7 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM7p x outp s7 vdd sg13_lv_pmos w=0.22u l=0.13u ng=1 ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
-XM7m x outm s7 vdd sg13_lv_pmos w=0.22u l=0.13u ng=1 ad=0.0748p as=0.0748p pd=1.12u ps=1.12u
+XM7 x cm s7 vdd sg13_lv_pmos w=0.15u l=0.47u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * NODE CAPACITANCE
-* sets the untrimmed gain near 32 against the junctions of all sixteen timer devices
-XCx x vss cap_cmim w=1.5u l=1.5u
+* sets the untrimmed gain
+XCx x vss cap_cmim w=11u l=11u
 
 * OUTPUT
 * High threshold, weak long NMOS: the later trip raises the timer's share of the gain and
@@ -93,4 +96,5 @@ XMd7p3 en7 trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd
 * WIRE LOADS
 * 15 um of Metal2 across the segments
 cw_x x vss 1.5f
+cw_cm cm vss 1.5f
 .ends

@@ -1,3 +1,25 @@
+* SWITCH GATE BOOST
+* One a side, for the NMOS switches of both DACs. The gate sits one boosted supply above the latch
+* output while pass is high, so the switch keeps its drive where the held common mode falls to
+* 0.5 V at ss_cold.
+.subckt s2_boost se seb in gate vdd vss
+* 290 fF against about 35 fF on the gate
+XCb bt bb cap_cmim w=14u l=14u
+XM1 bt gate vdd bt sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XM3 bb gate in vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM5 gate gx bt bt sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM6 gx se vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+* gx only falls to bb, so no gate sees more than vdd
+XM8 gx se bb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+* discharge, cascoded so that neither device sees the boosted gate
+XM7 gate vdd nd vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.2p pd=2.68u ps=1.6u
+XM10 nd seb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.2p as=0.34p pd=1.6u ps=2.68u
+XM2 bb seb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* bottom plate of the boost MIM and 10 um of Metal2
+cw_bb bb vss 4f
+cw_bt bt vss 1f
+.ends
+
 .subckt s2_sample inp inm clk amp done stop stop_b closed outp_a outm_a outp_b outm_b vdd vss
 * STOP
 * done reaches the latch tail through this one gate
@@ -45,7 +67,7 @@ XMbp2 open_b open vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p p
 
 * SWITCH DRIVER
 * pass = amp & !open. closed follows pass_b, so stop is released and valid enabled only after
-* both halves of every switch are off.
+* the boosted switch gates have been discharged.
 XMpn1 pass amp_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMpn2 pass open vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMpp1 pp1 amp_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.816p as=0.816p pd=6.16u ps=6.16u
@@ -70,18 +92,15 @@ XMeqa outp_a pre_b outm_a vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p
 XMeqb outp_b pre_b outm_b vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * SWITCHES
-* CMOS pairs, about 1.7 kohm at tt from 0.4 to 1.2 V into 285 fF of DAC top plate. They sit at the
-* DACs with the top plate on the shared middle drain, so a top plate sees one drain strip of each
-* device and a short stub. The DAC top plates are precharged through them and the latch reset
-* while amp is high and clk_ra low.
-XMpan outp_a pass inp vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u
-XMpap outp_a pass_b inp vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.408p as=0.816p pd=3.08u ps=6.16u
-XMman outm_a pass inm vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u
-XMmap outm_a pass_b inm vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.408p as=0.816p pd=3.08u ps=6.16u
-XMpbn outp_b pass inp vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u
-XMpbp outp_b pass_b inp vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.408p as=0.816p pd=3.08u ps=6.16u
-XMmbn outm_b pass inm vss sg13_lv_nmos w=1.2u l=0.13u ng=2 ad=0.204p as=0.408p pd=1.88u ps=3.76u
-XMmbp outm_b pass_b inm vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 ad=0.408p as=0.816p pd=3.08u ps=6.16u
+* Boosted NMOS devices, about 250 ohm at tt and under 400 ohm at ss_cold into 285 fF of DAC top
+* plate, so the DACs follow the latch during regeneration. They sit at the DACs with the top plate on
+* the shared middle drain, so a top plate sees one drain strip and a short stub.
+Xboostp pass pass_b inp gate_p vdd vss s2_boost
+Xboostm pass pass_b inm gate_m vdd vss s2_boost
+XMpan outp_a gate_p inp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMman outm_a gate_m inm vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMpbn outp_b gate_p inp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+XMmbn outm_b gate_m inm vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 
 * WIRE LOADS
 * 40 um of Metal3 from the core to the switches at each DAC, two runs on each latch output
@@ -92,8 +111,10 @@ cw_outp_a outp_a vss 1f
 cw_outm_a outm_a vss 1f
 cw_outp_b outp_b vss 1f
 cw_outm_b outm_b vss 1f
-* 80 um of Metal2 from the driver to both switch pairs and equalizers
+* 80 um of Metal2 from the driver to both boosts and equalizers, and from each boost to its two switches
 cw_pass pass vss 8f
 cw_pass_b pass_b vss 8f
 cw_pre_b pre_b vss 8f
+cw_gate_p gate_p vss 8f
+cw_gate_m gate_m vss 8f
 .ends

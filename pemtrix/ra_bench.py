@@ -157,12 +157,16 @@ def deck(codes, residues, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_R
         t0 = START + k * PERIOD
         fire = t0 + clk_rise
         lines += [
-            f".meas tran held_{k} find par('v(outp_a)-v(outm_a)') at={t0 + HOLD_READ:.6g}",
-            f".meas tran heldb_{k} find par('v(outp_b)-v(outm_b)') at={t0 + HOLD_READ:.6g}",
+            f".meas tran held_p_{k} find v(outp_a) at={t0 + HOLD_READ:.6g}",
+            f".meas tran held_m_{k} find v(outm_a) at={t0 + HOLD_READ:.6g}",
+            f".meas tran heldb_p_{k} find v(outp_b) at={t0 + HOLD_READ:.6g}",
+            f".meas tran heldb_m_{k} find v(outm_b) at={t0 + HOLD_READ:.6g}",
             f".meas tran tdone_{k} when v(done)={half:g} rise=1 td={fire:.6g}",
-            f".meas tran trip_{k} find par('v(xcore.outp)-v(xcore.outm)') when v(done)={half:g} rise=1 td={fire:.6g}",
+            f".meas tran trip_p_{k} find v(xcore.outp) when v(done)={half:g} rise=1 td={fire:.6g}",
+            f".meas tran trip_m_{k} find v(xcore.outm) when v(done)={half:g} rise=1 td={fire:.6g}",
             f".meas tran topen_{k} when v(xcore.closed)={half:g} fall=1 td={fire:.6g}",
-            f".meas tran frozen_{k} find par('v(xcore.outp)-v(xcore.outm)') when v(xcore.xsample.pass)={0.9 * vdd:g} fall=1 td={fire:.6g}",
+            f".meas tran frozen_p_{k} find v(xcore.outp) when v(xcore.xsample.pass)={0.9 * vdd:g} fall=1 td={fire:.6g}",
+            f".meas tran frozen_m_{k} find v(xcore.outm) when v(xcore.xsample.pass)={0.9 * vdd:g} fall=1 td={fire:.6g}",
             f".meas tran tvalid_{k} when v(valid)={half:g} rise=1 td={fire:.6g}",
             f".meas tran dec_{k} find v(dec) at={t0 + HOLD_READ:.6g}",
         ]
@@ -177,12 +181,17 @@ def deck(codes, residues, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_R
 
 
 def conversions(found, count, vdd, clk_rise=CLK_RISE):
-    """Per-conversion figures from the printed values, with times from clk_ra rising."""
+    """Per-conversion figures from the printed values, with times from clk_ra rising.
+
+    Differences are taken here and not in the deck, because ngspice allows only 99 par() calls a deck.
+    """
+    names = ("held_p", "held_m", "heldb_p", "heldb_m", "tdone", "trip_p", "trip_m", "topen", "frozen_p", "frozen_m",
+             "tvalid", "dec")
     out = []
     for k in range(count):
-        held, heldb, tdone, trip, topen, frozen, tvalid, dec = ngspice.require(
-            found, [f"{name}_{k}" for name in ("held", "heldb", "tdone", "trip", "topen", "frozen", "tvalid", "dec")],
-            f"conversion {k}")
+        (held_p, held_m, heldb_p, heldb_m, tdone, trip_p, trip_m, topen, frozen_p, frozen_m, tvalid,
+         dec) = ngspice.require(found, [f"{name}_{k}" for name in names], f"conversion {k}")
+        held, heldb, trip, frozen = held_p - held_m, heldb_p - heldb_m, trip_p - trip_m, frozen_p - frozen_m
         fire = START + k * PERIOD + clk_rise
         if not fire < tdone < topen < tvalid < START + k * PERIOD + AMP_FALL:
             raise ngspice.SimulationError(

@@ -5,18 +5,23 @@ import sys
 from pemtrix import ngspice, ra_bench, residue, trim
 
 LSB1 = ra_bench.LSB1
-
-# Residues in LSB1. Each code gets two conversions at plus and minus 0.46 LSB1, whose slope equals
-# the least-squares slope over the five-point grid from -0.5 to +0.5 LSB1 for a curve with a cubic
-# bow (0.46 squared is that grid's ratio of fourth to second moments). The trimmed code then gets
-# the grid itself for the gain and linearity, and the over-range for monotonicity.
-CODE_POINTS = [-0.46, 0.46]
-SWEEP_POINTS = [0.0, 0.25, -0.25, 0.5, -0.5, 0.625, -0.625, 0.75, -0.75]
 SPAN = 0.5
+
+# Residues in LSB1. Every code gets the five-point span grid, so each code's gain is a
+# least-squares slope over the span and never a two-point slope. The trimmed code then adds the
+# small residues and the over-range, giving the printed law its thirteen points.
+CODE_POINTS = [-0.5, 0.25, 0.0, -0.25, 0.5]
+SWEEP_POINTS = [0.03125, -0.03125, 0.125, -0.125, 0.625, -0.625, 0.75, -0.75]
+
+
+def held_name(point):
+    """Figure name of the held residue at a residue given in LSB1, in steps of 1/32 LSB1."""
+    steps = round(point * 32)
+    return f"held_mv_{'m' if steps < 0 else 'p' if steps > 0 else ''}{abs(steps)}"
 
 
 def measure_codes(corner, temp=None, tag=""):
-    """Gain at all eight codes from one deck, and the conversions behind each."""
+    """Span gain at all eight codes from one deck, and the conversions behind each."""
     codes = [code for code in range(8) for _ in CODE_POINTS]
     residues = [p * LSB1 for _ in range(8) for p in CODE_POINTS]
     conversions = ra_bench.run(codes, residues, f"codes{tag}", corner["vdd"], corner["vref"], corner["vicm"], temp,
@@ -35,24 +40,25 @@ def figures(corner):
 
     sweep = ra_bench.run(code, [p * LSB1 for p in SWEEP_POINTS], "sweep",
                          corner["vdd"], corner["vref"], corner["vicm"], precharge=corner["precharge"])
-    points = [p * LSB1 for p in CODE_POINTS + SWEEP_POINTS]
-    conversions = runs[code] + sweep
+    grid = sorted(zip(CODE_POINTS + SWEEP_POINTS, runs[code] + sweep), key=lambda pair: pair[0])
+    points = [p * LSB1 for p, _ in grid]
+    conversions = [c for _, c in grid]
     held = [c["held"] for c in conversions]
-    grid = [(p * LSB1, c) for p, c in zip(SWEEP_POINTS, sweep) if abs(p) <= SPAN]
-    grid_x = [x for x, _ in grid]
     span_x, span_held = residue.window(points, held, SPAN * LSB1)
+    _, span_trip = residue.window(points, [c["trip"] for c in conversions], SPAN * LSB1)
+    _, span_frozen = residue.window(points, [c["frozen"] for c in conversions], SPAN * LSB1)
 
     steps = residue.steps_pct([gains[k] for k in range(8)])
     wrong_sign = sum(1 for x, c in zip(points, conversions) if abs(x) >= 0.25 * LSB1 and c["dec"] != (x > 0))
     found = {
-        "gain": residue.slope(grid_x, [c["held"] for _, c in grid]),
+        "gain": residue.slope(span_x, span_held),
         "gain_untrimmed": gains[4],
     }
     found.update({f"gain_code{k}": gains[k] for k in range(8)})
     found.update({
         "trim_code": code,
-        "gain_trip": residue.slope(grid_x, [c["trip"] for _, c in grid]),
-        "gain_hold": residue.slope(grid_x, [c["frozen"] for _, c in grid]),
+        "gain_trip": residue.slope(span_x, span_trip),
+        "gain_hold": residue.slope(span_x, span_frozen),
         "linearity_lsb2": residue.deviation(span_x, span_held) / ra_bench.LSB2,
         "monotonic": residue.monotonic(points, held),
         "trim_step_max_pct": max(steps),
@@ -61,6 +67,7 @@ def figures(corner):
         "t_done_ns": max(c["t_done"] for c in conversions) * 1e9,
         "t_valid_ns": max(c["t_valid"] for c in conversions) * 1e9,
     })
+    found.update({held_name(p): c["held"] * 1e3 for p, c in grid})
     return found
 
 

@@ -104,8 +104,8 @@ def _printed(count, drop=None, **changes):
     lines = []
     for k in range(count):
         t0 = ra_bench.START + k * ra_bench.PERIOD + ra_bench.CLK_RISE
-        row = {"held": 0.1, "heldb": 0.1, "tdone": t0 + 3e-9, "trip": 0.11, "topen": t0 + 5e-9,
-               "frozen": 0.1, "tvalid": t0 + 5.5e-9, "dec": 1.2}
+        row = {"held_p": 0.7, "held_m": 0.6, "heldb_p": 0.7, "heldb_m": 0.6, "tdone": t0 + 3e-9, "trip_p": 0.71,
+               "trip_m": 0.6, "topen": t0 + 5e-9, "frozen_p": 0.7, "frozen_m": 0.6, "tvalid": t0 + 5.5e-9, "dec": 1.2}
         row.update(changes)
         for name, value in row.items():
             if f"{name}_{k}" != drop:
@@ -122,11 +122,11 @@ def test_conversions_read_back():
 
 def test_a_missing_measure_raises():
     with pytest.raises(ngspice.SimulationError):
-        ra_bench.conversions(ngspice.values(_printed(2, drop="held_1")), 2, 1.2)
+        ra_bench.conversions(ngspice.values(_printed(2, drop="held_p_1")), 2, 1.2)
 
 
 def test_garbled_output_raises():
-    text = _printed(1).replace("held_0            =  1.000000e-01", "held_0 = nan")
+    text = _printed(1).replace("held_p_0            =  7.000000e-01", "held_p_0 = nan")
     with pytest.raises(ngspice.SimulationError):
         ra_bench.conversions(ngspice.values(text), 1, 1.2)
     with pytest.raises(ngspice.SimulationError):
@@ -207,3 +207,41 @@ def test_the_clock_rises_one_precharge_after_amp(tmp_path, monkeypatch):
     rise = ra_bench.START + ra_bench.AMP_RISE + 2.9e-9
     assert _level(pwl, rise - 0.05e-9) == pytest.approx(0.0)
     assert _level(pwl, rise + 0.2e-9) == pytest.approx(1.2)
+
+
+# SPAN GAIN IN RA_GAIN
+def test_every_code_gain_is_a_span_fit_over_five_points():
+    from pemtrix import ra_gain
+
+    inside = [p for p in ra_gain.CODE_POINTS if abs(p) <= ra_gain.SPAN]
+    assert len(set(inside)) >= 5
+    assert min(inside) == -ra_gain.SPAN and max(inside) == ra_gain.SPAN
+
+
+def test_the_printed_law_has_thirteen_points_with_the_small_residues():
+    from pemtrix import ra_gain
+
+    grid = set(ra_gain.CODE_POINTS + ra_gain.SWEEP_POINTS)
+    assert len(grid) >= 13
+    assert {0.0, 1 / 32, -1 / 32, 1 / 8, -1 / 8, 0.75, -0.75} <= grid
+    assert len({ra_gain.held_name(p) for p in grid}) == len(grid)
+
+
+def test_a_bowed_law_reads_its_span_slope_not_its_two_point_slope(monkeypatch):
+    from pemtrix import ra_gain
+
+    # A fifth-order bow, whose slope through plus and minus 0.46 LSB1 is 12% above the span fit.
+    def bowed(x):
+        u = x / LSB1
+        return LSB1 * (40.0 * u - 400.0 * u ** 5)
+
+    def fake_run(codes, residues, name, vdd, vref, vicm, temp=None, precharge=None):
+        return [{"held": bowed(x)} for x in residues]
+
+    monkeypatch.setattr(ra_bench, "run", fake_run)
+    gains, _ = ra_gain.measure_codes({"vdd": 1.2, "vref": 0.9, "vicm": 0.45, "precharge": 2e-9})
+    span = [p * LSB1 for p in ra_gain.CODE_POINTS]
+    expected = residue.slope(span, [bowed(x) for x in span])
+    two_point = (bowed(0.46 * LSB1) - bowed(-0.46 * LSB1)) / (0.92 * LSB1)
+    assert abs(two_point / expected - 1) > 0.1
+    assert gains[4] == pytest.approx(expected, rel=1e-9)
