@@ -74,7 +74,7 @@ xcomp_i outp_a outm_a outp_b outm_b lo comp_ip comp_im comp_iv vdd 0 s2_interp
 .meas tran held_mv find par('1000*(v(outp_a)-v(outm_a))') at=61n
 .meas tran held_b_mv find par('1000*(v(outp_b)-v(outm_b))') at=61n
 .meas tran gain param='held_mv/1000/residue'
-.meas tran t_done trig v(clk_ra) val={vdd/2} rise=8 targ v(done) val={vdd/2} rise=8
+.meas tran t_done trig v(clk_ra) val={vdd/2} rise=8 targ v(done) val={vdd/2} rise=1 td=49n
 .meas tran t_valid trig v(clk_ra) val={vdd/2} rise=8 targ v(valid) val={vdd/2} rise=8
 .meas tran t_open trig v(clk_ra) val={vdd/2} rise=8 targ v(xcore.closed) val={vdd/2} fall=1 td=49n
 .meas tran t_done_ns param='t_done*1e9'

@@ -30,13 +30,13 @@ XM2 x cm s2 vdd sg13_lv_pmos w=0.15u l=0.8u ng=1 ad=0.051p as=0.051p pd=0.98u ps
 XMe3 s3 en3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XM3 x cm s3 vdd sg13_lv_pmos w=0.15u l=0.8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMe4 s4 en4 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM4 x cm s4 vdd sg13_lv_pmos w=0.15u l=0.68u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM4 x cm s4 vdd sg13_lv_pmos w=0.15u l=0.75u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMe5 s5 en5 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM5 x cm s5 vdd sg13_lv_pmos w=0.15u l=0.6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM5 x cm s5 vdd sg13_lv_pmos w=0.15u l=0.74u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMe6 s6 en6 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM6 x cm s6 vdd sg13_lv_pmos w=0.15u l=0.52u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM6 x cm s6 vdd sg13_lv_pmos w=0.15u l=0.74u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMe7 s7 en7 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM7 x cm s7 vdd sg13_lv_pmos w=0.15u l=0.47u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XM7 x cm s7 vdd sg13_lv_pmos w=0.15u l=0.76u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * NODE CAPACITANCE
 * sets the untrimmed gain
