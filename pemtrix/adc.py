@@ -17,6 +17,12 @@ SOURCE_OHMS = 50
 REFERENCE_OHMS = 5
 POWER_UP = 10e-9
 EDGE = 100e-12
+
+# NUMERICS
+# Every whole-converter run adds these to the sign-off's own (gear, reltol 1e-4). Looser tolerances
+# stopped with "timestep too small" or moved codes, see the note on whole-circuit cost.
+OPTIONS = "klu cshunt=1e-16"
+MAX_STEP = 2e-9
 PORTS = ("vinp vinn vref clk rst_n trim0 trim1 trim2 " + " ".join(f"dout{bit}" for bit in range(10))
          + " drdy vdd vddd vss")
 
@@ -133,14 +139,14 @@ def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_fro
         "cload_drdy drdy 0 10f",
         extra,
         "",
-        ".options klu cshunt=1e-16",
+        f".options {OPTIONS}",
         ".save v(drdy) " + " ".join(f"v(dout{bit})" for bit in range(10)) + " v(clk) i(vsup) i(vlogic) i(vref_src)",
-        f".tran 0.2n {stop:.6e} 0 2n uic",
+        f".tran 0.2n {stop:.6e} 0 {MAX_STEP:.3g} uic",
         ".control",
         "run",
         "wrdata waves.txt v(drdy) " + " ".join(f"v(dout{bit})" for bit in range(10))
         + " v(clk) i(vsup) i(vlogic) i(vref_src)",
-        "rusage",
+        "rusage all",
         ".endc",
         ".end",
     ]

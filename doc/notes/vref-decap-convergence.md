@@ -31,3 +31,30 @@ So the failure needs the 50 ohm board source and the 4.3 pF of gate capacitance 
 With the 5 ohm board source, `adc_dc` at tt, mismatch sample 2, stopped the same way at 262.4 ns, at the first decision of the second trim conversion. Cut to 270 ns, that deck ran through with any one of these changes: no VREF decoupling, cshunt of 1 fF instead of 0.1 fF, or input and reset edges of 1 ns instead of 0.1 ns. A change that small moving the failure shows that the step control is on a knife edge somewhere near vref, not that any of these is the cure. We have not found the element.
 
 The next step is in the benches rather than the circuit: a run that stops with "timestep too small" is repeated once with cshunt of 1 fF, and the figure says that it came from the repeat. Until then, every whole-circuit row that such a stop leaves without a figure stands in `signoff/pending` with the run that stopped.
+
+## Pins, series resistance and looser tolerances
+
+We tried the two changes that the 100 ns deck pointed at: a realistic bench pin (100 fF for an 80 um pad, with and without the kit's ESD diodes `diodevdd_2kv` and `diodevss_2kv`), and a series resistance for the decoupling (each of the seven gates fed through 70 ohm of `rsil`, 10 ohm for the bank; also seven `cap_cmim` of 612 fF behind the same resistors). Every run is a plain deck written by `pemtrix/adc.py` (schematic, one thread, gear, KLU, cshunt 0.1 fF), cut or edited as listed.
+
+| Deck | Settings | Change | Result |
+|---|---|---|---|
+| 100 ns, inputs +12.3 and +60 mV, tt | reltol 3e-4 | none | runs through (the stop at 95.2 ns did not come back) |
+| same | reltol 3e-4 | ideal 4.3 pF | runs through |
+| same | reltol 1e-3 | none | runs through |
+| 270 ns, trim inputs 5.05 and 5.95 LSB1, tt, sample 2 | reltol 1e-4 | none | runs through (the stop at 262.4 ns did not come back) |
+| three conversions of `adc_demo`, tt | reltol 3e-4 | none | stops at 279.5 ns on vref, in the second conversion |
+| 20 ns, +12.3 and +60 mV, tt | reltol 1e-3 | pads with ESD diodes on every input | stops at 5.26 ns on vref |
+| same | reltol 1e-3 | and no ESD diodes on vref | runs through |
+| same | reltol 1e-3 | and ideal decoupling, or `rsil` in series | runs through |
+| three conversions of `adc_demo`, tt | reltol 1e-3, trtol 15 | pads with ESD, `rsil` in series | stops at 75.3 ns on vref |
+| same, cut to 80 ns | reltol 1e-3, trtol 15 | and no ESD diodes on vref | runs through |
+| 11 decks of two or three conversions, tt, ss_cold and ff_hot, no seed and seeds 1 to 3 | reltol 1e-3, trtol 15 | pads of 100 fF, `rsil` in series | every one stops: ten on vref (eight in the supply ramp, 3.2 to 6.2 ns, and at 63.7 and 284.0 ns), and the demo at tt at 279.7 ns on the stage-1 switch driver (`sb`), after a first code of 103 instead of 174 |
+| 20 ns, trim inputs, tt, sample 2 | reltol 1e-3, trtol 15 | pads of 100 fF, MIM behind `rsil` | stops at 5.57 ns on `rst_n` |
+| same | reltol 1e-4 | pads of 100 fF, MOS behind `rsil` | runs through |
+| three conversions of `adc_demo`, tt | reltol 1e-4 | pads of 100 fF, MOS behind `rsil` | runs through, codes 174, 513 and 767 as before, 522 s |
+
+The ESD diodes put their series resistance (about 8 ohm) in front of some 30 fF, a node of a quarter picosecond, and on vref that stopped the run. With 100 fF pads alone, reltol 1e-3 stopped nearly every deck in the supply ramp, on vref and once on `rst_n`, whichever decoupling we used, while the same decks without pads had got through the ramp. So at reltol 1e-3 the ramp is where the step control fails, and the decoupling is not the only element involved.
+
+We have still not found the element. None of these changes was shown to remove a stop at the benches' settings (the two stops that this note recorded earlier did not come back in the present netlist), so the decoupling and the bench pins stay as they were and the benches keep reltol 1e-4.
+
+The 20 ns deck at reltol 1e-3 with 100 fF pads (tt, sample 2, trim inputs 5.05 and 5.95 LSB1) stops at 3.4 ns in 20 s of CPU. It is the quickest way we have to reproduce the failure, and the next runs should trace the Newton iterations there node by node. The retry with cshunt of 1 fF has not been written into the benches.

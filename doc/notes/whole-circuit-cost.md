@@ -15,3 +15,18 @@ The sequencer was then rebuilt with latch tokens and latch outputs (1686 MOS, do
 Looser tolerances did not hold up. trtol 20 cut the points by 43%, and reltol 1e-3 or 3e-4 cut them further, but each of those runs stopped with "timestep too small" somewhere in the first two conversions. The trapezoidal method ran one deck through 2.5 conversions and stopped in another. The benches keep the kit's gear integration and default truncation tolerance, with KLU and 0.1 fF from every node to ground (cshunt).
 
 The sign-off run needs about 200 whole-circuit conversions (ten `adc_dc` runs of fourteen, the ramp with its trim, the speed and start-up runs), about 9.5 CPU-hours at 170 s a conversion. On eight cores that is over an hour of CI, against the 30 minutes that CI aims at.
+
+## Where the time goes
+
+Three conversions of `adc_demo` at tt (`signoff sim signoff/pemtrix.toml adc_demo --corner tt`, schematic) took 547 s of CPU, 182 s a conversion with the power-up shared among them, and gave codes 174, 513 and 767. The deck now ends with `rusage all`, so every log splits the time. On the first 100 ns (power-up and the first conversion's stage 1, inputs +12.3 and +60 mV, tt, schematic) the split was:
+
+| Settings | CPU | Device load | Factor | Solve | Time points | Rejected | Iterations |
+|---|---|---|---|---|---|---|---|
+| reltol 1e-4 (the benches') | 103 s | 95.5 s | 4.0 s | 1.1 s | 1434 | 429 | 7321 |
+| reltol 1e-3 | 72 s | 66.7 s | 3.0 s | 0.8 s | 771 | 214 | 5340 |
+| reltol 1e-4, abstol 1e-10, vntol 1e-5 | 143 s | | | | 2355 | | 9503 |
+
+A Newton iteration costs about 13 ms, nearly all of it in the PSP devices, and an accepted point takes seven to ten iterations. The power-up and the idle part of each period are cheap: about 110 of the 1005 accepted points fall in the first 60 ns, and the conversion then takes about 25 points a nanosecond at reltol 1e-4 (10 at 1e-3). A shorter power-up or a longer maximum step would therefore save little.
+
+Looser tolerances did not hold up. At reltol 3e-4 the present demo deck stopped on vref at 279.5 ns, in the second conversion, after 183 s and a first code of 174. At reltol 1e-3 with trtol 15 the first code of the demo deck came out 103 instead of 174 before the run stopped, and ten of eleven decks with pads on the pins stopped on vref (see the note on time-step failures on vref). A looser abstol and vntol cost more points, not fewer.
+
