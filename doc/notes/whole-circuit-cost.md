@@ -30,3 +30,4 @@ A Newton iteration costs about 13 ms, nearly all of it in the PSP devices, and a
 
 Looser tolerances did not hold up. At reltol 3e-4 the present demo deck stopped on vref at 279.5 ns, in the second conversion, after 183 s and a first code of 174. At reltol 1e-3 with trtol 15 the first code of the demo deck came out 103 instead of 174 before the run stopped, and ten of eleven decks with pads on the pins stopped on vref (see the note on time-step failures on vref). A looser abstol and vntol cost more points, not fewer.
 
+The one setting that held on the demo deck is trtol 15 at reltol 1e-4: three conversions at tt ran through in 409 s (136 s a conversion, 6963 time points, 32445 iterations) with the same codes, 174, 513 and 767. That is a single deck at one corner, so the benches do not use it yet. It needs the decks of the note on vref at ss_cold and ff_hot and with mismatch samples first, and even then a conversion would cost over four times the budget of 30 s.
