@@ -9,12 +9,12 @@ from .trim import walk
 # Residues spread over both signs and the stage-2 quarters; the second and fifth lie within 0.05 LSB1 of a transition
 DC_INPUTS_LSB1 = (-27.93, -19.04, -10.62, -3.19, 2.03, 9.71, 17.44, 26.88)
 
-# The eight inputs run as two processes side by side, and power is taken over all but the first period of each
-PROCESSES = 2
+# The eight inputs run as four processes side by side, and power is taken over all but the first period of each
+PROCESSES = 4
 
 UNTRIMMED = 4
 TRIM_STEP = 0.05  # designed gain step a code
-TRIM_RUNS = 3
+TRIM_RUNS = 2
 
 
 class Trim:

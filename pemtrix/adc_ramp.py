@@ -11,7 +11,7 @@ from .ngspice import SimulationError, report, run_bench
 # 2.019 LSB1 a conversion, so successive residues differ
 RAMP_LSB1 = (-31.3, 31.3)
 CONVERSIONS = 32
-PROCESSES = 4
+PROCESSES = 8
 
 
 def main():
