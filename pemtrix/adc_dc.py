@@ -13,7 +13,7 @@ DC_INPUTS_LSB1 = (-27.93, -19.04, -10.62, -3.19, 2.03, 9.71, 17.44, 26.88)
 PROCESSES = 4
 
 UNTRIMMED = 4
-TRIM_STEP = 0.05  # designed gain step a code
+TRIM_STEP = 0.04  # designed gain step a code
 TRIM_RUNS = 2
 
 
