@@ -113,3 +113,63 @@ Second review
      - serious
      - After the switches open, ``stop`` is released and the latch regenerates fully. ``ra_decision`` raises ``valid`` only at logic levels, and in amplifier mode not before the switches are open.
      - ``ra_core_tran`` prints ``valid_after_open_ns`` (0.04 ns at tt, 0.44 ns at ff_hot), and every whole-circuit bench registers the sign this way.
+
+Review of the first landed design
+---------------------------------
+
+The first landed design (whole converter at typical, schematic) was reviewed by reading the block netlists, the sequencer, the benches and the notes, by a whole-circuit run at tt with internal nodes saved, and by runs of the latch alone at three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The residue amplifier held a comparator's output: -327 mV for a residue of +1.5 mV at tt, gain about 220 near zero. The 1.7 kohm stage-2 switches let the latch's own nodes saturate before the DACs followed, and the dynamic-OR timer fired at the same swing for every residue.
+     - fatal
+     - Boosted NMOS stage-2 switches whose gates track the latch outputs about 1 V above them, and a timer that senses the outputs' common mode through a capacitive average. At tt the law is a line (0.93 LSB2 over plus or minus 0.5 LSB1). The timer delay does not yet track the regeneration speed over corners, so ss_cold and ff_hot still miss.
+     - ``ra_gain`` prints the held residue on 13 points from -0.75 to +0.75 LSB1 (``held_mv_*``). Project rows residue_linearity and residue_monotonic hold it at every corner; the corners that miss stand in ``signoff/pending``.
+   * - 14
+     - ``pre_b = NAND(amp, !clk_ra)`` turned the DAC equalizers on after the hold, because ``clk_ra`` falls while ``amp`` is still high, and cleared the held residue before stage 2 read it. This was the stuck stage-2 result.
+     - fatal
+     - The equalizers take ``pass`` in place of ``amp``, so they act only while the switches are closed before the amplifying fire. ``ra_bench`` lowers ``clk_ra`` before ``amp``, as the converter does.
+     - The whole-circuit benches at tt (``adc_ramp``, ``adc_dc``). The comparison of the held residue inside a conversion with ``ra_gain`` is not built yet (``held_residue_check`` in ``signoff/pending``).
+   * - 15
+     - The trim searches and ``ra_temp`` took a two-point slope through plus and minus 0.46 LSB1, which read near 32 where the span slope read 35.2.
+     - serious
+     - Every gain figure and trim decision is a least-squares slope over five points in plus or minus 0.5 LSB1.
+     - pytest: a bowed law whose two-point slope is 12% above its span slope reads the span slope.
+   * - 16
+     - The trim by conversions took two inputs 0.05 LSB1 inside one stage-1 bin. A latch offset of 0.18 LSB1 moved one of them into the next bin and the search walked away from 32.
+     - serious
+     - The trim converts the eight DC inputs at each code it tries and fits the stage-2 part of each code against its residue, with the stage-1 sum of each conversion read from the DAC controls. The fit needs no knowledge of the offset or of the bin. The first try is the middle code and the second the code that its gain predicts.
+     - pytest: converters with a latch offset of -0.2, 0.2 and 0.45 LSB1 and gains of 16, 28, 32 and 36, and walks from gains of 28 and 36 that must go the right way.
+   * - 17
+     - At ss_cold the held common mode of about 0.5 V left both devices of each CMOS stage-2 switch near threshold.
+     - serious
+     - The switches are boosted NMOS devices whose gate-source voltage stays near vdd whatever the common mode.
+     - ``ra_gain`` at ss_cold. ``stage2_tran`` still uses a stand-in of the old CMOS switch and has not been rerun through the real one.
+   * - 18
+     - The abort path raises ``drdy`` on every clock edge, so ``missed_drdy`` could not fail, and one untrimmed input with an 8 LSB limit let a dead stage 2 pass.
+     - serious
+     - Only a ``drdy`` before the next rising clock edge counts. Three inputs in different bins, each code judged against its ideal code (8 LSB) and against the settled code of the same input (2 LSB). The bench converts at the middle trim code, not a trimmed one, because a trim would add 8 to 16 conversions at each corner.
+     - pytest: made-up waveforms with ``drdy`` from aborts only, and a stage 2 that starts dead, each of which must fail.
+   * - 19
+     - About a third of the whole-circuit runs stopped with "timestep too small" at vref.
+     - serious
+     - Not found. Pins with the kit's ESD diodes, series resistance in the decoupling and looser tolerances were tried (doc/notes/vref-decap-convergence.md). At the benches' settings the two recorded stops did not come back in the present netlist, and reltol 3e-4 brings one back.
+     - Every whole-circuit run of the sign-off, which fails its row when it stops.
+   * - 20
+     - A conversion cost 170 s of CPU against 30 s, and the sign-off took 69 minutes on eight cores.
+     - serious for CI
+     - Not met. The cost is device evaluation, 7 to 10 Newton iterations a time point (doc/notes/whole-circuit-cost.md). The conversions were recounted instead: the trim and the DC result share the same conversions, and at most two trim runs are made.
+     - The README's table of CPU minutes per bench and CI's wall time.
+   * - 21
+     - The locked goal on the untrimmed gain named a bench figure that a run of kind models does not offer to goals.
+     - minor
+     - The lock carries it as the stretch row residue_gain_untrimmed.
+     - The sign-off table prints it at every corner.

@@ -23,6 +23,12 @@ EDGE = 100e-12
 # stopped with "timestep too small" or moved codes, see the note on whole-circuit cost.
 OPTIONS = "klu cshunt=1e-16"
 MAX_STEP = 2e-9
+
+# About one run in three stopped with "timestep too small", on vref or clk, and the element behind it
+# has not been found. Such a run is repeated from the start with the next of these settings, and the
+# bench prints how many of its runs needed a repeat. The first of them ran through a deck that had
+# stopped this way (note on time-step failures on vref).
+RETRY_OPTIONS = ("klu cshunt=1e-15", "klu cshunt=1e-16 trtol=15")
 PORTS = ("vinp vinn vref clk rst_n trim0 trim1 trim2 " + " ".join(f"dout{bit}" for bit in range(10))
          + " drdy vdd vddd vss")
 
@@ -68,6 +74,7 @@ class Result:
     sampling: list
     waves: dict
     run_seconds: float
+    retries: int = 0
 
     def cycle_times(self):
         """Time from each sampling edge to its code's strobe, or None where the code never came."""
@@ -90,7 +97,7 @@ def pwl(points, scale=1.0, offset=0.0):
     return "pwl(" + " ".join(f"{time:.6e} {offset + scale * value:.6f}" for time, value in points) + ")"
 
 
-def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_from=0):
+def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_from=0, options=OPTIONS):
     """A deck of len(vin) conversions, from every supply ramped up from zero (startup seconds) with uic.
 
     The bootstrapped and floating nodes of the converter have no operating point, so no run starts from one.
@@ -140,7 +147,7 @@ def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_fro
         "cload_drdy drdy 0 10f",
         extra,
         "",
-        f".options {OPTIONS}",
+        f".options {options}",
         ".save v(drdy) " + " ".join(f"v(dout{bit})" for bit in range(10)) + " v(clk) i(vsup) i(vlogic) i(vref_src) "
         + STAGE1_NODES,
         f".tran 0.2n {stop:.6e} 0 {MAX_STEP:.3g} uic",
@@ -166,6 +173,22 @@ def run_seconds(log):
     return float(found[-1])
 
 
+def stopped_seconds(path):
+    """CPU time of a run that stopped, where its log says it."""
+    try:
+        found = re.findall(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)", Path(path).read_text())
+    except OSError:
+        return 0.0
+    return float(found[-1]) if found else 0.0
+
+
+def stopped_on_timestep(path):
+    try:
+        return "timestep too small" in Path(path).read_text().lower()
+    except OSError:
+        return False
+
+
 def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False, startup=None, warmup=0):
     """Run len(vin) conversions and read their codes, after warmup conversions of the first input that are not read."""
     timing = timing or Timing()
@@ -173,9 +196,19 @@ def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False,
     folder = Path(folder or run_folder()) / name
     folder.mkdir(parents=True, exist_ok=True)
     played = [vin[0]] * warmup + vin
-    text, stop = deck(corner, played, trim, timing, ramp, startup, ramp_from=warmup)
-    log = run(text, folder, "conversions", minutes=60)
-    seconds = run_seconds(log)
+    seconds = 0.0
+    for retries, options in enumerate((OPTIONS, *RETRY_OPTIONS)):
+        text, stop = deck(corner, played, trim, timing, ramp, startup, ramp_from=warmup, options=options)
+        try:
+            log = run(text, folder, "conversions", minutes=60)
+        except SimulationError:
+            seconds += stopped_seconds(folder / "conversions.log")
+            if not stopped_on_timestep(folder / "conversions.log") or retries == len(RETRY_OPTIONS):
+                raise
+            (folder / f"conversions_stopped{retries}.log").write_text((folder / "conversions.log").read_text())
+            continue
+        seconds += run_seconds(log)
+        break
     table = codes.read_table(folder / "waves.txt", WAVES)
     if table["time"][-1] < stop * 0.999:
         raise SimulationError(f"{name}: the run ended at {table['time'][-1]:.3e} s, before {stop:.3e} s")
@@ -187,7 +220,7 @@ def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False,
     else:
         sampled = vin
     stage1 = codes.read_stage1(table, corner.vdd, strobes)
-    return Result(sampled, found, strobes, stage1, edges, table, seconds)
+    return Result(sampled, found, strobes, stage1, edges, table, seconds, retries)
 
 
 def convert_parts(corner, parts, trim, timing=None, folder=None, name="adc", ramp=False):

@@ -72,6 +72,7 @@ def main():
         "gain_from_codes": trim.gains[code],
         "trim_runs": len(trim.gains),
         "run_seconds": sum(result.run_seconds for runs in trim.results.values() for result in runs),
+        "retried_runs": sum(result.retries > 0 for runs in trim.results.values() for result in runs),
     }
     figures |= {f"trim_gain_code{key}": value for key, value in sorted(trim.gains.items())}
     figures |= {f"code{index}": value for index, value in enumerate(found)}

@@ -16,7 +16,8 @@ PROCESSES = 8
 
 def main():
     corner = Corner.from_environment()
-    code = Trim(corner, Timing(), name="trim").run()
+    trim = Trim(corner, Timing(), name="trim")
+    code = trim.run()
     vin = np.linspace(*RAMP_LSB1, CONVERSIONS) * codes.LSB1
     parts = [list(part) for part in np.split(vin, PROCESSES)]
     results = convert_parts(corner, parts, code, Timing(), name="ramp", ramp=True)
@@ -31,6 +32,7 @@ def main():
         "mean_error_lsb": float(np.mean(errors)),
         "trim_code": code,
         "run_seconds_longest": max(result.run_seconds for result in results),
+        "retried_runs": sum(result.retries > 0 for runs in [results, *trim.results.values()] for result in runs),
     }
     report(codes.check_finite(figures))
 

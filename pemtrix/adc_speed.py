@@ -19,6 +19,7 @@ def main():
     figures = {
         "cycle_ns": (timing.acquisition + max(cycles)) * 1e9,
         "worst_error_lsb": codes.worst_error(result.codes, result.vin),
+        "retried_runs": int(result.retries > 0),
     }
     report(codes.check_finite(figures))
 

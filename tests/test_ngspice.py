@@ -32,3 +32,44 @@ def test_run_fails_on_an_error_in_the_log(tmp_path):
 def test_run_returns_the_printed_values(tmp_path):
     deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.op\n.control\nrun\nlet half = v(b)\necho out = $&half\n.endc\n.end\n"
     assert ngspice.values(ngspice.run(deck, tmp_path, "divider"))["out"] == pytest.approx(0.75)
+
+
+def test_a_stopped_run_is_repeated_with_the_next_settings(tmp_path, monkeypatch):
+    from pemtrix import adc
+
+    tried = []
+
+    def fake_run(text, folder, name, minutes=20):
+        tried.append(next(line for line in text.splitlines() if line.startswith(".options")))
+        log = "Total elapsed time (seconds) = 5\n"
+        if len(tried) < 3:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; trouble with node \"vref\"\n" + log)
+            raise ngspice.SimulationError("ngspice exited with 1")
+        (folder / f"{name}.log").write_text(log)
+        return log
+
+    monkeypatch.setattr(adc, "run", fake_run)
+    monkeypatch.setattr(adc, "signoff_files", lambda: ("header.spice", "cells.spice"))
+    monkeypatch.setattr(adc.codes, "read_table", lambda path, names: (_ for _ in ()).throw(RuntimeError("read")))
+    corner = adc.Corner(1.2, 0.9, 0.45, 27, "tt")
+    with pytest.raises(RuntimeError, match="read"):
+        adc.convert(corner, [0.1], 4, folder=tmp_path)
+    assert tried == [f".options {adc.OPTIONS}", *[f".options {options}" for options in adc.RETRY_OPTIONS]]
+    assert (tmp_path / "adc" / "conversions_stopped0.log").exists()
+
+
+def test_a_run_that_fails_otherwise_is_not_repeated(tmp_path, monkeypatch):
+    from pemtrix import adc
+
+    tried = []
+
+    def fake_run(text, folder, name, minutes=20):
+        tried.append(name)
+        (folder / f"{name}.log").write_text("Error: unknown subckt\n")
+        raise ngspice.SimulationError("unknown subckt")
+
+    monkeypatch.setattr(adc, "run", fake_run)
+    monkeypatch.setattr(adc, "signoff_files", lambda: ("header.spice", "cells.spice"))
+    with pytest.raises(ngspice.SimulationError):
+        adc.convert(adc.Corner(1.2, 0.9, 0.45, 27, "tt"), [0.1], 4, folder=tmp_path)
+    assert len(tried) == 1
