@@ -13,6 +13,8 @@ from .ngspice import SimulationError, run, run_folder, signoff_files
 
 STDCELLS = "{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SOURCE_OHMS = 50
+# pad, ESD and package of each bench pin
+PAD_FARADS = 100e-15
 # The board's reference buffer. With 50 ohm into the on-chip decoupling ngspice stopped more often on vref
 REFERENCE_OHMS = 5
 POWER_UP = 10e-9
@@ -28,6 +30,9 @@ MAX_STEP = 2e-9
 # has not been found. Such a run is repeated from the start with the next of these settings, and the
 # bench prints how many of its runs needed a repeat. The first of them ran through a deck that had
 # stopped this way (note on time-step failures on vref).
+# Benches split their conversions into short runs, so that a repeat costs little
+WORKERS = 8
+
 RETRY_OPTIONS = ("klu cshunt=1e-15", "klu cshunt=1e-16 trtol=15")
 PORTS = ("vinp vinn vref clk rst_n trim0 trim1 trim2 " + " ".join(f"dout{bit}" for bit in range(10))
          + " drdy vdd vddd vss")
@@ -81,8 +86,20 @@ class Result:
         return [None if strobe is None else strobe - edge for strobe, edge in zip(self.strobes, self.sampling)]
 
 
+def is_slope(ramp):
+    return isinstance(ramp, float) and not isinstance(ramp, bool)
+
+
 def input_wave(vin, timing, ramp, ramp_from=0):
-    """PWL points of the differential input: steps just after each sampling edge, or a straight ramp from one."""
+    """PWL points of the differential input: steps just after each sampling edge, or a straight ramp.
+
+    ramp True runs the ramp from vin[0] at the first read sampling edge to vin[-1] at the last. A float
+    is a slope in V/s, and the input then follows it through vin[0] at that edge over the whole run.
+    """
+    if is_slope(ramp):
+        first = timing.sampling(ramp_from)
+        end = timing.sampling(len(vin)) + timing.period
+        return [(0.0, vin[0] - ramp * first), (end, vin[0] + ramp * (end - first))]
     if ramp:
         first, last = timing.sampling(ramp_from), timing.sampling(len(vin) - 1)
         return [(0.0, vin[0]), (first, vin[0]), (last, vin[-1]), (last + timing.period, vin[-1])]
@@ -140,6 +157,9 @@ def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_fro
         f"rrst rst_board rst_n {SOURCE_OHMS}",
         *[f"vtrim{bit} trim{bit}_board 0 {corner.vdd * value}" for bit, value in enumerate(trim_bits)],
         *[f"rtrim{bit} trim{bit}_board trim{bit} {SOURCE_OHMS}" for bit in range(3)],
+        "",
+        "* PINS",
+        *[f"cpad_{pin} {pin} 0 {PAD_FARADS:.3g}" for pin in ("vinp", "vinn", "vref", "clk", "rst_n", "trim0", "trim1", "trim2")],
         "",
         "* CONVERTER",
         f"xadc {PORTS.replace(' vss', ' 0')} pemtrix_adc",
@@ -215,7 +235,9 @@ def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False,
     indices = range(warmup, len(played))
     found, strobes = codes.read_codes(table, corner.vdd, [timing.window(index) for index in indices])
     edges = [timing.sampling(index) for index in indices]
-    if ramp:
+    if is_slope(ramp):
+        sampled = [vin[0] + ramp * (edge - edges[0]) for edge in edges]
+    elif ramp:
         sampled = [float(np.interp(edge, [edges[0], edges[-1]], [vin[0], vin[-1]])) for edge in edges]
     else:
         sampled = vin
@@ -224,8 +246,8 @@ def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False,
 
 
 def convert_parts(corner, parts, trim, timing=None, folder=None, name="adc", ramp=False):
-    """Several independent runs side by side, one ngspice process each."""
-    with ThreadPoolExecutor(len(parts)) as pool:
+    """Several independent runs, one ngspice process each, at most WORKERS at a time."""
+    with ThreadPoolExecutor(min(len(parts), WORKERS)) as pool:
         futures = [pool.submit(convert, corner, part, trim, timing, folder, f"{name}{index}", ramp)
                    for index, part in enumerate(parts)]
         return [future.result() for future in futures]

@@ -9,8 +9,12 @@ from .trim import walk
 # Residues spread over both signs and the stage-2 quarters; the second and fifth lie within 0.05 LSB1 of a transition
 DC_INPUTS_LSB1 = (-27.93, -19.04, -10.62, -3.19, 2.03, 9.71, 17.44, 26.88)
 
-# The eight inputs run as four processes side by side, and power is taken over all but the first period of each
-PROCESSES = 4
+# Each input is converted in a run of its own, and power is taken over that conversion's period,
+# which starts after the supplies and the bias have settled
+
+# The trim tries codes on four inputs whose residues stay spread under a latch offset of 0.3 LSB1, and converts
+# the other four only at the code it keeps
+TRIM_INPUTS = (0, 2, 4, 5)
 
 UNTRIMMED = 4
 TRIM_STEP = 0.04  # designed gain step a code
@@ -18,7 +22,7 @@ TRIM_RUNS = 2
 
 
 class Trim:
-    """The eight DC inputs converted at each code that the walk tries, each in the same netlist and mismatch sample."""
+    """DC inputs converted at each code that the walk tries, each in the same netlist and mismatch sample."""
 
     def __init__(self, corner, timing, name="dc"):
         self.corner, self.timing, self.name = corner, timing, name
@@ -26,23 +30,32 @@ class Trim:
         self.results = {}
         self.gains = {}
 
-    def measure(self, code):
-        size = len(self.vin) // PROCESSES
-        parts = [self.vin[index:index + size] for index in range(0, len(self.vin), size)]
-        results = convert_parts(self.corner, parts, code, self.timing, name=f"{self.name}_code{code}_")
-        found = [value for result in results for value in result.codes]
-        if any(value is None for value in found):
-            missing = [index for index, value in enumerate(found) if value is None]
+    def convert(self, code, indices, tag):
+        results = convert_parts(self.corner, [[self.vin[index]] for index in indices], code, self.timing,
+                                name=f"{self.name}_code{code}{tag}_")
+        missing = [index for index, result in zip(indices, results) if None in result.codes]
+        if missing:
             raise SimulationError(f"code {code}: no code for inputs {missing}")
-        stage1 = [value for result in results for value in result.stage1]
-        sampled = [value for result in results for value in result.vin]
-        self.results[code] = results
-        self.gains[code] = codes.gain_from_codes(found, sampled, stage1)
+        return dict(zip(indices, results))
+
+    def measure(self, code):
+        self.results[code] = self.convert(code, TRIM_INPUTS, "")
+        runs = list(self.results[code].values())
+        self.gains[code] = codes.gain_from_codes([r.codes[0] for r in runs], [r.vin[0] for r in runs],
+                                                 [r.stage1[0] for r in runs])
         return self.gains[code]
 
     def run(self):
         code, _ = walk(self.measure, 32.0, start=UNTRIMMED, step=TRIM_STEP, limit=TRIM_RUNS)
         return code
+
+    def all_inputs(self, code):
+        """The eight inputs at code, in order, converting those that the trim did not."""
+        done = self.results.setdefault(code, {})
+        rest = [index for index in range(len(self.vin)) if index not in done]
+        if rest:
+            done.update(self.convert(code, rest, "_rest"))
+        return [done[index] for index in range(len(self.vin))]
 
 
 def main():
@@ -50,13 +63,13 @@ def main():
     timing = Timing()
     trim = Trim(corner, timing)
     code = trim.run()
-    results = trim.results[code]
+    results = trim.all_inputs(code)
     found = [value for result in results for value in result.codes]
     sampled = [value for result in results for value in result.vin]
     power = {"i_logic": [], "i_vdd": [], "i_vref": []}
     for result in results:
         waves = result.waves
-        start, stop = timing.start + timing.period, timing.start + len(result.vin) * timing.period
+        start, stop = timing.start, timing.start + len(result.vin) * timing.period
         for name in power:
             volts = corner.vref if name == "i_vref" else corner.vdd
             power[name].append(codes.average_power(waves["time"], waves[name], volts, start, stop))
@@ -71,8 +84,8 @@ def main():
         "trim_code": code,
         "gain_from_codes": trim.gains[code],
         "trim_runs": len(trim.gains),
-        "run_seconds": sum(result.run_seconds for runs in trim.results.values() for result in runs),
-        "retried_runs": sum(result.retries > 0 for runs in trim.results.values() for result in runs),
+        "run_seconds": sum(result.run_seconds for runs in trim.results.values() for result in runs.values()),
+        "retried_runs": sum(result.retries > 0 for runs in trim.results.values() for result in runs.values()),
     }
     figures |= {f"trim_gain_code{key}": value for key, value in sorted(trim.gains.items())}
     figures |= {f"code{index}": value for index, value in enumerate(found)}

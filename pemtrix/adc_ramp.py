@@ -8,10 +8,9 @@ from .adc import Corner, Timing, convert_parts
 from .adc_dc import Trim
 from .ngspice import SimulationError, report, run_bench
 
-# 2.019 LSB1 a conversion, so successive residues differ
+# 2.019 LSB1 a conversion, so successive residues differ. Each conversion runs alone on the ramp's slope.
 RAMP_LSB1 = (-31.3, 31.3)
 CONVERSIONS = 32
-PROCESSES = 8
 
 
 def main():
@@ -19,8 +18,10 @@ def main():
     trim = Trim(corner, Timing(), name="trim")
     code = trim.run()
     vin = np.linspace(*RAMP_LSB1, CONVERSIONS) * codes.LSB1
-    parts = [list(part) for part in np.split(vin, PROCESSES)]
-    results = convert_parts(corner, parts, code, Timing(), name="ramp", ramp=True)
+    timing = Timing()
+    slope = float(vin[1] - vin[0]) / timing.period
+    parts = [[float(value)] for value in vin]
+    results = convert_parts(corner, parts, code, timing, name="ramp", ramp=slope)
     found = [value for result in results for value in result.codes]
     sampled = [value for result in results for value in result.vin]
     missing = sum(value is None for value in found)
@@ -32,7 +33,8 @@ def main():
         "mean_error_lsb": float(np.mean(errors)),
         "trim_code": code,
         "run_seconds_longest": max(result.run_seconds for result in results),
-        "retried_runs": sum(result.retries > 0 for runs in [results, *trim.results.values()] for result in runs),
+        "retried_runs": sum(result.retries > 0 for result in results)
+        + sum(result.retries > 0 for runs in trim.results.values() for result in runs.values()),
     }
     report(codes.check_finite(figures))
 

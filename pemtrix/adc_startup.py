@@ -7,7 +7,7 @@ from .adc import Corner, Timing, convert
 from .ngspice import report, run_bench
 
 RAMP = 400e-9
-AFTER_RAMP = 6
+AFTER_RAMP = 5
 NEVER = 99
 # Residues of +0.2, +0.2 and -0.15 LSB1 in three stage-1 bins far apart
 INPUTS_LSB1 = (10.7, -18.3, 3.35)

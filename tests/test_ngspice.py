@@ -73,3 +73,16 @@ def test_a_run_that_fails_otherwise_is_not_repeated(tmp_path, monkeypatch):
     with pytest.raises(ngspice.SimulationError):
         adc.convert(adc.Corner(1.2, 0.9, 0.45, 27, "tt"), [0.1], 4, folder=tmp_path)
     assert len(tried) == 1
+
+
+def test_a_ramp_slope_passes_through_the_first_sampled_value():
+    from pemtrix import adc
+
+    timing = adc.Timing()
+    slope = 1e5
+    points = adc.input_wave([0.1], timing, slope)
+    (t0, v0), (t1, v1) = points
+    edge = timing.sampling(0)
+    assert v0 + (v1 - v0) * (edge - t0) / (t1 - t0) == pytest.approx(0.1)
+    assert (v1 - v0) / (t1 - t0) == pytest.approx(slope)
+    assert adc.input_wave([0.1, 0.2], timing, True)[-1][1] == pytest.approx(0.2)

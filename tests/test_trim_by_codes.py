@@ -128,3 +128,12 @@ def test_walk_rejects_a_bad_gain_and_bad_settings():
         trim.walk(lambda code: 32.0, 32.0, step=1.5)
     with pytest.raises(ValueError):
         trim.walk(lambda code: 32.0, -1)
+
+
+@pytest.mark.parametrize("offset", [-0.3, 0.0, 0.3])
+@pytest.mark.parametrize("gain", [26.0, 32.0, 38.0])
+def test_the_four_trim_inputs_read_the_gain_within_two_steps(gain, offset):
+    from pemtrix.adc_dc import TRIM_INPUTS
+
+    inputs = [DC_INPUTS_LSB1[index] for index in TRIM_INPUTS]
+    assert measured_gain(gain, offset, inputs) == pytest.approx(gain, rel=2 * TRIM_STEP)
