@@ -58,3 +58,23 @@ The ESD diodes put their series resistance (about 8 ohm) in front of some 30 fF,
 We have still not found the element. None of these changes was shown to remove a stop at the benches' settings (the two stops that this note recorded earlier did not come back in the present netlist), so the decoupling and the bench pins stay as they were and the benches keep reltol 1e-4.
 
 The 20 ns deck at reltol 1e-3 with 100 fF pads (tt, sample 2, trim inputs 5.05 and 5.95 LSB1) stops at 3.4 ns in 20 s of CPU. It is the quickest way we have to reproduce the failure, and the next runs should trace the Newton iterations there node by node. The retry with cshunt of 1 fF has not been written into the benches.
+
+## A deck that stops at the same instant
+
+With the residue amplifier of the linear-law cut, a plain deck of two conversions at tt (inputs -1.2 and -0.2 LSB1, middle trim code, cut to 80 ns) stops at 66.822 ns, about 6.8 ns after the sampling edge, whatever we change near vref. The ramp and second DC deck stop at the same phase of a conversion (266.9, 462.3 and 466.8 ns). At that instant the settling delay of `async_clock` releases `clk_ra` for the first decision.
+
+| Change (deck cut to 80 ns, one thread) | Result |
+|---|---|
+| none | stops at 66.822 ns on vref |
+| ideal 4.3 pF in place of the MOS decoupling | stops at 66.822 ns on vref |
+| 0.1 ohm board source on vref | stops at 66.822 ns on clk |
+| stage-2 DACs on a separate ideal reference | stops at 66.822 ns on vref |
+| stage-1 array on a separate ideal reference | runs through |
+| cshunt 1 fF | runs through |
+| 100 fF on the vref and clk pins | runs through |
+
+The last step before the stop took 1313 Newton iterations, and the step fell to 2.5e-21 s, so the Newton iteration fails even where the capacitors dominate. The node that ngspice names is only where the error is largest. The stage-1 array is involved, the decoupling is not.
+
+On the full decks, 100 fF bench pins moved the stop rather than removing it: two of five decks (the demo pair and the first ramp deck) still stopped, now at 266.8 and 267.2 ns, and three ran through. cshunt of 1 fF stopped one of the ramp decks at 62.3 ns.
+
+We have not found the device. The benches now give every pin 100 fF, as a pad with its ESD has, run each conversion in a process of its own, and repeat a process that stops with cshunt of 1 fF and then with trtol 15. Each bench prints `retried_runs`, the number of its processes whose figures came from a repeat.
