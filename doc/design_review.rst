@@ -146,8 +146,8 @@ The first landed design (whole converter at typical, schematic) was reviewed by 
    * - 16
      - The trim by conversions took two inputs 0.05 LSB1 inside one stage-1 bin. A latch offset of 0.18 LSB1 moved one of them into the next bin and the search walked away from 32.
      - serious
-     - The trim converts the eight DC inputs at each code it tries and fits the stage-2 part of each code against its residue, with the stage-1 sum of each conversion read from the DAC controls. The fit needs no knowledge of the offset or of the bin. The first try is the middle code and the second the code that its gain predicts.
-     - pytest: converters with a latch offset of -0.2, 0.2 and 0.45 LSB1 and gains of 16, 28, 32 and 36, and walks from gains of 28 and 36 that must go the right way.
+     - The trim converts four of the DC inputs at each code it tries and fits the stage-2 part of each code against its residue, with the stage-1 sum of each conversion read from the DAC controls. The fit needs no knowledge of the offset or of the bin. The first try is the middle code and the second the code that its gain predicts, and the other four DC inputs are converted only at the code that is kept. Four whole codes resolve the gain to about 3%, and to 7% in the worst case of the pytest grid, against the 2% that the finding asked for. That is a little over one trim step, which the DC rows tolerate but a finer trim would not.
+     - pytest: converters with a latch offset of -0.3 to 0.45 LSB1 and gains of 16 to 38, and walks from gains of 28 and 36 that must go the right way.
    * - 17
      - At ss_cold the held common mode of about 0.5 V left both devices of each CMOS stage-2 switch near threshold.
      - serious
