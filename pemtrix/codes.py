@@ -86,7 +86,9 @@ def read_codes(waves, vdd, windows, delay=0.5e-9):
     return codes, strobes
 
 
-# Stage-1 decisions as the DAC controls hold them, with their weights in half-LSB1
+# Stage-1 decisions as the DAC controls hold them, with their weights. Each decision moves the DAC up or
+# down by half its weight in LSB1, so the sum P of the weights of the decisions of 1 sets the level at
+# P - 33.5 LSB1.
 STAGE1_WEIGHTS = {"ctl_p6": 32, "ctl_m5": 16, "ctl_m4": 8, "ctl_m3": 4, "ctl_m2": 4, "ctl_m1": 2, "ctl_m0": 1}
 
 
@@ -110,8 +112,8 @@ def read_stage1(waves, vdd, strobes, lead=0.1e-9):
 def gain_from_codes(codes, vin, stage1):
     """Residue gain that a set of conversions shows: 32 times the slope of the stage-2 part of each code against its residue.
 
-    One half-LSB1 of the stage-1 sum is 8 codes, so code - 8 * sum is the stage-2 part plus a constant, and
-    vin / LSB - 8 * sum is the residue plus the same kind of constant. The fit needs no knowledge of the
+    One unit of the stage-1 sum is one LSB1, 16 codes, so code - 16 * sum is the stage-2 part plus a constant,
+    and vin / LSB - 16 * sum is the residue plus the same kind of constant. The fit needs no knowledge of the
     latch offset or of which bin a conversion fell into.
     """
     codes, vin = _pair(codes, vin)
@@ -120,10 +122,12 @@ def gain_from_codes(codes, vin, stage1):
         raise MeasurementError("a stage-1 sum is missing")
     if len(codes) < 3:
         raise MeasurementError("a gain fit needs at least three conversions")
-    residue = vin / LSB - 8 * stage1
+    residue = vin / LSB - LSB1 / LSB * stage1
     if np.ptp(residue) < 4:
         raise MeasurementError("the residues span less than a quarter of a stage-1 step")
-    return 32.0 * float(np.polyfit(residue, codes - 8 * stage1, 1)[0])
+    if np.ptp(residue) > 2 * LSB1 / LSB:
+        raise MeasurementError("the residues span more than two stage-1 steps, so the stage-1 sums do not fit the inputs")
+    return 32.0 * float(np.polyfit(residue, codes - LSB1 / LSB * stage1, 1)[0])
 
 
 def read_table(path, names):

@@ -17,7 +17,7 @@ def converter(vin_lsb1, gain, offset_lsb1=0.0):
     for value in vin_lsb1:
         bin_index = math.floor(value - offset_lsb1)
         level = bin_index + 0.5
-        stage1 = 2 * bin_index + 12
+        stage1 = bin_index + 34
         residue_codes = (value - level - offset_lsb1) * 16
         found.append(math.floor(511.5 + 16 * level + gain / 32 * residue_codes + 0.5))
         sums.append(stage1)
@@ -55,7 +55,7 @@ def test_gain_from_codes_keeps_the_sign():
     vin = [value * codes.LSB1 for value in DC_INPUTS_LSB1]
     forward = codes.gain_from_codes(found, vin, sums)
     assert codes.gain_from_codes(found[::-1], vin[::-1], sums[::-1]) == pytest.approx(forward)
-    inverted = [2 * 8 * s - c + 1023 for c, s in zip(found, sums)]
+    inverted = [2 * 16 * s - c + 1023 for c, s in zip(found, sums)]
     assert codes.gain_from_codes(inverted, vin, sums) < 0
 
 
@@ -70,6 +70,13 @@ def test_gain_from_codes_fails_on_missing_or_bunched_inputs():
     found, sums = converter(bunched, 32.0)
     with pytest.raises(codes.MeasurementError):
         codes.gain_from_codes(found, [value * codes.LSB1 for value in bunched], sums)
+
+
+def test_gain_from_codes_fails_on_stage1_sums_off_by_a_factor():
+    found, sums = converter(DC_INPUTS_LSB1, 32.0)
+    vin = [value * codes.LSB1 for value in DC_INPUTS_LSB1]
+    with pytest.raises(codes.MeasurementError):
+        codes.gain_from_codes(found, vin, [2 * value for value in sums])
 
 
 def test_read_stage1_weights_each_control():
