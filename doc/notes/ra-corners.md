@@ -81,3 +81,43 @@ The untrimmed gains now lie within 18.6 to 44.3 (they were 7.3 to 90), and ss_co
 - `ra_temp` was not run on any cut.
 
 Comparator mode on the committed cells: `signoff sim signoff/pemtrix.toml ra_core_tran --corner tt` gave `decision_errors` 0 and `t_valid_compare_ns` 0.62, with a held gain of 11.3 as before.
+
+## Bench tracking and the timer's reset level
+
+Two effects distorted the ss_cold law. We mended both in a further cut, attempts 9 to 16 below, which is not in the tree: it moved the step from code 0 to code 1 at tt to 7.09%, over the 6% of the even-step row, and the held law at ff_hot stayed a comparator's. The next cut starts from it.
+
+- `ra_bench` now tracks for 20 ns, the converter's shortest acquisition, with `amp` and `clk_ra` in the converter's order and the same precharge times. Each deck also starts with one warm-up conversion at zero that is not returned, because the first conversion after power-up finds the DACs precharged and fires up to 0.4 ns early.
+- The timer's node `cm` is reset against its own PMOS diode and a sink of about 1 uA, through switches at the rails (a PMOS diode from `cm` joined to vdd and a long NMOS sink of about 1 uA joined to vss, each through a switch at its rail, the diode side only after a delayed copy of the clock falls, and the timer node reset by a wider device). The old reference `lvl` is gone.
+
+With 20 ns of tracking the stage-1 top plates at ss_cold carry no visible part of the last conversion (0.00 mV of difference at the end of tracking after plus and minus 0.5 LSB1, against 12.4 mV held during that conversion). A smaller memory remains on the stage-2 side at every corner. The held residue at a zero input after plus 0.5 LSB1 was -1.7 mV at ss_cold (gain 9) and -14.5 mV at tt (gain 34.7) on the previous timer, and -7.2 mV after plus 0.25 LSB1 at tt on the new one, so about 3% of the last held residue comes back with the opposite sign. Its cause is not found. The DAC top plates are equalized only for the 2 to 2.9 ns of precharge, and the latch outputs have not recovered from the precharge dip at the fire (1.061 V against 1.08 V at ss_cold), which are the first things to check.
+
+The runs 9 to 14 below are scratch `ra_bench` decks at code 4 by plain ngspice with 20 ns of tracking; 15 and 16 are `signoff sim signoff/pemtrix.toml ra_gain` at the corner named.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 9 | Committed cells, 20 ns of tracking, ss_cold, residues 0, 0, +0.5, 0, -0.5, 0 LSB1 | Top plates clear by the end of tracking. `done` 6.45, 6.01, 5.94, 5.92, 5.91 ns, and `cm` at the end of tracking 0.601 V falling to 0.578 V. `ra_gain` at tt on the committed cells: gain 32.47 at code 7, untrimmed 36.43, linearity 1.034 LSB2, steps 3.23% to 4.45%, 5 min 49 s of CPU. |
+| 10 | `lvl` joined through a second PMOS on a delayed clock | `cm` still 35 to 45 mV above `lvl` after each reset, `done` 6.89 to 5.88 ns over eight conversions. |
+| 11 | Transmission gates for both switches, diode and sink four times wider, 96 fF on `lvl` | `done` within 0.01 ns from the third conversion, but `cm` still 50 mV above the level after the reset and 4 mV above it 20 ns later. The switches pass a mid-rail level in weak inversion at ss_cold. |
+| 12 | `cm` its own diode, switches at the rails, late join of the diode, wider reset of `x` (sink 0.3 um by 8 um) | `cm` at the end of tracking 0.5507 V in every conversion, `done` 5.53 ns from the second conversion on (5.14 ns on the first). Gain at tt fell to 19.3, since `cm` now reaches the level that the old reset never reached. |
+| 13 | Sink 0.15 um by 8 um | tt: slope 47.3, linearity 2.15 LSB2. ss_cold: 12.9, 0.15 LSB2. |
+| 14 | Sink 0.2 um by 8 um | tt: slope 33.5, linearity 0.99 LSB2 (six residues). ff_hot: 76.6, 8.55 LSB2. |
+| 15 | Attempt 14 in `cells`, `ra_gain` at tt, ss_cold, without the warm-up conversion | tt: 32.05 at code 6, linearity 1.015 LSB2, and `gain_code0` 40.82 below `gain_code1` 41.15. The first conversion after power-up fires early, which lowered code 0. ss_cold in the table below (the warm-up does not touch its later codes). |
+| 16 | Warm-up conversion in `ra_bench`, `ra_gain` at tt and ff_hot | The table below. |
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `gain`, `trim_code` | 32.07, 6 | 12.41, 0 | 74.90, 7 |
+| `gain_untrimmed` | 35.20 | 10.90 | 77.96 |
+| `gain_code0` to `gain_code7` | 44.29, 41.15, 39.05, 37.12, 35.20, 33.37, 31.74, 30.31 | 12.38, 11.82, 11.49, 11.21, 10.90, 10.64, 10.37, 10.15 | 88.02, 84.60, 82.43, 80.29, 77.96, 75.62, 73.34, 71.22 |
+| `linearity_lsb2`, `monotonic` | 0.99, 1 | 0.19, 1 | 8.42, 1 |
+| `trim_step_min_pct`, `trim_step_max_pct` | 4.49, 7.09 | 2.09, 4.52 | 2.57, 3.89 |
+| `t_done_ns`, `t_valid_ns` | 4.59, 6.97 | 6.90, 11.67 | 3.90, 5.75 |
+
+The ss_cold column comes from attempt 15, without the warm-up conversion. At ss_cold the law is now straight and monotonic, and at ff_hot it stays a comparator-like law, so the corner spread of the gain (10.9 to 78 untrimmed) is the latch's and the timer's own, no longer the bench's. The step from code 0 to code 1 at tt is 7.09% with the warm-up and 0.8% in the wrong direction without it, so the first code block of the deck still differs from the others. Its cause is not found.
+
+## What is still not met
+
+- The held law at ss_cold and ff_hot, which is the next step. The timer delay must track the regeneration time constant, and the latch must regenerate at ss_cold without compressing at tt.
+- The code-0 trim step at tt (7.09% against 6%).
+- `ra_temp` was not run on this cut.
+- `signoff sim signoff/pemtrix.toml ra_core_tran --corner tt` on this cut gave the seven decisions right (`decision_errors` 0, printed as 3e-7) and `t_valid_compare_ns` 0.62, but held -72.9 mV for -0.3 LSB1, a gain of 8.6 with `done` at 4.25 ns (11.3 on the previous timer). The amplification there follows the last comparator decision by about 2.5 ns, so `cm` may not be back at its level, or the late join of the diode may still be open at the fire. This must be read from the waveforms before the next cut.
