@@ -53,7 +53,7 @@ First review
    * - 8
      - Whole-circuit conversions could take 60 to 150 s each, 3 to 8 CPU-hours in all.
      - fatal for CI
-     - Short trim by conversions, ramp and DC inputs split over parallel processes, KLU, only measured nodes saved. The sequencer was rebuilt from 2832 to 1686 MOS. A conversion still costs about 170 s at tt against the 30 s budget (doc/notes/whole-circuit-cost.md).
+     - Short trim by conversions, ramp and DC inputs split over parallel processes, KLU, only measured nodes saved. The sequencer was rebuilt from 2832 to 1686 MOS. A conversion still costs about 170 s at tt against the 30 s budget (the note on the cost of a whole-circuit conversion).
      - The README's table of run times per bench. The last sign-off run took 69 minutes on eight cores.
    * - 9
      - A slow tail bias and a sequencer that waits for ``done`` could hang after power-up.
@@ -161,13 +161,13 @@ The first landed design (whole converter at typical, schematic) was reviewed by 
    * - 19
      - About a third of the whole-circuit runs stopped with "timestep too small" at vref.
      - serious
-     - Not found. Pins with the kit's ESD diodes, series resistance in the decoupling and looser tolerances were tried (doc/notes/vref-decap-convergence.md). At the benches' settings the two recorded stops did not come back in the present netlist, and reltol 3e-4 brings one back.
-     - Every whole-circuit run of the sign-off, which fails its row when it stops.
+     - Not found. A deck that stops at the same instant, about 6.8 ns after the sampling edge where the first decision is released, runs through with the stage-1 array on a separate ideal reference, but not with an ideal decoupling or a 0.1 ohm board source. Pins with the kit's ESD diodes, series resistance in the decoupling and looser tolerances were tried as well (the note on time-step failures on vref). The benches now give each pin 100 fF, run each conversion of the DC and ramp benches in a process of its own, and repeat a stopped process with cshunt of 1 fF and then trtol 15, printing ``retried_runs``. In the last sign-off run three of 16 whole-circuit runs still gave no figure after both repeats (``adc_dc`` at ss_cold and ff_hot, ``adc_startup`` at ff_hot).
+     - Every whole-circuit run of the sign-off, which fails its row when it stops. The rows it leaves without a figure stand in ``signoff/pending``.
    * - 20
      - A conversion cost 170 s of CPU against 30 s, and the sign-off took 69 minutes on eight cores.
      - serious for CI
-     - Not met. The cost is device evaluation, 7 to 10 Newton iterations a time point (doc/notes/whole-circuit-cost.md). The conversions were recounted instead: the trim and the DC result share the same conversions, and at most two trim runs are made.
-     - The README's table of CPU minutes per bench and CI's wall time.
+     - Not met. The cost is device evaluation, 7 to 10 Newton iterations a time point (the note on the cost of a whole-circuit conversion). The conversions were recounted instead: the trim and the DC result share conversions, at most two trim runs are made, and each conversion runs alone so that a repeat costs one conversion. The last sign-off run took 98 minutes on eight cores, about 12 to 13 CPU-hours, against the 3.5 CPU-hours that CI aims at.
+     - The README's table of runs and conversions per bench and CI's wall time.
    * - 21
      - The locked goal on the untrimmed gain named a bench figure that a run of kind models does not offer to goals.
      - minor

@@ -16,33 +16,34 @@ Every device is an sg13_lv MOS or a cap_cmim. The blocks, their ports and the ha
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet). Unless a row says otherwise they come from one sign-off run, `make test` on a clean clone of this tree, at the corners of the specification (tt 1.2 V 27 C, ss_cold 1.08 V 0 C, ff_hot 1.32 V 70 C). The run leaves its full table in `build/signoff/pemtrix/spec/table.md`.
+All figures come from the schematic (no block is drawn yet). Unless a row says otherwise they come from one sign-off run, `.ci/run` on a clean clone of this tree, at the corners of the specification (tt 1.2 V 27 C, ss_cold 1.08 V 0 C, ff_hot 1.32 V 70 C). The run leaves its full table in `build/signoff/pemtrix/spec/table.md`.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Residue gain, trimmed | 35.21 | 34.76 | 34.02 | 29.44 to 34.56 | `ra_gain` |
-| Residue gain, untrimmed (code 4) | 31.38 | 28.23 | 21.83 | goal | `ra_gain` |
-| Held residue, largest distance from its line | 5.40 LSB2 | 7.56 LSB2 | 3.97 LSB2 | 1 LSB2 (plan) | `ra_gain` |
-| Largest trim step | 5.31% | 7.81% | 11.55% | 6% | `ra_gain` |
-| Residue gain with the 27 C code, 0 / 70 C | 33.97 / 31.02 | 33.27 / 32.14 | 35.29 / 27.64 | 28.8 to 35.2 | `ra_temp` |
-| Stage-2 comparator offset sigma, 30 seeds | 5.91 mV | 5.48 mV | 6.54 mV | 12 mV | `s2_comp` |
-| Start-up: missed drdy, first good conversion | 0, 0 | 0, 0 | 0, 0 | 0, 8 | `adc_startup` |
-| DC inputs: distance from the fitted line, worst error | 10.31, 15.14 (sample 1); 7.36, 12.42 (sample 3) | no figure | 6.19, 9.42 (sample 2) | 2 LSB, 8 LSB | `adc_dc` |
-| Power at 5 MS/s | 73.8 uW (sequencer 33.3, rest 37.9, reference 2.7) | | | 100 uW | `adc_dc` |
-| Ramp, worst error | 5.3 LSB over the 26 of 32 conversions that gave codes | | | 3 LSB | `adc_ramp` |
-| Cycle, 20 ns acquisition, slowest trim, 0 / 70 C | | 98.7 ns / no figure | | 200 ns | `adc_speed` |
+| Residue gain, trimmed (code) | 32.27 (7) | 21.18 (0) | 91.48 (7) | 29.44 to 34.56 | `ra_gain` |
+| Residue gain, untrimmed (code 4) | 36.06 | 7.34 | 90.34 | 26.24 to 37.76 (stretch) | `ra_gain` |
+| Held residue, largest distance from its line | 0.93 LSB2 | 8.27 LSB2 | 14.68 LSB2 | 1 LSB2 (project row) | `ra_gain` |
+| Held residue monotonic over plus and minus 0.75 LSB1 | yes | no | yes | yes (project row) | `ra_gain` |
+| Largest trim step | 4.29% | 63.85% | 1.94% | 6% | `ra_gain` |
+| Residue gain with the 27 C code, 0 / 70 C | 25.67 / 43.08 | 21.70 / 18.67 | 61.89 / 82.38 | 28.8 to 35.2 | `ra_temp` |
+| Stage-2 comparator offset sigma, 30 seeds | 5.48 to 6.54 mV over the three corners, worst at ff_hot | | | 12 mV | `s2_comp` |
+| Start-up: missed conversions, first good conversion | 0, 0 | 0, 0 | no figure | 0, 8 | `adc_startup` |
+| DC inputs: distance from the fitted line, worst error (samples 1 to 3) | no figure; 2.58, 8.46; 3.88, 15.42 | 8.93, 34.14; 5.64, 10.42; no figure | 7.97, 23.02; no figure; 14.86, 17.42 | 2 LSB, 8 LSB | `adc_dc` |
+| Power at 5 MS/s | 83.7 uW | | | 100 uW | `adc_dc` |
+| Ramp of 32 conversions, worst error | 2.27 LSB | | | 3 LSB | `adc_ramp` |
+| Cycle, 20 ns acquisition, slowest trim, 0 / 70 C | | 103.4 / 111.6 ns | | 200 ns (100 ns stretch) | `adc_speed` |
+
+"No figure" marks a run that gave no value. At tt sample 1 the stage-2 part of the code did not move with the input, so the trim fit found no gain. The other three stopped with "timestep too small" in all three tries (the note on time-step failures on vref). Every whole-circuit bench repeats a stopped process with other numerics and prints `retried_runs`; the ramp needed 6 repeats and the DC runs 1 to 6 each. The residue amplifier holds a straight law at tt only, because its timer does not follow the regeneration speed over the corners (the notes on the linear held law and on the corners). Inside the converter its gain at one code is about 20% above the block bench's (the note on the residue gain inside the converter). Every row that is not met stands in `signoff/pending` with its figure and reason.
 
 Other figures:
 
 | Figure | Value | Run |
 |---|---|---|
-| Stage-1 top-plate droop at ff, 70 C, 1.08 V | 0.003 mV (limit 0.2 mV, a project row) | `s1_dac_tran` in the sign-off run |
-| Untrimmed residue gain at tt, 1.08 / 1.2 / 1.32 V | 26.98 / 31.30 / 33.32 | `signoff sim signoff/pemtrix.toml ra_gain --corner tt --at vdd=1.08,1.32` |
+| Stage-1 top-plate droop at ff, 70 C, 1.08 V | -0.0034 mV (limit 0.2 mV, a project row) | `s1_dac_tran` in the sign-off run |
+| Trim steps in order | smallest step 3.65%, 1.52% and 0.20% at tt, ss_cold and ff_hot (a project row) | `ra_gain` in the sign-off run |
 | Sequencer | 175 cells, 23 flip-flops, 1686 MOS | `make rtl` |
 | Logic bench, failures and unknown outputs | 0 and 0 (RTL and three SDF corners) | `logic_bench` in the sign-off run |
-| CPU time of one conversion at tt, one thread | about 170 s (30 s planned) | `signoff sim signoff/pemtrix.toml adc_demo --corner tt` |
-
-"No figure" marks a run in which ngspice stopped with "timestep too small" (doc/notes/vref-decap-convergence.md); about a third of the whole-circuit runs stop this way, and the missing samples and ramp conversions above are those runs. The whole-circuit codes are far off because the stage-2 result stays the same from one conversion to the next (doc/notes/adc-stage2-stuck.md). Every row that is not met stands in `signoff/pending` with its figure and reason.
+| Planted faults | both caught | the sign-off run |
 
 ## Sign-off
 
@@ -74,17 +75,15 @@ Other targets are `make tables` (gm/ID and gate-delay tables in `build/tables`),
 
 ## Run times
 
-Wall time of each bench run in the sign-off run on eight cores (schematic, one ngspice thread a run). The whole-circuit runs shared the cores, so their times are longer than on an idle machine.
+The last sign-off run (`.ci/run` on a clean clone, eight cores) took 98 minutes of wall time, with the machine loaded to 15 to 29 processes for most of it, so it used about 12 to 13 CPU-hours. That is over three times the 3.5 CPU-hours that CI aims at, and such a run cannot finish within CI's 120 minutes on a machine of two cores. The whole-circuit conversions take nearly all of it. Each is a run of its own, and costs about 180 s of CPU on an idle machine (the note on the cost of a whole-circuit conversion).
 
-| Bench | Runs in a sign-off | Minutes a run |
+| Bench | Runs in a sign-off | Conversions a run |
 |---|---|---|
-| `adc_dc` | 10 | 24 to 40 (14 conversions, the eight DC inputs in two processes) |
-| `adc_ramp` | 1 | about 60 (38 conversions, the ramp in four processes) |
-| `adc_speed` | 2 | about 10 |
-| `adc_startup` | 3 | about 15 |
-| `ra_gain` | 3, and 3 more for the planted fault | about 2.5 |
-| `ra_temp` | 3 | about 2 |
-| `s2_comp` | 90 | under 0.1 |
-| `logic_bench` | 1, and 1 more for the planted fault | about 1 |
-
-The whole sign-off run took 69 minutes, against the 30 minutes that CI aims at. One conversion of the whole circuit costs about 170 s of CPU at tt (doc/notes/whole-circuit-cost.md).
+| `adc_dc` | 10 | 8 or 12 (four trim inputs at up to two codes, then the other four) |
+| `adc_ramp` | 1 | 40 (eight trim conversions and 32 ramp conversions) |
+| `adc_speed` | 2 | 3, in one process |
+| `adc_startup` | 3 | 7, in one process |
+| `ra_gain` | 3, and 3 more for the planted fault | 48 of the core alone, about 5 minutes |
+| `ra_temp` | 3 | 50 of the core alone |
+| `s2_comp` | 90 | under 0.1 minutes each |
+| `logic_bench` | 1, and 1 more for the planted fault | about 1 minute |

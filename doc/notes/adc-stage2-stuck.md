@@ -13,3 +13,7 @@ Working back through `2 * code + e = 32 * D1 + D2 + 1024`, D2 is 4 or 5 in every
 In the same run, `ra_gain` holds a residue proportional to the input on the same blocks, and every conversion ends with `drdy` before the next clock edge (`adc_speed` gives 98.7 ns at ss_cold and 0 C). So the residue amplifier and stage 2 work on their own benches, and something in the whole converter keeps the held residue from reaching the stage-2 comparators, or keeps it constant. Candidates that have not been checked yet: the time from `amp` to the amplifier's firing as `async_clock` gives it, the state of the stage-2 DACs when `s2_sample` closes, and the order of `clk_s2` against the thresholds that the sequencer sets.
 
 Runs: `make test` on a clean clone, `build/signoff/pemtrix/spec/adc_ramp/tt` and `adc_dc/*` (schematic).
+
+## Cause and fix
+
+Two faults together held stage 2 still. The DAC equalizers in `s2_sample` were on whenever `amp` was high and `clk_ra` low, and in the converter `clk_ra` falls after the hold while `amp` is still high, so they cleared most of the held residue before cycle 1 moved the DACs. The equalizers now take `pass`, which is low once the switches have opened. The residue amplifier also held a comparator's output, because its stage-2 switches were too resistive and its timer fired on the faster output; the note on the linear held law describes that fix. In the next full sign-off run the ramp at tt gave codes that follow the input, with a worst error of 2.27 LSB against 3 (`adc_ramp`, schematic).

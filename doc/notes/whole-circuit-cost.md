@@ -31,3 +31,9 @@ A Newton iteration costs about 13 ms, nearly all of it in the PSP devices, and a
 Looser tolerances did not hold up. At reltol 3e-4 the present demo deck stopped on vref at 279.5 ns, in the second conversion, after 183 s and a first code of 174. At reltol 1e-3 with trtol 15 the first code of the demo deck came out 103 instead of 174 before the run stopped, and ten of eleven decks with pads on the pins stopped on vref (see the note on time-step failures on vref). A looser abstol and vntol cost more points, not fewer.
 
 The one setting that held on the demo deck is trtol 15 at reltol 1e-4: three conversions at tt ran through in 409 s (136 s a conversion, 6963 time points, 32445 iterations) with the same codes, 174, 513 and 767. That is a single deck at one corner, so the benches do not use it yet. It needs the decks of the note on vref at ss_cold and ff_hot and with mismatch samples first, and even then a conversion would cost over four times the budget of 30 s.
+
+## In the sign-off run
+
+The benches now run each DC and ramp conversion in an ngspice process of its own, eight at a time, so that a run stopped on the time step is repeated for one conversion only (note on time-step failures on vref). The power-up and library load that each process repeats add about 15% to a conversion. A sign-off run makes about 170 whole-circuit conversions (ten `adc_dc` runs of 8 or 12, 40 for the ramp, 7 for each start-up run and 3 for each speed run), and the repeats add some 20 more.
+
+The last full sign-off run (`.ci/run` on a clean clone at eight cores, schematic) took 98 minutes of wall time, 91 of them in the sign-off's spec check, with 15 to 29 processes on the eight cores for most of the run. It used about 12 to 13 CPU-hours, against the 3.5 CPU-hours that CI aims at. The runs' own timers are no measure of CPU there, since they count wall time and the processes shared the cores.
