@@ -92,8 +92,9 @@ XMeqa outp_a pre_b outm_a vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p
 XMeqb outp_b pre_b outm_b vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
 * SWITCHES
-* Boosted NMOS devices, about 250 ohm at tt and under 400 ohm at ss_cold into 285 fF of DAC top
-* plate, so the DACs follow the latch during regeneration. They sit at the DACs with the top plate on
+* Boosted NMOS devices into 285 fF of DAC top plate, sized for under 400 ohm at every corner so that
+* the DACs follow the latch during regeneration. The resistance itself has not been measured; at tt
+* the DACs followed the latch within about 10 mV. They sit at the DACs with the top plate on
 * the shared middle drain, so a top plate sees one drain strip and a short stub.
 Xboostp pass pass_b inp gate_p vdd vss s2_boost
 Xboostm pass pass_b inm gate_m vdd vss s2_boost
