@@ -13,7 +13,7 @@ from .ngspice import SimulationError, run, run_folder, signoff_files
 
 STDCELLS = "{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SOURCE_OHMS = 50
-# pad, ESD and package of each bench pin
+# capacitance of a pad with its ESD on each bench pin, a lumped stand-in
 PAD_FARADS = 100e-15
 # The board's reference buffer. With 50 ohm into the on-chip decoupling ngspice stopped more often on vref
 REFERENCE_OHMS = 5
@@ -26,13 +26,13 @@ EDGE = 100e-12
 OPTIONS = "klu cshunt=1e-16"
 MAX_STEP = 2e-9
 
+# Benches split their conversions into short runs, so that a repeat costs little
+WORKERS = 8
+
 # About one run in three stopped with "timestep too small", on vref or clk, and the element behind it
 # has not been found. Such a run is repeated from the start with the next of these settings, and the
 # bench prints how many of its runs needed a repeat. The first of them ran through a deck that had
 # stopped this way (note on time-step failures on vref).
-# Benches split their conversions into short runs, so that a repeat costs little
-WORKERS = 8
-
 RETRY_OPTIONS = ("klu cshunt=1e-15", "klu cshunt=1e-16 trtol=15")
 PORTS = ("vinp vinn vref clk rst_n trim0 trim1 trim2 " + " ".join(f"dout{bit}" for bit in range(10))
          + " drdy vdd vddd vss")
@@ -194,7 +194,7 @@ def run_seconds(log):
 
 
 def stopped_seconds(path):
-    """CPU time of a run that stopped, where its log says it."""
+    """Elapsed seconds that the log of a stopped run reports, or 0 where it reports none."""
     try:
         found = re.findall(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)", Path(path).read_text())
     except OSError:

@@ -193,7 +193,7 @@ def conversions(found, count, vdd, clk_rise=CLK_RISE):
          dec) = ngspice.require(found, [f"{name}_{k}" for name in names], f"conversion {k}")
         held, heldb, trip, frozen = held_p - held_m, heldb_p - heldb_m, trip_p - trip_m, frozen_p - frozen_m
         fire = START + k * PERIOD + clk_rise
-        if not fire < tdone < topen < tvalid < START + k * PERIOD + AMP_FALL:
+        if not fire < tdone < topen < tvalid < START + k * PERIOD + CLK_FALL:
             raise ngspice.SimulationError(
                 f"conversion {k}: done, switch opening and valid out of order or late "
                 f"({(tdone - fire) * 1e9:.2f}, {(topen - fire) * 1e9:.2f}, {(tvalid - fire) * 1e9:.2f} ns)")

@@ -245,3 +245,11 @@ def test_a_bowed_law_reads_its_span_slope_not_its_two_point_slope(monkeypatch):
     two_point = (bowed(0.46 * LSB1) - bowed(-0.46 * LSB1)) / (0.92 * LSB1)
     assert abs(two_point / expected - 1) > 0.1
     assert gains[4] == pytest.approx(expected, rel=1e-9)
+
+
+def test_valid_after_clk_ra_falls_is_late():
+    t0 = ra_bench.START + ra_bench.CLK_RISE
+    late = ra_bench.START + (ra_bench.CLK_FALL + ra_bench.AMP_FALL) / 2
+    with pytest.raises(ngspice.SimulationError):
+        ra_bench.conversions(ngspice.values(_printed(1, tvalid=late)), 1, 1.2)
+    assert ra_bench.conversions(ngspice.values(_printed(1, tvalid=t0 + 5.5e-9)), 1, 1.2)
