@@ -34,6 +34,6 @@ The one setting that held on the demo deck is trtol 15 at reltol 1e-4: three con
 
 ## In the sign-off run
 
-The benches now run each DC and ramp conversion in an ngspice process of its own, eight at a time, so that a run stopped on the time step is repeated for one conversion only (note on time-step failures on vref). The power-up and library load that each process repeats add about 15% to a conversion. A sign-off run makes about 170 whole-circuit conversions (ten `adc_dc` runs of 8 or 12, 40 for the ramp, 7 for each start-up run and 3 for each speed run), and the repeats add some 20 more.
+The benches now run each DC and ramp conversion in an ngspice process of its own, eight at a time, so that a run stopped on the time step is repeated for one conversion only (note on time-step failures on vref). The power-up and library load that each process repeats add about 15% to a conversion. A sign-off run makes about 170 whole-circuit conversions (ten `adc_dc` runs of 8 or 12, 40 for the ramp, 7 for each start-up run and 3 for each speed run), and in the last sign-off run about 30 processes were repeated once or twice.
 
 The last full sign-off run (`.ci/run` on a clean clone at eight cores, schematic) took 98 minutes of wall time, 91 of them in the sign-off's spec check, with 15 to 29 processes on the eight cores for most of the run. It used about 12 to 13 CPU-hours, against the 3.5 CPU-hours that CI aims at. The runs' own timers are no measure of CPU there, since they count wall time and the processes shared the cores.
