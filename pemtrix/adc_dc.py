@@ -1,6 +1,8 @@
 """Trim by conversions of the eight DC inputs, then their linearity, worst error and power."""
 
 
+import math
+
 from . import codes
 from .adc import Corner, Timing, convert_parts
 from .ngspice import SimulationError, report, run_bench
@@ -20,6 +22,14 @@ UNTRIMMED = 4
 TRIM_STEP = 0.04  # designed gain step a code
 TRIM_RUNS = 2
 
+# A code whose stage-2 parts hardly follow the residue gives no slope to walk on. The walk then stops at
+# the code it has, and the linearity printed is that of the untrimmed converter.
+NO_GAIN = 1.0
+
+
+class NoGain(ValueError):
+    pass
+
 
 class Trim:
     """DC inputs converted at each code that the walk tries, each in the same netlist and mismatch sample."""
@@ -29,6 +39,7 @@ class Trim:
         self.vin = [value * codes.LSB1 for value in DC_INPUTS_LSB1]
         self.results = {}
         self.gains = {}
+        self.stopped = False
 
     def convert(self, code, indices, tag):
         results = convert_parts(self.corner, [[self.vin[index]] for index in indices], code, self.timing,
@@ -43,10 +54,19 @@ class Trim:
         runs = list(self.results[code].values())
         self.gains[code] = codes.gain_from_codes([r.codes[0] for r in runs], [r.vin[0] for r in runs],
                                                  [r.stage1[0] for r in runs])
+        if self.gains[code] < NO_GAIN:
+            raise NoGain(f"code {code}: the stage-2 parts of the codes do not follow the residue")
         return self.gains[code]
 
     def run(self):
-        code, _ = walk(self.measure, 32.0, start=UNTRIMMED, step=TRIM_STEP, limit=TRIM_RUNS)
+        try:
+            code, _ = walk(self.measure, 32.0, start=UNTRIMMED, step=TRIM_STEP, limit=TRIM_RUNS)
+        except NoGain:
+            self.stopped = True
+            valid = {code: gain for code, gain in self.gains.items() if gain >= NO_GAIN}
+            if not valid:
+                return UNTRIMMED
+            return min(valid, key=lambda code: abs(math.log(valid[code] / 32.0)))
         return code
 
     def all_inputs(self, code):
@@ -84,6 +104,7 @@ def main():
         "trim_code": code,
         "gain_from_codes": trim.gains[code],
         "trim_runs": len(trim.gains),
+        "trim_stopped": int(trim.stopped),
         "run_seconds": sum(result.run_seconds for runs in trim.results.values() for result in runs.values()),
         "retried_runs": sum(result.retries > 0 for runs in trim.results.values() for result in runs.values()),
     }

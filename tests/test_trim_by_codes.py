@@ -144,3 +144,45 @@ def test_the_four_trim_inputs_read_the_gain_within_two_steps(gain, offset):
 
     inputs = [DC_INPUTS_LSB1[index] for index in TRIM_INPUTS]
     assert measured_gain(gain, offset, inputs) == pytest.approx(gain, rel=2 * TRIM_STEP)
+
+
+class FakeResult:
+    def __init__(self, vin, code, stage1):
+        self.vin, self.codes, self.stage1 = [vin], [code], [stage1]
+
+
+def fake_trim(gain_of_code):
+    """A Trim whose conversions come from the model converter above, with the gain that each code has."""
+    from pemtrix.adc_dc import Trim
+
+    bench = Trim(corner=None, timing=None)
+
+    def convert(code, indices, tag):
+        inputs = [DC_INPUTS_LSB1[index] for index in indices]
+        found, sums = converter(inputs, gain_of_code(code))
+        return {index: FakeResult(value * codes.LSB1, c, s) for index, value, c, s in zip(indices, inputs, found, sums)}
+
+    bench.convert = convert
+    return bench
+
+
+def test_trim_stops_at_the_start_when_stage2_does_not_move():
+    from pemtrix.adc_dc import UNTRIMMED
+
+    bench = fake_trim(lambda code: 0.0)
+    assert bench.run() == UNTRIMMED
+    assert bench.stopped and list(bench.gains) == [UNTRIMMED]
+
+
+def test_trim_keeps_the_last_code_with_a_gain_when_the_next_has_none():
+    from pemtrix.adc_dc import UNTRIMMED
+
+    bench = fake_trim(lambda code: 36.0 if code == UNTRIMMED else 0.0)
+    assert bench.run() == UNTRIMMED
+    assert bench.stopped and len(bench.gains) == 2
+
+
+def test_trim_walks_when_every_code_has_a_gain():
+    bench = fake_trim(lambda code: 36.0 * (1 - TRIM_STEP) ** (code - 4))
+    code = bench.run()
+    assert not bench.stopped and code > 4
