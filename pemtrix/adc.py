@@ -29,11 +29,18 @@ MAX_STEP = 2e-9
 # Benches split their conversions into short runs, so that a repeat costs little
 WORKERS = 8
 
-# About one run in three stopped with "timestep too small", on vref or clk, and the element behind it
-# has not been found. Such a run is repeated from the start with the next of these settings, and the
-# bench prints how many of its runs needed a repeat. The first of them ran through a deck that had
-# stopped this way (note on time-step failures on vref).
-RETRY_OPTIONS = ("klu cshunt=1e-15", "klu cshunt=1e-16 trtol=15")
+# About one run in five stops with "timestep too small" at the trip of a settling delay in async_clock,
+# where Newton fails at every step down to the smallest. The element behind it has not been found, and
+# any change to the numerics moves the stop to another run (note on time-step failures on vref). A run
+# that stops is repeated from the start with the next of these settings, and each bench prints the runs
+# that needed a repeat and the stops it met. Backward Euler comes last, as it takes twice the points.
+RETRY_OPTIONS = (
+    "klu cshunt=1e-15",
+    "klu cshunt=1e-16 trtol=15",
+    "klu cshunt=1e-16 abstol=1e-10",
+    "klu cshunt=1e-16 pivrel=1e-2",
+    "klu cshunt=1e-16 maxord=1",
+)
 PORTS = ("vinp vinn vref clk rst_n trim0 trim1 trim2 " + " ".join(f"dout{bit}" for bit in range(10))
          + " drdy vdd vddd vss")
 
@@ -122,7 +129,9 @@ def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_fro
     header, netlist = signoff_files()
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     count = len(vin)
-    stop = timing.sampling(count) + 2e-9
+    # the run ends just after the clock edge that starts the next acquisition, where an unfinished
+    # conversion is ended and its drdy raised
+    stop = timing.start + count * timing.period + 2e-9
     wave = input_wave(vin, timing, ramp, ramp_from)
     trim_bits = [(trim >> bit) & 1 for bit in range(3)]
     startup = startup or POWER_UP

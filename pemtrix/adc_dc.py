@@ -107,6 +107,7 @@ def main():
         "trim_stopped": int(trim.stopped),
         "run_seconds": sum(result.run_seconds for runs in trim.results.values() for result in runs.values()),
         "retried_runs": sum(result.retries > 0 for runs in trim.results.values() for result in runs.values()),
+        "stopped_runs": sum(result.retries for runs in trim.results.values() for result in runs.values()),
     }
     figures |= {f"trim_gain_code{key}": value for key, value in sorted(trim.gains.items())}
     figures |= {f"code{index}": value for index, value in enumerate(found)}

@@ -35,6 +35,8 @@ def main():
         "run_seconds_longest": max(result.run_seconds for result in results),
         "retried_runs": sum(result.retries > 0 for result in results)
         + sum(result.retries > 0 for runs in trim.results.values() for result in runs.values()),
+        "stopped_runs": sum(result.retries for result in results)
+        + sum(result.retries for runs in trim.results.values() for result in runs.values()),
     }
     report(codes.check_finite(figures))
 

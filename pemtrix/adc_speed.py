@@ -20,6 +20,7 @@ def main():
         "cycle_ns": (timing.acquisition + max(cycles)) * 1e9,
         "worst_error_lsb": codes.worst_error(result.codes, result.vin),
         "retried_runs": int(result.retries > 0),
+        "stopped_runs": result.retries,
     }
     report(codes.check_finite(figures))
 

@@ -63,6 +63,7 @@ def main():
         "missed_drdy": missed([result.strobes[index] for index in after], rises),
         "first_good_conversion": first_good([result.codes[index] for index in after], [vin[index] for index in after]),
         "retried_runs": int(result.retries > 0),
+        "stopped_runs": result.retries,
     }
     report(codes.check_finite(figures))
 

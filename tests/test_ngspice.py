@@ -42,7 +42,7 @@ def test_a_stopped_run_is_repeated_with_the_next_settings(tmp_path, monkeypatch)
     def fake_run(text, folder, name, minutes=20):
         tried.append(next(line for line in text.splitlines() if line.startswith(".options")))
         log = "Total elapsed time (seconds) = 5\n"
-        if len(tried) < 3:
+        if len(tried) <= len(adc.RETRY_OPTIONS):
             (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; trouble with node \"vref\"\n" + log)
             raise ngspice.SimulationError("ngspice exited with 1")
         (folder / f"{name}.log").write_text(log)
@@ -56,6 +56,23 @@ def test_a_stopped_run_is_repeated_with_the_next_settings(tmp_path, monkeypatch)
         adc.convert(corner, [0.1], 4, folder=tmp_path)
     assert tried == [f".options {adc.OPTIONS}", *[f".options {options}" for options in adc.RETRY_OPTIONS]]
     assert (tmp_path / "adc" / "conversions_stopped0.log").exists()
+
+
+def test_a_run_that_stops_at_every_setting_fails(tmp_path, monkeypatch):
+    from pemtrix import adc
+
+    tried = []
+
+    def fake_run(text, folder, name, minutes=20):
+        tried.append(name)
+        (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; trouble with node \"vref\"\n")
+        raise ngspice.SimulationError("ngspice exited with 1")
+
+    monkeypatch.setattr(adc, "run", fake_run)
+    monkeypatch.setattr(adc, "signoff_files", lambda: ("header.spice", "cells.spice"))
+    with pytest.raises(ngspice.SimulationError):
+        adc.convert(adc.Corner(1.2, 0.9, 0.45, 27, "tt"), [0.1], 4, folder=tmp_path)
+    assert len(tried) == 1 + len(adc.RETRY_OPTIONS)
 
 
 def test_a_run_that_fails_otherwise_is_not_repeated(tmp_path, monkeypatch):
