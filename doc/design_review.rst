@@ -161,8 +161,8 @@ The first landed design (whole converter at typical, schematic) was reviewed by 
    * - 19
      - About a third of the whole-circuit runs stopped with "timestep too small" at vref.
      - serious
-     - Not found. A deck that stops at the same instant, about 6.8 ns after the sampling edge where the first decision is released, runs through with the stage-1 array on a separate ideal reference, but not with an ideal decoupling or a 0.1 ohm board source. Pins with the kit's ESD diodes, series resistance in the decoupling and looser tolerances were tried as well (the note on time-step failures on vref). The benches now give each pin 100 fF, run each conversion of the DC and ramp benches in a process of its own, and repeat a stopped process with cshunt of 1 fF and then trtol 15, printing ``retried_runs``. In the last sign-off run three of 16 whole-circuit runs still gave no figure after both repeats (``adc_dc`` at ss_cold and ff_hot, ``adc_startup`` at ff_hot).
-     - Every whole-circuit run of the sign-off, which fails its row when it stops. The rows it leaves without a figure stand in ``signoff/pending``.
+     - No element is at fault. At the stop the solution is NaN on every node and vref is only the first free node in the list. The first Newton iterate over a long step into the trip of a settling delay in ``async_clock`` overflows in PSP, which has no voltage limiting, and ngspice's OSDI devices start every shorter step from that iterate rather than from the accepted solution, so the run cannot recover (the note on time-step failures on vref, with ``set ngdebug``). Any change to the numerics moves the stop to another run. Pins get 100 fF, each DC and ramp conversion runs in a process of its own, and a stopped process is repeated with up to five other settings.
+     - Every whole-circuit run of the sign-off, which fails its row when it stops. Each bench prints ``retried_runs`` and ``stopped_runs``.
    * - 20
      - A conversion cost 170 s of CPU against 30 s, and the sign-off took 69 minutes on eight cores.
      - serious for CI

@@ -78,3 +78,25 @@ The last step before the stop took 1313 Newton iterations, and the step fell to 
 On the full decks, 100 fF bench pins moved the stop rather than removing it: two of five decks (the demo pair and the first ramp deck) still stopped, now at 266.8 and 267.2 ns, and three ran through. cshunt of 1 fF stopped one of the ramp decks at 62.3 ns.
 
 We have not found the device. The benches now give every pin 100 fF, as a pad with its ESD has, run each conversion in a process of its own, and repeat a process that stops with cshunt of 1 fF and then with trtol 15. Each bench prints `retried_runs`, the number of its processes whose figures came from a repeat.
+
+## The stops are a NaN that is never discarded
+
+With `set ngdebug` in the run's `.spiceinit`, two decks that stop (tt, cut from the repeat of the CI run at ss_cold sample 3, and tt sample 3 at 62.2 ns) print "non-convergence, node vref is nan" at every attempt before the stop. vref is simply the first node in the node list that no source fixes, so it is named whatever the cause. The solution vector is NaN everywhere.
+
+The stop follows the same pattern each time:
+
+- The last accepted step is long (0.2 to 0.43 ns), because the circuit was quiet while the timing node of a settling delay in `async_clock` ramped down. The failing step is the one in which that delay trips, `clk_ra` rises and the latch fires.
+- The first Newton iterate over that step overshoots. PSP in the kit's OSDI library has no voltage limiting, so an exponential overflows and the iterate is NaN.
+- ngspice's OSDI devices take their terminal voltages from the last iterate (`prev_solve` is `CKTrhsOld`), and the transient loop does not restore the accepted solution after a failed step. Every shorter step therefore starts from NaN. Each of the 13 cuts by 8, from 0.4 ns down to the smallest step, fails after 101 iterations, which is the 1313 iterations that every stopped log reports for its last time point.
+
+So there is no element to fix in the circuit. Any change to the numerics (abstol, vntol, pivrel, cshunt, trtol, the integration order, even which nodes are saved) moves the first iterate and with it the stop, and the same holds for circuit changes. Runs on the 30 decks whose first try stopped in the last sign-off run, each cut 2 ns after its stop:
+
+| Settings (all gear, reltol 1e-4, KLU) | Stopped again |
+|---|---|
+| cshunt 0.1 fF (the first try) | 30 of 30, each at its old instant |
+| and abstol 1e-10 | 5 of 30; three other decks that had run through now stopped |
+| and pivrel 1e-2 | at least 6 of 30 |
+| cshunt 0.1 fF, MIM units without their 55 mohm | 9 of 30 |
+| and reltol 1e-3 | 15 of 30, most of them in the supply ramp |
+
+A stop is thus a chance event of a run, about one in five, and nearly independent between settings. A stopped run is now repeated from the start with up to five other settings, backward Euler last, and the benches print `retried_runs` and `stopped_runs`. A deck that stopped once stopped again under 17 to 30% of the other settings, so six settings leave well under one run in a thousand without a figure. The real cure is in the simulator: a step that fails should start again from the accepted solution, or PSP should limit its junction voltages. Neither is ours to change.
