@@ -26,10 +26,12 @@ module sequencer (
 
     logic             active;      // token of step 0
     logic [STEPS:1]   token;       // token[i] enables step i, token[11] is the finished flag
+    logic [STEPS:1]   token_hold_n;
     logic [STEPS-1:0] step_valid;
+    logic [STEPS-1:0] step_token;
+    logic [STEPS-1:0] strobe_n;
     logic [STEPS-1:0] strobe;
-    logic             clear_n;     // conversion state reset
-    logic             clear;
+    logic             clear;       // conversion state reset
     logic             reset;
     logic             out_clk;
     logic             out_clk_late;
@@ -39,22 +41,17 @@ module sequencer (
 
     logic [6:0]       decision;    // stage-1 decisions, dec_ra = 1
     logic [6:0]       rejection;   // stage-1 decisions, dec_ra = 0
+    logic             sign_window; // amplifier step with done high
     logic             sign;
     logic             a1, b1, i1, a2, a3, b3, i3;
 
-    // STROBES AND CLEAR
+    // CLEAR
     // The state is cleared by the high clock only once out_done has risen, so an abort
     // captures the partial code before the decisions are lost.
-    assign active  = rst_n & ~clk;
-    assign clear_n = rst_n & ~(clk & out_done);
-
-    // The token latches take their clear from a strong gate of their own, as the inverse of
-    // clear_n came a whole gate later behind the load of the flip-flops.
     sg13g2_inv_1 reset_gate (.Y(reset), .A(rst_n));
     sg13g2_a21o_2 clear_gate (.X(clear), .A1(clk), .A2(out_done), .B1(reset));
 
-    assign step_valid = {{3{valid_s2}}, valid_ra & done, {7{valid_ra}}};
-    assign strobe     = step_valid & {token[STEPS-1:1], active} & ~token[STEPS:1];
+    assign active = ~(reset | clk);
 
     // TOKEN LATCHES
     // A token is set once its step has registered and the valid of that step has fallen, a level
@@ -63,7 +60,6 @@ module sequencer (
     // well before a mark can rise, or the next token would be set within the same valid pulse.
     logic             ra_idle, s2_idle;     // valid_ra and valid_s2 low
     logic             ra_busy, s2_busy;     // valid_ra and valid_s2 high
-    logic             sign_window;
     logic [STEPS-1:7] marked;               // a valid has come in steps 7 to 10
 
     sg13g2_inv_4 ra_idle_gate (.Y(ra_idle), .A(valid_ra));
@@ -74,30 +70,50 @@ module sequencer (
 
     for (genvar i = 0; i < 7; i++) begin : g_stage1_token
         set_latch_either pass (.mark_a(decision[i]), .mark_b(rejection[i]), .enable(ra_idle), .clear(clear),
-                               .q(token[i+1]));
+                               .q(token[i+1]), .hold_n(token_hold_n[i+1]));
     end
 
     // The stage-2 decisions and the sign do not mark their step, so a latch set by the valid
     // pulse does. Its set pulse is the whole valid pulse.
-    set_latch sign_mark (.set_a(ra_busy), .set_b(sign_window), .clear(clear), .q(marked[7]));
-    set_latch sign_pass (.set_a(marked[7]), .set_b(ra_idle), .clear(clear), .q(token[8]));
+    set_latch sign_mark (.set_a(ra_busy), .set_b(sign_window), .clear(clear), .q(marked[7]), .hold_n());
+    set_latch sign_pass (.set_a(marked[7]), .set_b(ra_idle), .clear(clear), .q(token[8]),
+                         .hold_n(token_hold_n[8]));
 
     for (genvar i = 8; i < STEPS; i++) begin : g_stage2_token
-        set_latch mark (.set_a(s2_busy), .set_b(token[i]), .clear(clear), .q(marked[i]));
-        set_latch pass (.set_a(marked[i]), .set_b(s2_idle), .clear(clear), .q(token[i+1]));
+        set_latch mark (.set_a(s2_busy), .set_b(token[i]), .clear(clear), .q(marked[i]), .hold_n());
+        set_latch pass (.set_a(marked[i]), .set_b(s2_idle), .clear(clear), .q(token[i+1]),
+                        .hold_n(token_hold_n[i+1]));
     end
 
+    // STROBES
+    // The strobe of step i is valid & token_i & !token_(i+1). It sets the decision latches, so it is
+    // built from kit cells that synthesis cannot share. The inverse of the next token is taken from
+    // the inner node of its latch, which differs from it only while the set condition of that latch
+    // holds, and that condition needs the valid low.
+    assign step_valid = {{3{valid_s2}}, {8{valid_ra}}};
+    assign step_token = {token[STEPS-1:8], sign_window, token[6:1], active};
+
+    for (genvar i = 0; i < STEPS; i++) begin : g_strobe
+        sg13g2_nand3_1 open_gate (.Y(strobe_n[i]), .A(step_valid[i]), .B(step_token[i]), .C(token_hold_n[i+1]));
+        sg13g2_inv_1 strobe_gate (.Y(strobe[i]), .A(strobe_n[i]));
+    end
+
+    // DECISION INPUTS
+    // A decision falls with its valid, while the strobe falls two gates later. The decision
+    // latches take the decision through a buffer of about the delay of the strobe, so their set
+    // condition lasts about as long as the valid pulse.
+    logic dec_ra_late, dec_a_late, dec_b_late, dec_i_late;
+
+    sg13g2_buf_4 dec_ra_delay (.X(dec_ra_late), .A(dec_ra));
+    sg13g2_buf_1 dec_a_delay (.X(dec_a_late), .A(dec_a));
+    sg13g2_buf_1 dec_b_delay (.X(dec_b_late), .A(dec_b));
+    sg13g2_buf_1 dec_i_delay (.X(dec_i_late), .A(dec_i));
+
     // STAGE-1 DECISIONS
-    // Both polarities are registered so that the DAC bit moves at the rising strobe.
-    for (genvar i = 0; i < 7; i++) begin : g_stage1
-        always_ff @(posedge strobe[i] or negedge clear_n)
-            if (!clear_n) begin
-                decision[i]  <= 1'b0;
-                rejection[i] <= 1'b0;
-            end else begin
-                decision[i]  <= dec_ra;
-                rejection[i] <= ~dec_ra;
-            end
+    // Both polarities are latched so that the DAC bit moves at the rising strobe.
+    for (genvar i = 0; i < 7; i++) begin : g_decision
+        decision_pair pair (.strobe(strobe[i]), .decision(dec_ra), .decision_late(dec_ra_late), .clear(clear),
+                            .one(decision[i]), .zero(rejection[i]));
     end
 
     always_comb begin
@@ -110,21 +126,17 @@ module sequencer (
     end
 
     // AMPLIFIER AND STAGE 2
-    always_ff @(posedge strobe[7] or negedge clear_n)
-        if (!clear_n) sign <= 1'b0;
-        else          sign <= dec_ra;
+    decision_latch sign_latch (.set_a(strobe[7]), .set_b(dec_ra_late), .clear(clear), .q(sign));
 
-    always_ff @(posedge strobe[8] or negedge clear_n)
-        if (!clear_n) {a1, b1, i1} <= 3'b000;
-        else          {a1, b1, i1} <= {dec_a, dec_b, dec_i};
+    decision_latch a1_latch (.set_a(strobe[8]), .set_b(dec_a_late), .clear(clear), .q(a1));
+    decision_latch b1_latch (.set_a(strobe[8]), .set_b(dec_b_late), .clear(clear), .q(b1));
+    decision_latch i1_latch (.set_a(strobe[8]), .set_b(dec_i_late), .clear(clear), .q(i1));
 
-    always_ff @(posedge strobe[9] or negedge clear_n)
-        if (!clear_n) a2 <= 1'b0;
-        else          a2 <= dec_a;
+    decision_latch a2_latch (.set_a(strobe[9]), .set_b(dec_a_late), .clear(clear), .q(a2));
 
-    always_ff @(posedge strobe[10] or negedge clear_n)
-        if (!clear_n) {a3, b3, i3} <= 3'b000;
-        else          {a3, b3, i3} <= {dec_a, dec_b, dec_i};
+    decision_latch a3_latch (.set_a(strobe[10]), .set_b(dec_a_late), .clear(clear), .q(a3));
+    decision_latch b3_latch (.set_a(strobe[10]), .set_b(dec_b_late), .clear(clear), .q(b3));
+    decision_latch i3_latch (.set_a(strobe[10]), .set_b(dec_i_late), .clear(clear), .q(i3));
 
     // ENABLES
     // Every enable is gated by the low clock, so an abort stops the analog side at once.
@@ -197,8 +209,8 @@ module sequencer (
         else              out_done <= rst_n;
 
     // The code latches are open from the rise of out_clk until out_done rises. out_done closes them
-    // through one gate stage of a kit cell, while the clear that it starts passes a gate, the reset
-    // of a register and the code logic before it reaches them.
+    // through one gate stage of a kit cell, while the clear that it starts passes the clear gate,
+    // the loop of a decision latch and the code logic before it reaches them.
     sg13g2_nor2b_1 capture_gate (.Y(capture), .A(out_done), .B_N(out_clk));
 
     for (genvar i = 0; i < 10; i++) begin : g_dout
