@@ -27,8 +27,7 @@ module sequencer (
     logic             active;      // token of step 0
     logic [STEPS:1]   token;       // token[i] enables step i, token[11] is the finished flag
     logic [STEPS:1]   token_hold_n;
-    logic [STEPS-1:0] step_valid;
-    logic [STEPS-1:0] step_token;
+    logic [6:0]       step_token;
     logic [STEPS-1:0] strobe_n;
     logic [STEPS-1:0] strobe;
     logic             clear;       // conversion state reset
@@ -41,7 +40,6 @@ module sequencer (
 
     logic [6:0]       decision;    // stage-1 decisions, dec_ra = 1
     logic [6:0]       rejection;   // stage-1 decisions, dec_ra = 0
-    logic             sign_window; // amplifier step with done high
     logic             sign;
     logic             a1, b1, i1, a2, a3, b3, i3;
 
@@ -55,32 +53,27 @@ module sequencer (
 
     // TOKEN LATCHES
     // A token is set once its step has registered and the valid of that step has fallen, a level
-    // that holds until the clear. The latches read valid through cells of their own, which
-    // synthesis cannot share with the strobes. The idle inverters are strong so that idle falls
-    // well before a mark can rise, or the next token would be set within the same valid pulse.
+    // that holds until the clear. The idle inverters are strong so that idle falls well before a
+    // mark can rise, or the next token would be set within the same valid pulse.
     logic             ra_idle, s2_idle;     // valid_ra and valid_s2 low
-    logic             ra_busy, s2_busy;     // valid_ra and valid_s2 high
     logic [STEPS-1:7] marked;               // a valid has come in steps 7 to 10
 
     sg13g2_inv_4 ra_idle_gate (.Y(ra_idle), .A(valid_ra));
     sg13g2_inv_2 s2_idle_gate (.Y(s2_idle), .A(valid_s2));
-    sg13g2_buf_1 ra_busy_gate (.X(ra_busy), .A(valid_ra));
-    sg13g2_buf_1 s2_busy_gate (.X(s2_busy), .A(valid_s2));
-    sg13g2_and2_1 sign_window_gate (.X(sign_window), .A(token[7]), .B(done));
 
     for (genvar i = 0; i < 7; i++) begin : g_stage1_token
         set_latch_either pass (.mark_a(decision[i]), .mark_b(rejection[i]), .enable(ra_idle), .clear(clear),
                                .q(token[i+1]), .hold_n(token_hold_n[i+1]));
     end
 
-    // The stage-2 decisions and the sign do not mark their step, so a latch set by the valid
-    // pulse does. Its set pulse is the whole valid pulse.
-    set_latch sign_mark (.set_a(ra_busy), .set_b(sign_window), .clear(clear), .q(marked[7]), .hold_n());
+    // The stage-2 decisions and the sign do not mark their step, so a latch set by the strobe does.
+    // Its set pulse is the whole strobe.
+    mark_latch sign_mark (.set(strobe[7]), .clear(clear), .q(marked[7]));
     set_latch sign_pass (.set_a(marked[7]), .set_b(ra_idle), .clear(clear), .q(token[8]),
                          .hold_n(token_hold_n[8]));
 
     for (genvar i = 8; i < STEPS; i++) begin : g_stage2_token
-        set_latch mark (.set_a(s2_busy), .set_b(token[i]), .clear(clear), .q(marked[i]), .hold_n());
+        mark_latch mark (.set(strobe[i]), .clear(clear), .q(marked[i]));
         set_latch pass (.set_a(marked[i]), .set_b(s2_idle), .clear(clear), .q(token[i+1]),
                         .hold_n(token_hold_n[i+1]));
     end
@@ -90,11 +83,19 @@ module sequencer (
     // built from kit cells that synthesis cannot share. The inverse of the next token is taken from
     // the inner node of its latch, which differs from it only while the set condition of that latch
     // holds, and that condition needs the valid low.
-    assign step_valid = {{3{valid_s2}}, {8{valid_ra}}};
-    assign step_token = {token[STEPS-1:8], sign_window, token[6:1], active};
+    assign step_token = {token[6:1], active};
+
+    for (genvar i = 0; i < 7; i++) begin : g_stage1_strobe
+        sg13g2_nand3_1 open_gate (.Y(strobe_n[i]), .A(valid_ra), .B(step_token[i]), .C(token_hold_n[i+1]));
+    end
+
+    sg13g2_nand4_1 sign_open_gate (.Y(strobe_n[7]), .A(valid_ra), .B(token[7]), .C(done), .D(token_hold_n[8]));
+
+    for (genvar i = 8; i < STEPS; i++) begin : g_stage2_strobe
+        sg13g2_nand3_1 open_gate (.Y(strobe_n[i]), .A(valid_s2), .B(token[i]), .C(token_hold_n[i+1]));
+    end
 
     for (genvar i = 0; i < STEPS; i++) begin : g_strobe
-        sg13g2_nand3_1 open_gate (.Y(strobe_n[i]), .A(step_valid[i]), .B(step_token[i]), .C(token_hold_n[i+1]));
         sg13g2_inv_1 strobe_gate (.Y(strobe[i]), .A(strobe_n[i]));
     end
 

@@ -12,6 +12,20 @@ module set_latch (
 
 endmodule
 
+// Set-reset latch of two NOR gates, set while set is high.
+module mark_latch (
+    input  logic set,
+    input  logic clear,
+    output logic q
+);
+
+    logic hold_n;
+
+    sg13g2_nor2_1 set_gate (.Y(hold_n), .A(set), .B(q));
+    sg13g2_nor2_1 clear_gate (.Y(q), .A(hold_n), .B(clear));
+
+endmodule
+
 // Set-reset latch set while either mark is high together with the enable.
 module set_latch_either (
     input  logic mark_a,

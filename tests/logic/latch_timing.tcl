@@ -34,31 +34,12 @@ proc arc {from to edge {limit max} {label Delay}} {
     return [tcl::mathfunc::[expr {$limit eq "min" && $edge ne "worst" ? "min" : "max"}] {*}$found]
 }
 
-# MARK LATCHES
-# The set pulse is the valid pulse less the skew of the busy buffer, and it must outlast the loop.
-# The mark must also rise after the idle inverter has fallen, or the next token would be set
-# while valid is still high.
-puts [format "%-28s %9s %9s %9s %9s" latch set_pulse loop margin idle_lead]
-foreach {latch busy idle} {sign_mark ra_busy_gate ra_idle_gate
-                           g_stage2_token8_mark s2_busy_gate s2_idle_gate
-                           g_stage2_token9_mark s2_busy_gate s2_idle_gate
-                           g_stage2_token10_mark s2_busy_gate s2_idle_gate} {
-    set set_pulse [expr {$pulse - [arc $busy/A $busy/X rise] + [arc $busy/A $busy/X fall]}]
-    set set_delay [arc ${latch}_set_gate/A1 ${latch}_set_gate/Y rise]
-    set loop [expr {$set_delay + [arc ${latch}_clear_gate/A ${latch}_clear_gate/Y fall]}]
-    set mark_rise [expr {[arc $busy/A $busy/X rise] + $loop}]
-    set idle_lead [expr {$mark_rise - [arc $idle/A $idle/Y rise]}]
-    puts [format "%-28s %9.3f %9.3f %9.3f %9.3f" $latch $set_pulse $loop [expr {$set_pulse - $loop}] $idle_lead]
-    set worst [expr {min($worst, $set_pulse - $loop, $idle_lead)}]
-}
-
-# DECISION LATCHES
-# The valid and its decision rise and fall together. A latch is set while the strobe and the
-# buffered decision are both high, and that set pulse must outlast the loop. The zero side
-# must be held off by the decision before its strobe rises, and by the buffered decision
-# until its strobe has fallen.
+# STROBES
+# Delay from the valid input to the strobe of a step for the edge given, through its NAND gate and
+# its inverter
 proc strobe_delay {step edge} {
-    set open g_strobe${step}_open_gate
+    set open [expr {$step < 7 ? "g_stage1_strobe${step}_open_gate" :
+                    $step == 7 ? "sign_open_gate" : "g_stage2_strobe${step}_open_gate"}]
     set inverter g_strobe${step}_strobe_gate
     set back [expr {$edge eq "rise" ? "fall" : "rise"}]
     return [expr {[arc $open/A $open/Y $edge] + [arc $inverter/A $inverter/Y $back]}]
@@ -68,6 +49,26 @@ proc loop_delay {latch} {
     return [expr {[arc ${latch}_set_gate/A1 ${latch}_set_gate/Y rise] + [arc ${latch}_clear_gate/A ${latch}_clear_gate/Y fall]}]
 }
 
+# MARK LATCHES
+# A mark is set by the strobe of its step, and the strobe must outlast the loop. The mark must also
+# rise after the idle inverter has fallen, or the next token would be set while valid is still high.
+puts [format "%-28s %9s %9s %9s %9s" latch set_pulse loop margin idle_lead]
+foreach {latch step idle} {sign_mark 7 ra_idle_gate
+                           g_stage2_token8_mark 8 s2_idle_gate
+                           g_stage2_token9_mark 9 s2_idle_gate
+                           g_stage2_token10_mark 10 s2_idle_gate} {
+    set set_pulse [expr {$pulse + [strobe_delay $step fall] - [strobe_delay $step rise]}]
+    set loop [expr {[arc ${latch}_set_gate/A ${latch}_set_gate/Y rise] + [arc ${latch}_clear_gate/A ${latch}_clear_gate/Y fall]}]
+    set idle_lead [expr {[strobe_delay $step rise] + $loop - [arc $idle/A $idle/Y rise]}]
+    puts [format "%-28s %9.3f %9.3f %9.3f %9.3f" $latch $set_pulse $loop [expr {$set_pulse - $loop}] $idle_lead]
+    set worst [expr {min($worst, $set_pulse - $loop, $idle_lead)}]
+}
+
+# DECISION LATCHES
+# The valid and its decision rise and fall together. A latch is set while the strobe and the
+# buffered decision are both high, and that set pulse must outlast the loop. The zero side
+# must be held off by the decision before its strobe rises, and by the buffered decision
+# until its strobe has fallen.
 set latches {}
 for {set i 0} {$i < 7} {incr i} {
     lappend latches g_decision${i}_pair_one_latch $i dec_ra_delay
