@@ -48,12 +48,12 @@ First review
    * - 7
      - One valid-derived clock on every flip-flop cost 125 uW.
      - serious
-     - Token register with one strobe a decision register, so no flip-flop is clocked more than twice a conversion.
+     - Token chain with one strobe a step, so no decision latch is set more than once a conversion.
      - ``adc_dc`` prints the power and the sequencer's share apart.
    * - 8
      - Whole-circuit conversions could take 60 to 150 s each, 3 to 8 CPU-hours in all.
      - fatal for CI
-     - Short trim by conversions, ramp and DC inputs split over parallel processes, KLU, only measured nodes saved. The sequencer was rebuilt from 2832 to 1686 MOS. A conversion still costs about 170 s at tt against the 30 s budget (the note on the cost of a whole-circuit conversion).
+     - Short trim by conversions, ramp and DC inputs split over parallel processes, KLU, only measured nodes saved. The sequencer was rebuilt from 2832 to 1686 MOS, and a conversion then cost about 170 s at tt against the 30 s budget (the note on the cost of a whole-circuit conversion). The sequencer is now 1274 MOS, not yet timed in a whole conversion.
      - The README's table of run times per bench. The last sign-off run took 69 minutes on eight cores.
    * - 9
      - A slow tail bias and a sequencer that waits for ``done`` could hang after power-up.

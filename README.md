@@ -41,7 +41,7 @@ Other figures:
 |---|---|---|
 | Stage-1 top-plate droop at ff, 70 C, 1.08 V | -0.0034 mV (limit 0.2 mV, a project row) | `s1_dac_tran` in the sign-off run |
 | Trim steps in order | smallest step 3.65%, 1.52% and 0.20% at tt, ss_cold and ff_hot (a project row) | `ra_gain` in the sign-off run |
-| Sequencer | 175 cells, 23 flip-flops, 1686 MOS | `make rtl` |
+| Sequencer | 229 cells, 1 flip-flop, 1274 MOS | `make rtl` |
 | Logic bench, failures and unknown outputs | 0 and 0 (RTL and three SDF corners) | `logic_bench` in the sign-off run |
 | Planted faults | both caught | the sign-off run |
 

@@ -73,7 +73,7 @@ With the stage-1 decisions d0 to d6 and the weights 16, 8, 4, 2, 2, 1 and 1/2 LS
 
 - The bench clock `clk` is high for acquisition. Its falling edge is the sampling instant and starts the conversion.
 - The sequencer raises `en_ra` when the conversion starts. `async_clock` raises `clk_ra` a settling delay after `en_ra` rises or `valid_ra` falls, and drops it as soon as `valid_ra` rises or `en_ra` falls. `clk_s2` follows `en_s2` and `valid_s2 = valid_a & valid_b & valid_i` in the same way.
-- Each decision register is clocked by its own strobe, `valid & token_i & !token_(i+1)`, and the next token is set on the strobe's falling edge. No flip-flop is clocked more than twice a conversion.
+- Each decision latch is set by its own strobe, `valid & token_i & !token_(i+1)`, while its decision is high, and the next token is set once the valid has fallen. A decision must be settled when its valid rises and hold until the valid falls. No decision latch is set more than once a conversion.
 - The stage-1 DAC moves on the rising edge of the strobe. `amp` rises when the token of the amplifier step is set (the latch is then in reset) and falls when the sign is registered. The sign is registered only while `done` is high.
 - After decision 2b the code is registered and `drdy` rises. `drdy` falls at the next sampling edge.
 - A rising edge of `clk` ends any unfinished conversion. The code is registered from the decisions already made (missing ones read as 0), `en_ra`, `en_s2` and `amp` fall, and `drdy` rises. The conversion state is then cleared while `clk` stays high.

@@ -20,4 +20,4 @@ The second version cleared the state on `clk & out_done & capture_n`, an AND of 
 
 These runs were `op` copies of the smoke deck in a scratch folder, on the transistor netlist of the kit's cells. Both versions have the same logic levels at the operating point, so we did not find why the extra path defeats gmin stepping.
 
-We now clear on `clk & out_done` as the first cut did, and the latch gate closes through one stage of `sg13g2_nor2b_1` on its direct input. `make logic_timing` gives a hold margin of 0.37 ns at the fast Liberty and 0.86 ns at the slow one, and the smoke deck reads the captured code after the clear at tt, ss and ff (see the note on capture).
+We now clear on `clk & out_done` as the first cut did, and the latch gate closes through one stage of `sg13g2_nor2b_1` on its direct input. `make logic_timing` gave a hold margin of 0.37 ns at the fast Liberty and 0.86 ns at the slow one with the decisions in flip-flops, and gives 0.18 ns and 0.40 ns with the decision latches. The smoke deck reads the captured code after the clear at tt, ss and ff (see the note on capture).

@@ -1,6 +1,6 @@
 # Sequencer handshake timing
 
-The sequencer registers a decision on the rising strobe `valid & token_i & !token_(i+1)`, so the decision input must still hold when the strobe reaches the flip-flop. The stage-2 thresholds are combinational from the registers and tokens, so the comparator clock must wait until they have settled. Both margins shrink at the slow corner.
+The sequencer takes a decision on the strobe `valid & token_i & !token_(i+1)`, so the decision input must still hold when the strobe reaches its register. The stage-2 thresholds are combinational from the registers and tokens, so the comparator clock must wait until they have settled. Both margins shrink at the slow corner.
 
 ## Runs
 
@@ -36,9 +36,30 @@ With the typical SDF the bench passes with a 0.25 ns pulse and a 1.0 ns delay. T
 
 The shortest pulse is set by the stage-2 flip-flops, whose strobe must rise while `dec` still holds, not by the latches. The margins of the latches themselves are in the note on set-reset latches.
 
+## Decision latches
+
+The decisions are now held in set-reset latches (see the note on decision latches), which must stay set for their own loop while the strobe and the decision are high. We ran the bench alone as above on the netlist of 1274 devices. The figures come from the gate-level netlist with Liberty delays, not from transistors.
+
+| Liberty | Valid pulse | Delay | failures | First failure |
+|---|---|---|---|---|
+| typical | 0.20 ns | 1.0 ns | 0 | |
+| typical | 0.15 ns | 1.0 ns | 0 | |
+| typical | 0.12 ns | 1.0 ns | 37770 | cycle-1 decision latched as 0 |
+| fast | 0.20 ns | 1.0 ns | 0 | |
+| fast | 0.12 ns | 1.0 ns | 0 | |
+| fast | 0.10 ns | 1.0 ns | 0 | |
+| slow | 0.30 ns | 1.5 ns | 0 | |
+| slow | 0.25 ns | 1.5 ns | 0 | |
+| slow | 0.20 ns | 1.5 ns | 55505 | cycle-1 decision latched as 0 |
+| slow | 0.73 ns | 1.2 ns | 0 | |
+| slow | 0.73 ns | 1.0 ns | 6656 | cycle-2b threshold read before it settled |
+
+The latches accept shorter pulses than the flip-flops did at every corner. The settling delay needed at the slow corner is unchanged.
+
 ## Requirements on the analog side
 
 - `valid_ra` and `valid_s2` must stay high for at least 0.3 ns at the slow corner and 0.2 ns at the fast one, with the decisions held for the whole pulse. `async_clock` gives 0.73 ns and 0.30 ns, because it drops the comparator clock when `valid` rises.
+- In stage 1, `dec_ra` must rise no more than 0.049 ns after `valid_ra` at the fast Liberty (the lead in the note on the sequencer), or the latch for a 0 can be set as well.
 - The settling delay of `clk_s2` must be at least 1.2 ns at the slow corner, which is well inside the 20 ns stage-2 budget. `async_clock` gives 3.7 ns there.
 
 The slow Liberty is at 125 C, above the product's 70 C, so these margins are on the safe side. They still have to be checked in a whole-circuit run with the transistor netlists of `async_clock` and the comparators.

@@ -20,9 +20,9 @@ A latch set by a level needs its set condition to last longer than its own loop 
 
 The tokens themselves worked, because a token is set by `done & !valid`, which stays true once the valid pulse has ended.
 
-## Present design
+## Latch tokens
 
-We kept the decisions in flip-flops and made only the tokens latches (see the note on the sequencer for the chain).
+We kept the decisions in flip-flops and made only the tokens latches (see the note on the sequencer for the chain). The decisions have since moved to latches of their own, and the marks are now set by the strobes (see the note on decision latches). This section describes the netlist of 1686 devices.
 
 - A stage-1 token is set by either decision register of its step with `valid_ra` low, a level that holds until the clear.
 - Steps 7 to 10 have no register that marks them, so a mark latch is set by `valid & token_i` through a buffer of its own, and the next token by the mark with the valid low. The mark's set pulse is the whole valid pulse, not a strobe.
