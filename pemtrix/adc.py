@@ -121,7 +121,7 @@ def pwl(points, scale=1.0, offset=0.0):
     return "pwl(" + " ".join(f"{time:.6e} {offset + scale * value:.6f}" for time, value in points) + ")"
 
 
-def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_from=0, options=OPTIONS):
+def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_from=0, options=OPTIONS, probes=()):
     """A deck of len(vin) conversions, from every supply ramped up from zero (startup seconds) with uic.
 
     The bootstrapped and floating nodes of the converter have no operating point, so no run starts from one.
@@ -178,12 +178,12 @@ def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_fro
         "",
         f".options {options}",
         ".save v(drdy) " + " ".join(f"v(dout{bit})" for bit in range(10)) + " v(clk) i(vsup) i(vlogic) i(vref_src) "
-        + STAGE1_NODES,
+        + STAGE1_NODES + "".join(f" v({probe})" for probe in probes),
         f".tran 0.2n {stop:.6e} 0 {MAX_STEP:.3g} uic",
         ".control",
         "run",
         "wrdata waves.txt v(drdy) " + " ".join(f"v(dout{bit})" for bit in range(10))
-        + " v(clk) i(vsup) i(vlogic) i(vref_src) " + STAGE1_NODES,
+        + " v(clk) i(vsup) i(vlogic) i(vref_src) " + STAGE1_NODES + "".join(f" v({probe})" for probe in probes),
         "rusage all",
         ".endc",
         ".end",
@@ -218,8 +218,11 @@ def stopped_on_timestep(path):
         return False
 
 
-def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False, startup=None, warmup=0):
-    """Run len(vin) conversions and read their codes, after warmup conversions of the first input that are not read."""
+def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False, startup=None, warmup=0, probes=()):
+    """Run len(vin) conversions and read their codes, after warmup conversions of the first input that are not read.
+
+    Each node in probes is saved as well, and its waveform is in the result's waves under its name.
+    """
     timing = timing or Timing()
     vin = list(vin)
     folder = Path(folder or run_folder()) / name
@@ -227,7 +230,7 @@ def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False,
     played = [vin[0]] * warmup + vin
     seconds = 0.0
     for retries, options in enumerate((OPTIONS, *RETRY_OPTIONS)):
-        text, stop = deck(corner, played, trim, timing, ramp, startup, ramp_from=warmup, options=options)
+        text, stop = deck(corner, played, trim, timing, ramp, startup, ramp_from=warmup, options=options, probes=probes)
         try:
             log = run(text, folder, "conversions", minutes=60)
         except SimulationError:
@@ -238,7 +241,7 @@ def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False,
             continue
         seconds += run_seconds(log)
         break
-    table = codes.read_table(folder / "waves.txt", WAVES)
+    table = codes.read_table(folder / "waves.txt", WAVES + list(probes))
     if table["time"][-1] < stop * 0.999:
         raise SimulationError(f"{name}: the run ended at {table['time'][-1]:.3e} s, before {stop:.3e} s")
     indices = range(warmup, len(played))
@@ -254,9 +257,9 @@ def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False,
     return Result(sampled, found, strobes, stage1, edges, table, seconds, retries)
 
 
-def convert_parts(corner, parts, trim, timing=None, folder=None, name="adc", ramp=False):
+def convert_parts(corner, parts, trim, timing=None, folder=None, name="adc", ramp=False, probes=()):
     """Several independent runs, one ngspice process each, at most WORKERS at a time."""
     with ThreadPoolExecutor(min(len(parts), WORKERS)) as pool:
-        futures = [pool.submit(convert, corner, part, trim, timing, folder, f"{name}{index}", ramp)
+        futures = [pool.submit(convert, corner, part, trim, timing, folder, f"{name}{index}", ramp, probes=probes)
                    for index, part in enumerate(parts)]
         return [future.result() for future in futures]

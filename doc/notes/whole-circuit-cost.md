@@ -37,3 +37,9 @@ The one setting that held on the demo deck is trtol 15 at reltol 1e-4: three con
 The benches now run each DC and ramp conversion in an ngspice process of its own, eight at a time, so that a run stopped on the time step is repeated for one conversion only (note on time-step failures on vref). The power-up and library load that each process repeats add about 15% to a conversion. A sign-off run makes about 170 whole-circuit conversions (ten `adc_dc` runs of 8 or 12, 40 for the ramp, 7 for each start-up run and 3 for each speed run), and in the last sign-off run about 30 processes were repeated once or twice.
 
 The last full sign-off run (`.ci/run` on a clean clone at eight cores, schematic) took 98 minutes of wall time, 91 of them in the sign-off's spec check, with 15 to 29 processes on the eight cores for most of the run. It used about 12 to 13 CPU-hours, against the 3.5 CPU-hours that CI aims at. The runs' own timers are no measure of CPU there, since they count wall time and the processes shared the cores.
+
+## Tolerance against accuracy
+
+We ran the 24 conversions of `adc_dc` at tt and at tt sample 2 from the last sign-off run again at reltol 3e-4, each deck otherwise as it was (schematic, gear, KLU, cshunt 0.1 fF). The 13 that ran through took 25% fewer Newton iterations than at reltol 1e-4, but their codes moved by -3 to +2 LSB, and 11 of the 24 stopped on the time step, against 4 at 1e-4. A code that moves by 3 LSB with the tolerance is not a sign-off figure, and longer steps make the stops of the note on vref more likely, so the benches keep reltol 1e-4.
+
+Each conversion now ends 2 ns after the clock edge that follows it, where an unfinished conversion is ended and its `drdy` raised, and no longer at the next sampling edge. That drops the 40 ns of tracking that no figure reads, about a tenth of a conversion's time points.
