@@ -13,3 +13,17 @@ The ramp kept the middle code because the trim fit had the weight of the stage-1
 The block bench and the converter still disagree by about 20% on the gain at one code. The block bench drives the stage-1 array with every control low, so the latch sees the residue at the top-plate common mode of a DAC that has not moved, while in a conversion the single-sided moves leave the top plates at a common mode that depends on the code. The comparison of the held residue inside a conversion with `ra_gain` at the same input (`held_residue_check`) is the test that will show it, and it is not built yet.
 
 Runs: `signoff sim signoff/pemtrix.toml adc_ramp --corner tt` (schematic), 32 conversions each in its own process, and `ra_gain` at tt from the note on the linear held law.
+
+## The held residue against the block bench
+
+The `held_residue` bench converts two inputs at tt with the middle trim code (3.8 and -6.8 LSB1, residues +0.3 and -0.3 LSB1 after stage 1) and reads the held residue on DAC a 0.1 ns after the stage-2 switches open, before the sequencer moves that DAC. It then runs `ra_core`'s own bench at the same residues and code. In its first run (`signoff sim signoff/pemtrix.toml held_residue --corner tt`, schematic) the converter held +442 and -453 mV where the block bench held +311 and -327 mV, 42% more.
+
+A run of each with the core's nodes saved shows where the difference comes from. The timer trips 4.92 ns after `clk_ra` rises in the converter and 4.53 ns in the block bench, and 0.39 ns more of regeneration is about the 42%. Everything else at the amplifying fire is close: top-plate common mode 0.878 against 0.894 V, tail bias 0.455 V in both, the same input difference. The precharge is not:
+
+| At the amplifying fire, tt | Converter | Block bench |
+|---|---|---|
+| DAC a top plates | 1.171 V | 1.199 V |
+| Latch outputs | 1.179 V | 1.200 V |
+| Timer common-mode node `cm` | 0.756 V | 0.740 V |
+
+In the converter the DAC top plates come to `amp` from where stage 2 left them, near 0.44 V, and the latch reset has to lift 285 fF a side by 0.75 V through the switches in the 2.1 ns before `clk_ra` rises. The dip that this charge sharing puts on the latch outputs couples into `cm`, and its weak reset PMOS has not pulled it back to its level when the latch fires, so the timer starts late. In the block bench the top plates start from the last held residue, near 0.7 V, and settle. The gain therefore depends on what the DAC held before, which is a memory from one conversion to the next as well as a gap between the benches.
