@@ -91,6 +91,29 @@ XMrp2 pre_b clk_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p p
 XMeqa outp_a pre_b outm_a vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMeqb outp_b pre_b outm_b vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
+* DAC PRECHARGE
+* Stage 2 leaves the DAC top plates near 0.44 V. Set by the first stage-1 decision (clk rising while amp is
+* low) and cleared by amp, these small PMOS devices lift the idle top plates to vdd through stage 1, so the
+* latch reset does not have to in the 2 ns before the amplifying fire and the gain does not depend on
+* what the DACs held before. clk_ra falls before amp does, so the latch never sets during stage 2.
+XMgn1 set_pre_b clk gn1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMgn2 gn1 amp_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMgp1 set_pre_b clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMgp2 set_pre_b amp_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMkn1 charge set_pre_b kn1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMkn2 kn1 charge_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMkp1 charge set_pre_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMkp2 charge charge_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMhn1 charge_b amp_b hn1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMhn2 hn1 charge vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMhp1 charge_b amp_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMhp2 charge_b charge vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* small, since stage 1 gives them about 25 ns
+XMcpa outp_a charge_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMcma outm_a charge_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMcpb outp_b charge_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMcmb outm_b charge_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
 * SWITCHES
 * Boosted NMOS devices into 285 fF of DAC top plate, sized for under 400 ohm at every corner so that
 * the DACs follow the latch during regeneration. The resistance itself has not been measured; at tt
@@ -118,4 +141,6 @@ cw_pass_b pass_b vss 8f
 cw_pre_b pre_b vss 8f
 cw_gate_p gate_p vss 8f
 cw_gate_m gate_m vss 8f
+* 80 um from the precharge latch to the four precharge devices
+cw_charge_b charge_b vss 8f
 .ends

@@ -19,13 +19,31 @@ POWER_UP = 10e-9
 START = 20e-9
 PERIOD = 24e-9  # leaves 15 ns from clk_ra to amp falling, so that a slow amplification is measured
 TRACK_END = 4e-9  # sample falls; sample_early falls 0.2 ns before
-AMP_RISE = 4.3e-9
-CLK_RISE = 6.3e-9  # with the 2 ns of precharge of tt
+MOVE = 4.3e-9  # stage-1 controls take their final pattern
+AMP_RISE = 6.3e-9
+CLK_RISE = 8.3e-9  # with the 2 ns of precharge of tt
 HOLD_READ = 21.5e-9
 CLK_FALL = 22e-9  # before amp, as the converter has it
 AMP_FALL = 22.5e-9
 EDGE = 100e-12
 STEP = "100p"
+
+# Comparator decisions (clk_ra with amp low) precede each amplification, as stage 1's do in the
+# converter. The one at the end of the period before sets the DAC precharge of s2_sample, which then has
+# 7.5 ns to lift the DAC top plates. The one after MOVE leaves the latch as stage 1's last decision
+# does, about 4 ns before the amplifying fire.
+DECIDE_LEAD = 1.2e-9
+DECIDE_LAST = 4.4e-9
+DECIDE_WIDTH = 0.6e-9
+
+# STAGE-1 PATTERN
+# Every decision of stage 1 moves one side of the array, so the top plates come to the amplification at
+# a common mode that is the same for every code and lies below the one they sample at. The controls
+# take the pattern of the stage-1 sum 34 (level +0.5 LSB1) after sampling and rest while tracking, and
+# the input is the residue plus that level, so the latch sees the converter's common mode.
+PATTERN = {"ctl_p6": 1, "ctl_p5": 1, "ctl_p4": 1, "ctl_p3": 1, "ctl_p2": 1, "ctl_m1": 1, "ctl_p0": 1}
+LEVEL = 0.5 * LSB1
+CONTROLS = [f"ctl_{side}{bit}" for side in "pm" for bit in range(7)]
 
 # Time from amp rising to clk_ra rising, a little under the clk_ra settling delay of async_clock at
 # each corner (2.53, 3.63 and 2.13 ns). The DAC top plates are precharged and equalized in it.
@@ -62,18 +80,22 @@ def _sampling(count, fall, vdd):
     return _pwl(points)
 
 
-def _pulse_train(count, rise, fall, vdd):
-    """One high pulse a period, from rise to fall within it."""
+def _clock(count, rise, vdd):
+    """clk_ra: comparator decisions before each amplification, then the amplifying fire."""
     points = [(0.0, 0.0)]
     for k in range(count):
         t0 = START + k * PERIOD
-        points += [(t0 + rise, 0.0), (t0 + rise + EDGE, vdd), (t0 + fall, vdd), (t0 + fall + EDGE, 0.0)]
+        for decide in (t0 - DECIDE_LEAD, t0 + DECIDE_LAST):
+            points += [(decide, 0.0), (decide + EDGE, vdd), (decide + DECIDE_WIDTH, vdd),
+                       (decide + DECIDE_WIDTH + EDGE, 0.0)]
+        points += [(t0 + rise, 0.0), (t0 + rise + EDGE, vdd), (t0 + CLK_FALL, vdd), (t0 + CLK_FALL + EDGE, 0.0)]
     return _pwl(points)
 
 
 def _amp(count, vdd):
     """amp as a pulse train, and high through the end of the hold."""
-    points = [(0.0, 0.0), (POWER_UP + 2e-9, 0.0), (POWER_UP + 2e-9 + EDGE, vdd), (START, vdd), (START + EDGE, 0.0)]
+    points = [(0.0, 0.0), (POWER_UP + 2e-9, 0.0), (POWER_UP + 2e-9 + EDGE, vdd), (START - 2e-9, vdd),
+              (START - 2e-9 + EDGE, 0.0)]
     for k in range(count):
         t0 = START + k * PERIOD
         points += [(t0 + AMP_RISE, 0.0), (t0 + AMP_RISE + EDGE, vdd), (t0 + AMP_FALL, vdd), (t0 + AMP_FALL + EDGE, 0.0)]
@@ -81,11 +103,20 @@ def _amp(count, vdd):
 
 
 def _input(count, residues, vicm, sign):
-    points = [(0.0, 0.0), (POWER_UP, vicm + sign * residues[0] / 2)]
+    points = [(0.0, 0.0), (POWER_UP, vicm + sign * (residues[0] + LEVEL) / 2)]
     for k, residue in enumerate(residues):
         t0 = START + k * PERIOD
-        level = vicm + sign * residue / 2
+        level = vicm + sign * (residue + LEVEL) / 2
         points += [(t0 + 0.5e-9, points[-1][1]), (t0 + 0.5e-9 + EDGE, level)]
+    return _pwl(points)
+
+
+def _control(count, vdd):
+    """A set stage-1 control: low while tracking, high from MOVE to the end of each period."""
+    points = [(0.0, 0.0)]
+    for k in range(count):
+        t0 = START + k * PERIOD
+        points += [(t0 + MOVE, 0.0), (t0 + MOVE + EDGE, vdd), (t0 + PERIOD - EDGE, vdd), (t0 + PERIOD, 0.0)]
     return _pwl(points)
 
 
@@ -119,8 +150,9 @@ def deck(codes, residues, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_R
         "* SUPPLIES",
         f"vsup vdd 0 pwl(0 0 {POWER_UP:.6g} {vdd:g})",
         f"vref_src vref_in 0 pwl(0 0 {POWER_UP:.6g} {vref:g})",
-        "rref vref_in vref 50",
-        "cref vref 0 4p",
+        "rref vref_in vref 5",
+        "cpad_vref vref 0 100f",
+        "xdecap vref 0 vref_decap",
         "vlo lo 0 0",
         "",
         "* INPUT",
@@ -133,7 +165,14 @@ def deck(codes, residues, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_R
         f"vsample sample 0 {_sampling(count, TRACK_END, vdd)}",
         f"vearly sample_early 0 {_sampling(count, TRACK_END - 0.2e-9, vdd)}",
         f"vamp amp 0 {_amp(count, vdd)}",
-        f"vclk clk_ra 0 {_pulse_train(count, clk_rise, CLK_FALL, vdd)}",
+        f"vclk clk_go 0 {_clock(count, clk_rise, vdd)}",
+        "* the last two gates of async_clock, so that clk_ra has the converter's edge",
+        "xclk_nand clk_go vdd clk_ra_n vdd 0 clock_nand2",
+        "xclk_drive clk_ra_n clk_ra vdd 0 clock_inv wn=1u wp=2u",
+        "cw_clk_ra clk_ra 0 1f",
+        "",
+        "* STAGE-1 CONTROLS",
+        *[f"v{name} {name} 0 {_control(count, vdd)}" for name in CONTROLS if PATTERN.get(name)],
         "",
         "* TRIM",
     ]
@@ -142,7 +181,8 @@ def deck(codes, residues, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_R
     lines += [
         "",
         "* STAGE 1, CORE AND STAGE 2",
-        "xs1 vinp vinn vref topp topm sample sample_early " + " ".join(["lo"] * 14) + " vdd 0 s1_dac",
+        "xs1 vinp vinn vref topp topm sample sample_early "
+        + " ".join(name if PATTERN.get(name) else "lo" for name in CONTROLS) + " vdd 0 s1_dac",
         "xcore topm topp clk_ra amp trim0 trim1 trim2 outp_a outm_a outp_b outm_b dec valid done vdd 0 ra_core",
         "xdac_a outp_a outm_a vref " + " ".join(["lo"] * 10) + " vdd 0 s2_dac",
         "xdac_b outp_b outm_b vref " + " ".join(["lo"] * 10) + " vdd 0 s2_dac",
