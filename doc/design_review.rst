@@ -137,7 +137,7 @@ The first landed design (whole converter at typical, schematic) was reviewed by 
      - ``pre_b = NAND(amp, !clk_ra)`` turned the DAC equalizers on after the hold, because ``clk_ra`` falls while ``amp`` is still high, and cleared the held residue before stage 2 read it. This was the stuck stage-2 result.
      - fatal
      - The equalizers take ``pass`` in place of ``amp``, so they act only while the switches are closed before the amplifying fire. ``ra_bench`` lowers ``clk_ra`` before ``amp``, as the converter does.
-     - The whole-circuit benches at tt (``adc_ramp``, ``adc_dc``). The comparison of the held residue inside a conversion with ``ra_gain`` is not built yet (``held_residue_check`` in ``signoff/pending``).
+     - The whole-circuit benches at tt (``adc_ramp``, ``adc_dc``), and ``held_residue``, which compares the held residue inside two conversions at tt with ``ra_core``'s own bench at the same residues (project row held_residue_check, 2%). It found a DAC precharge that depended on the previous conversion, now fixed; about 20% remains and the row stands in ``signoff/pending`` (note on the residue gain inside the converter).
    * - 15
      - The trim searches and ``ra_temp`` took a two-point slope through plus and minus 0.46 LSB1, which read near 32 where the span slope read 35.2.
      - serious

@@ -27,3 +27,20 @@ A run of each with the core's nodes saved shows where the difference comes from.
 | Timer common-mode node `cm` | 0.756 V | 0.740 V |
 
 In the converter the DAC top plates come to `amp` from where stage 2 left them, near 0.44 V, and the latch reset has to lift 285 fF a side by 0.75 V through the switches in the 2.1 ns before `clk_ra` rises. The dip that this charge sharing puts on the latch outputs couples into `cm`, and its weak reset PMOS has not pulled it back to its level when the latch fires, so the timer starts late. In the block bench the top plates start from the last held residue, near 0.7 V, and settle. The gain therefore depends on what the DAC held before, which is a memory from one conversion to the next as well as a gap between the benches.
+
+## Closing the gap
+
+We changed the block bench one step at a time towards the converter and ran `held_residue` at tt after each (schematic, middle code, residues +0.3 and -0.3 LSB1):
+
+| Change | Converter (mV) | Block bench (mV) | Difference |
+|---|---|---|---|
+| none | +442 / -453 | +311 / -327 | 42% |
+| DAC precharge through stage 1 in `s2_sample`, a comparator decision before each amplification in the bench | +362 / -369 | +306 / -293 | 26% |
+| the bench's stage-1 controls set to the pattern of stage-1 sum 34, so that the top plates sit at the converter's common mode | +362 / -369 | +328 / -305 | 21% |
+| the converter's reference: 5 ohm board source, `vref_decap` and a 100 fF pin | +362 / -369 | +328 / -308 | 20% |
+| a second comparator decision 4 ns before the fire | +362 / -369 | +330 / -309 | 20% |
+| `clk_ra` through the last two gates of `async_clock` (207 ps edge in the converter, 80 ps from the source) | +362 / -369 | +321 / -301 | 23% |
+
+The precharge and the common mode were real differences and are kept, and so are the reference and the clock edge, because they are what the core sees in the converter. About 20% remains, and `held_residue_check` stays pending with it.
+
+The same runs show where most of the held residue comes from. At `done` the held residue was 225 mV in the block bench and 249 mV in the converter, and it grew by another 45% before the stage-2 switches opened 1.9 ns later (328 and 361 mV). The outputs go on regenerating for about 0.5 ns after `done`, until `stop` has opened the tail and the header. The hold instant is therefore set as much by the delay of the stop path as by the timer, and that delay moves with the corner. The 10% between the benches is already there at `done`, so it comes from the fire up to the trip, which the next runs must take apart node by node.

@@ -28,3 +28,13 @@ We measured the load as the stage-2 sample-load note does: `s2_sample` alone at 
 | Switches 1.2 um and 2.4 um, 1.5 um equalizer (final) | 4.2 fF |
 
 The final load is 4.2 fF: 1 fF of wire, about 2.2 fF of switch and about 1 fF of equalizer. This is above the 2 to 3 fF aimed at. Smaller switches leave the DAC further behind the latch at ss_cold (150 mV behind at the trip in the run above), and a smaller equalizer leaves more memory, so the trade has to be settled together with the gain law (see the second-cut note).
+
+## Precharge through stage 1
+
+Inside a conversion the DAC top plates come to `amp` from where stage 2 left them, near 0.44 V, and not from a held residue as in the block bench. The latch reset then had 2.1 ns to lift 285 fF a side by 0.75 V through the switches, and at the amplifying fire the top plates were still 29 mV low and the timer's `cm` node 16 mV high (note on the residue gain inside the converter). The gain so depended on what the DACs held before.
+
+`s2_sample` now has a small latch that the first stage-1 decision sets (`clk` rising while `amp` is low) and `amp` clears, and four 1 um PMOS devices to vdd on the DAC nodes that it turns on. They have the whole of stage 1, about 25 ns, and add about 0.5 fF to each top plate. `clk_ra` falls before `amp` does, so the latch cannot set during stage 2.
+
+In the `held_residue` run at tt (schematic), the top plates and latch outputs were at 1.201 V and `cm` at its level when the latch fired, as in the block bench, and the held residue in the converter fell from +442 / -453 mV to +362 / -369 mV for residues of +0.3 / -0.3 LSB1.
+
+The block bench makes a comparator decision at the end of each period, which sets the precharge 7.5 ns before the next `amp`, and a second one 4 ns before the amplifying fire, as stage 1's last decision comes in the converter.
