@@ -43,3 +43,5 @@ The last full sign-off run (`.ci/run` on a clean clone at eight cores, schematic
 We ran the 24 conversions of `adc_dc` at tt and at tt sample 2 from the last sign-off run again at reltol 3e-4, each deck otherwise as it was (schematic, gear, KLU, cshunt 0.1 fF). The 13 that ran through took 25% fewer Newton iterations than at reltol 1e-4, but their codes moved by -3 to +2 LSB, and 11 of the 24 stopped on the time step, against 4 at 1e-4. A code that moves by 3 LSB with the tolerance is not a sign-off figure, and longer steps make the stops of the note on vref more likely, so the benches keep reltol 1e-4.
 
 Each conversion now ends 2 ns after the clock edge that follows it, where an unfinished conversion is ended and its `drdy` raised, and no longer at the next sampling edge. That drops the 40 ns of tracking that no figure reads, about a tenth of a conversion's time points.
+
+The sequencer is now 1274 MOS instead of 1686, its decision flip-flops having become set-reset latches of kit gates (note on the decision latches). The two conversions of `held_residue` at tt (`signoff sim signoff/pemtrix.toml held_residue --corner tt`, schematic, ending at the next clock edge, with three to seven other simulations on the eight cores) took 152 and 140 s, with 13,849 and 13,281 Newton iterations over about 2,300 accepted and 1,000 rejected time points. That is 11 ms an iteration against 13 ms before, and about 150 s a conversion, still five times the 30 s that the plan budgets.
