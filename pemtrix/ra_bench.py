@@ -24,6 +24,9 @@ CLK_RISE = 6.3e-9  # with the 2 ns of precharge of tt
 HOLD_READ = 21.5e-9
 CLK_FALL = 22e-9  # before amp, as the converter has it
 AMP_FALL = 22.5e-9
+COMPARE_PERIOD = 10.5e-9  # a comparator decision, with amp low throughout
+COMPARE_READ = 8.8e-9  # dec is read, 2.5 ns after clk_ra rises at tt
+COMPARE_FALL = 10.2e-9
 EDGE = 100e-12
 STEP = "100p"
 
@@ -53,53 +56,66 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def _sampling(count, fall, vdd):
+def starts(amplify):
+    """Start of each conversion, and the end of the last. A comparator decision takes a shorter period."""
+    times, t = [], START
+    for high in amplify:
+        times.append(t)
+        t += PERIOD if high else COMPARE_PERIOD
+    return times, t
+
+
+def _sampling(times, end, fall, vdd):
     """High while tracking, from the start of each period to fall within it."""
     points = [(0.0, 0.0), (START - EDGE, 0.0), (START, vdd)]
-    for k in range(count):
-        t0 = START + k * PERIOD
-        points += [(t0 + fall, vdd), (t0 + fall + EDGE, 0.0), (t0 + PERIOD - EDGE, 0.0), (t0 + PERIOD, vdd)]
+    for t0, t1 in zip(times, times[1:] + [end]):
+        points += [(t0 + fall, vdd), (t0 + fall + EDGE, 0.0), (t1 - EDGE, 0.0), (t1, vdd)]
     return _pwl(points)
 
 
-def _pulse_train(count, rise, fall, vdd):
-    """One high pulse a period, from rise to fall within it."""
+def _clock(times, amplify, rise, vdd):
+    """One high pulse a period, from rise to the fall of the conversion's mode."""
     points = [(0.0, 0.0)]
-    for k in range(count):
-        t0 = START + k * PERIOD
+    for t0, high in zip(times, amplify):
+        fall = CLK_FALL if high else COMPARE_FALL
         points += [(t0 + rise, 0.0), (t0 + rise + EDGE, vdd), (t0 + fall, vdd), (t0 + fall + EDGE, 0.0)]
     return _pwl(points)
 
 
-def _amp(count, vdd):
-    """amp as a pulse train, and high through the end of the hold."""
+def _amp(times, amplify, vdd):
+    """amp as a pulse train, high through the end of each amplifier conversion's hold and low through a comparator's."""
     points = [(0.0, 0.0), (POWER_UP + 2e-9, 0.0), (POWER_UP + 2e-9 + EDGE, vdd), (START, vdd), (START + EDGE, 0.0)]
-    for k in range(count):
-        t0 = START + k * PERIOD
-        points += [(t0 + AMP_RISE, 0.0), (t0 + AMP_RISE + EDGE, vdd), (t0 + AMP_FALL, vdd), (t0 + AMP_FALL + EDGE, 0.0)]
+    for t0, high in zip(times, amplify):
+        if high:
+            points += [(t0 + AMP_RISE, 0.0), (t0 + AMP_RISE + EDGE, vdd), (t0 + AMP_FALL, vdd),
+                       (t0 + AMP_FALL + EDGE, 0.0)]
     return _pwl(points)
 
 
-def _input(count, residues, vicm, sign):
+def _input(times, residues, vicm, sign):
     points = [(0.0, 0.0), (POWER_UP, vicm + sign * residues[0] / 2)]
-    for k, residue in enumerate(residues):
-        t0 = START + k * PERIOD
+    for t0, residue in zip(times, residues):
         level = vicm + sign * residue / 2
         points += [(t0 + 0.5e-9, points[-1][1]), (t0 + 0.5e-9 + EDGE, level)]
     return _pwl(points)
 
 
-def _trim(codes, bit, vdd):
+def _trim(codes, bit, vdd, times=None):
     """Trim bit as a level a conversion, changed while the array tracks."""
     points = [(0.0, 0.0), (POWER_UP, vdd * ((codes[0] >> bit) & 1))]
-    for k, code in enumerate(codes):
-        t0 = START + k * PERIOD
+    if times is None:
+        times, _ = starts([True] * len(codes))
+    for t0, code in zip(times, codes):
         points += [(t0 + 0.5e-9, points[-1][1]), (t0 + 0.5e-9 + EDGE, vdd * ((code >> bit) & 1))]
     return _pwl(points)
 
 
-def deck(codes, residues, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_RISE):
-    """A deck of one conversion a residue (input-referred, V), each at its own trim code."""
+def deck(codes, residues, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_RISE, amplify=None, search=None):
+    """A deck of one conversion a residue (input-referred, V), each at its own trim code.
+
+    amplify gives each conversion's mode (amp high, or low for a comparator decision), all high by
+    default. search is a list of deck lines that drive a node search, which is added to the residue.
+    """
     clk_rise = AMP_RISE + precharge
     header, netlist = ngspice.signoff_files()
     count = len(residues)
@@ -107,6 +123,11 @@ def deck(codes, residues, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_R
         codes = [codes] * count
     if len(codes) != count or not all(isinstance(c, int) and 0 <= c <= 7 for c in codes):
         raise ValueError(f"trim codes {codes!r} do not give one code from 0 to 7 a residue")
+    amplify = [True] * count if amplify is None else [bool(a) for a in amplify]
+    if len(amplify) != count:
+        raise ValueError(f"{len(amplify)} modes for {count} residues")
+    times, end = starts(amplify)
+    source_p, source_n = ("vp_src", "vn_src") if search is None else ("vp_sum", "vn_sum")
     lines = [
         "ra_core conversions on the stage-1 array",
         f".include {header}",
@@ -124,21 +145,31 @@ def deck(codes, residues, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_R
         "vlo lo 0 0",
         "",
         "* INPUT",
-        f"vp vp_src 0 {_input(count, residues, vicm, +1)}",
-        f"vn vn_src 0 {_input(count, residues, vicm, -1)}",
-        "rp vp_src vinp 50",
-        "rn vn_src vinn 50",
+        f"vp vp_src 0 {_input(times, residues, vicm, +1)}",
+        f"vn vn_src 0 {_input(times, residues, vicm, -1)}",
+        f"rp {source_p} vinp 50",
+        f"rn {source_n} vinn 50",
         "",
+    ]
+    if search is not None:
+        lines += [
+            "* SEARCH",
+            "bsearch_p vp_sum vp_src v=v(search)/2",
+            "bsearch_n vn_sum vn_src v=-v(search)/2",
+            *search,
+            "",
+        ]
+    lines += [
         "* CLOCKS",
-        f"vsample sample 0 {_sampling(count, TRACK_END, vdd)}",
-        f"vearly sample_early 0 {_sampling(count, TRACK_END - 0.2e-9, vdd)}",
-        f"vamp amp 0 {_amp(count, vdd)}",
-        f"vclk clk_ra 0 {_pulse_train(count, clk_rise, CLK_FALL, vdd)}",
+        f"vsample sample 0 {_sampling(times, end, TRACK_END, vdd)}",
+        f"vearly sample_early 0 {_sampling(times, end, TRACK_END - 0.2e-9, vdd)}",
+        f"vamp amp 0 {_amp(times, amplify, vdd)}",
+        f"vclk clk_ra 0 {_clock(times, amplify, clk_rise, vdd)}",
         "",
         "* TRIM",
     ]
     for b in range(3):
-        lines += [f"vtrim{b} trim_src{b} 0 {_trim(codes, b, vdd)}", f"rtrim{b} trim_src{b} trim{b} 1k"]
+        lines += [f"vtrim{b} trim_src{b} 0 {_trim(codes, b, vdd, times)}", f"rtrim{b} trim_src{b} trim{b} 1k"]
     lines += [
         "",
         "* STAGE 1, CORE AND STAGE 2",
@@ -153,9 +184,18 @@ def deck(codes, residues, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_R
         "* MEASUREMENTS",
     ]
     half = vdd / 2
-    for k in range(count):
-        t0 = START + k * PERIOD
+    for k, t0 in enumerate(times):
         fire = t0 + clk_rise
+        lines += [
+            f".meas tran top_p_{k} find v(topp) at={fire:.6g}",
+            f".meas tran top_m_{k} find v(topm) at={fire:.6g}",
+        ]
+        if not amplify[k]:
+            lines += [
+                f".meas tran tvalid_{k} when v(valid)={half:g} rise=1 td={fire:.6g}",
+                f".meas tran dec_{k} find v(dec) at={t0 + COMPARE_READ:.6g}",
+            ]
+            continue
         lines += [
             f".meas tran held_p_{k} find v(outp_a) at={t0 + HOLD_READ:.6g}",
             f".meas tran held_m_{k} find v(outm_a) at={t0 + HOLD_READ:.6g}",
@@ -172,41 +212,54 @@ def deck(codes, residues, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_R
         ]
     lines += [
         "",
-        ".save v(outp_a) v(outm_a) v(outp_b) v(outm_b) v(done) v(valid) v(dec) v(xcore.outp) v(xcore.outm) v(xcore.closed) v(xcore.xsample.pass)",
-        f".tran {STEP} {START + count * PERIOD:.6g} 0 {STEP} uic",
+        ".save v(outp_a) v(outm_a) v(outp_b) v(outm_b) v(done) v(valid) v(dec) v(xcore.outp) v(xcore.outm) v(xcore.closed) "
+        "v(xcore.xsample.pass) v(topp) v(topm)" + " v(search)" * (search is not None),
+        f".tran {STEP} {end:.6g} 0 {STEP} uic",
         ".end",
         "",
     ]
     return "\n".join(lines)
 
 
-def conversions(found, count, vdd, clk_rise=CLK_RISE):
+def conversions(found, count, vdd, clk_rise=CLK_RISE, amplify=None):
     """Per-conversion figures from the printed values, with times from clk_ra rising.
 
     Differences are taken here and not in the deck, because ngspice allows only 99 par() calls a deck.
+    top is the latch input inp - inm, that is topm - topp, as clk_ra rises.
     """
     names = ("held_p", "held_m", "heldb_p", "heldb_m", "tdone", "trip_p", "trip_m", "topen", "frozen_p", "frozen_m",
              "tvalid", "dec")
+    amplify = [True] * count if amplify is None else list(amplify)
+    if len(amplify) != count:
+        raise ValueError(f"{len(amplify)} modes for {count} conversions")
+    times, _ = starts(amplify)
     out = []
-    for k in range(count):
+    for k, t0 in enumerate(times):
+        fire = t0 + clk_rise
+        top_p, top_m = ngspice.require(found, [f"top_p_{k}", f"top_m_{k}"], f"conversion {k}")
+        if not amplify[k]:
+            tvalid, dec = ngspice.require(found, [f"tvalid_{k}", f"dec_{k}"], f"conversion {k}")
+            if not fire < tvalid < t0 + COMPARE_READ:
+                raise ngspice.SimulationError(f"comparator decision {k}: valid late ({(tvalid - fire) * 1e9:.2f} ns)")
+            out.append({"top": top_m - top_p, "dec": dec > vdd / 2, "t_valid": tvalid - fire})
+            continue
         (held_p, held_m, heldb_p, heldb_m, tdone, trip_p, trip_m, topen, frozen_p, frozen_m, tvalid,
          dec) = ngspice.require(found, [f"{name}_{k}" for name in names], f"conversion {k}")
         held, heldb, trip, frozen = held_p - held_m, heldb_p - heldb_m, trip_p - trip_m, frozen_p - frozen_m
-        fire = START + k * PERIOD + clk_rise
-        if not fire < tdone < topen < tvalid < START + k * PERIOD + CLK_FALL:
+        if not fire < tdone < topen < tvalid < t0 + CLK_FALL:
             raise ngspice.SimulationError(
                 f"conversion {k}: done, switch opening and valid out of order or late "
                 f"({(tdone - fire) * 1e9:.2f}, {(topen - fire) * 1e9:.2f}, {(tvalid - fire) * 1e9:.2f} ns)")
         out.append({"held": held, "heldb": heldb, "trip": trip, "frozen": frozen, "dec": dec > vdd / 2,
-                    "t_done": tdone - fire, "t_open": topen - fire, "t_valid": tvalid - fire})
+                    "top": top_m - top_p, "t_done": tdone - fire, "t_open": topen - fire, "t_valid": tvalid - fire})
     return out
 
 
-def run(codes, residues, name, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_RISE):
+def run(codes, residues, name, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_RISE, amplify=None, search=None):
     folder = ngspice.run_folder()
-    text = ngspice.run(deck(codes, residues, vdd, vref, vicm, temp, precharge), folder, name)
+    text = ngspice.run(deck(codes, residues, vdd, vref, vicm, temp, precharge, amplify, search), folder, name)
     if temp is not None:
         seen = [float(t) for t in re.findall(r"TEMP\s*=\s*([-+\d.eE]+)", text)]
         if not seen or any(abs(t - temp) > 1e-6 for t in seen):
             raise ngspice.SimulationError(f"{name}: ran at {seen} C, not {temp:g} C")
-    return conversions(ngspice.values(text), len(residues), vdd, AMP_RISE + precharge)
+    return conversions(ngspice.values(text), len(residues), vdd, AMP_RISE + precharge, amplify)

@@ -105,7 +105,8 @@ def _printed(count, drop=None, **changes):
     for k in range(count):
         t0 = ra_bench.START + k * ra_bench.PERIOD + ra_bench.CLK_RISE
         row = {"held_p": 0.7, "held_m": 0.6, "heldb_p": 0.7, "heldb_m": 0.6, "tdone": t0 + 3e-9, "trip_p": 0.71,
-               "trip_m": 0.6, "topen": t0 + 5e-9, "frozen_p": 0.7, "frozen_m": 0.6, "tvalid": t0 + 5.5e-9, "dec": 1.2}
+               "trip_m": 0.6, "topen": t0 + 5e-9, "frozen_p": 0.7, "frozen_m": 0.6, "tvalid": t0 + 5.5e-9, "dec": 1.2,
+               "top_p": 0.9, "top_m": 0.902}
         row.update(changes)
         for name, value in row.items():
             if f"{name}_{k}" != drop:
@@ -118,6 +119,7 @@ def test_conversions_read_back():
     assert out[1]["held"] == pytest.approx(0.1)
     assert out[1]["t_done"] == pytest.approx(3e-9, rel=1e-6)
     assert out[0]["dec"] is True
+    assert out[0]["top"] == pytest.approx(0.002)
 
 
 def test_a_missing_measure_raises():
