@@ -106,8 +106,8 @@ Second review
    * - 4
      - A 12 mV offset between comparator and latch would need 834 mV of held swing.
      - serious
-     - One latch makes both kinds of decision, so the offset is common to both modes.
-     - ``ra_gain`` sweeps to plus or minus 0.75 LSB1. The offset between the two modes over mismatch is not measured yet and stands in ``signoff/pending`` (mode_offset).
+     - One latch makes both kinds of decision, but its threshold is not the same in both modes: the cross-coupled NMOS pair's mismatch moves the amplifier's threshold 3.5 times as far as the comparator's.
+     - ``mode_offset`` over 30 samples at tt: the difference has a sigma of 17.7 mV against 2 mV at 3 sigma, and stands in ``signoff/pending``.
    * - 5
      - Nothing told the sequencer when the latch's sign was valid after amplification.
      - serious

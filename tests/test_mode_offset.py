@@ -38,13 +38,13 @@ def _search(threshold, memory=0.0):
         decided.append(high)
         if k < len(mode_offset.STEPS):
             value += -mode_offset.STEPS[k] if high else mode_offset.STEPS[k]
-    return tops, decided, value
+    return tops, decided
 
 
 # COMPARATOR THRESHOLD
 @pytest.mark.parametrize("threshold", [1.3e-3, -1.3e-3, 0.02e-3, -17.9e-3])
 def test_the_search_finds_a_known_threshold(threshold):
-    tops, decided, _ = _search(threshold)
+    tops, decided = _search(threshold)
     found, width = mode_offset.threshold(tops, decided)
     assert width <= 0.03e-3
     assert found == pytest.approx(threshold, abs=0.015e-3)
@@ -53,7 +53,7 @@ def test_the_search_finds_a_known_threshold(threshold):
 def test_memory_of_the_top_plates_widens_the_bracket_but_keeps_the_threshold():
     # Between the second decision, which follows the 16 mV step, and the later ones below it.
     threshold = 7.05e-3
-    tops, decided, _ = _search(threshold, memory=0.01)
+    tops, decided = _search(threshold, memory=0.01)
     found, width = mode_offset.threshold(tops, decided)
     assert 0.05e-3 < width < mode_offset.BRACKET
     assert abs(found - threshold) <= width / 2
@@ -68,7 +68,7 @@ def test_the_threshold_is_the_midpoint_of_the_closest_pair():
 
 
 def test_a_threshold_outside_the_search_fails():
-    tops, decided, _ = _search(40e-3)
+    tops, decided = _search(40e-3)
     assert not any(decided)
     with pytest.raises(ValueError, match="outside"):
         mode_offset.threshold(tops, decided)

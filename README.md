@@ -44,6 +44,7 @@ Other figures:
 | Sequencer | 175 cells, 23 flip-flops, 1686 MOS | `make rtl` |
 | Logic bench, failures and unknown outputs | 0 and 0 (RTL and three SDF corners) | `logic_bench` in the sign-off run |
 | Planted faults | both caught | the sign-off run |
+| Latch threshold as amplifier less as comparator, 30 samples at tt | sigma 17.7 mV, mean plus and minus 3 sigma -55.7 to +50.5 mV (2 mV at 3 sigma, a project row) | `signoff sim -j 3 signoff/pemtrix.toml mode_offset --corner tt --samples 30` |
 
 ## Sign-off
 
@@ -85,5 +86,6 @@ The last sign-off run (`.ci/run` on a clean clone, eight cores) took 98 minutes 
 | `adc_startup` | 3 | 7, in one process |
 | `ra_gain` | 3, and 3 more for the planted fault | 48 of the core alone, about 5 minutes |
 | `ra_temp` | 3 | 50 of the core alone |
+| `mode_offset` | 30 | 17 of the core alone (11 comparator decisions and 6 amplifications), about 75 s |
 | `s2_comp` | 90 | under 0.1 minutes each |
 | `logic_bench` | 1, and 1 more for the planted fault | about 1 minute |

@@ -1,0 +1,120 @@
+# Residue amplifier: offset between comparator and amplifier modes
+
+The latch of `ra_core` makes every stage-1 decision with `amp` low and then amplifies the residue with `amp` high. Stage 1 centres the residue on the latch's threshold as a comparator, so the held residue is centred only if the latch has the same threshold as an amplifier. The plan budgets the difference at 2 mV at 3 sigma, at the latch inputs. The bench `mode_offset` measures both thresholds in one deck and prints their difference, which the project row `mode_offset` judges over 30 mismatch samples at tt.
+
+Every figure below comes from the schematic at tt (1.2 V, 27 C) with estimated wire loads, at trim code 4.
+
+## Bench
+
+The deck is an `ra_bench` deck, with `ra_core` on the stage-1 array and both stage-2 DACs and their comparators as load. It holds 17 conversions:
+
+- 11 comparator decisions, with `amp` low throughout, so the stage-2 switches stay open as in the converter's stage-1 decisions. A binary search moves the input after each decision, in steps from 16 mV down to 31 uV at the converter input.
+- 3 amplifications that start from the comparator's threshold. A held residue within 0.3 V moves the input by the held residue over a gain of 45, and a larger one moves it by 32, 16 and 8 mV against its sign, because the held law flattens far from its zero.
+- 3 amplifications at +2, -2 and 0 mV from the last input, through which a least-squares line gives the zero of the held residue `outp_a - outm_a`. The inputs before them sum to zero, which cancels the few percent of the last held residue that comes back with the opposite sign.
+
+Both searches run inside the deck. A node integrates a current, set by `dec` or by the held residue, in a 1 ns window after each conversion, and that node is added to the input. One ngspice process therefore holds the whole measurement.
+
+Every offset is the latch input `inp - inm` (that is `topm - topp`), read as `clk_ra` rises. The figures are at the latch inputs and leave out the array's own offset. The array passes 0.87 of the input residue to the top plates.
+
+| Figure | Meaning |
+|---|---|
+| `offset_comparator_mv` | top-plate input at which `dec` flips, the midpoint of the closest pair of decisions that differ |
+| `offset_amplifier_mv` | top-plate input at which the held residue crosses zero |
+| `difference_mv` | amplifier less comparator, judged by the row `mode_offset` (plus or minus 2 mV) |
+| `bracket_mv` | width of the comparator's final bracket |
+| `gain_top` | slope of the held residue against the top-plate input near zero |
+| `attenuation` | slope of the top-plate input against the input residue |
+
+The comparator's bracket is 0.022 to 0.038 mV in 28 of the 30 samples. After the bench's 4 ns of tracking the top plates keep about 1% of the last conversion's difference (a fit with that term leaves 0.05 uV rms on each run's decisions), so a decision made just after a large step lies off the line of the others. In sample 15 the closest high decision is the one after the 16 mV step, and its bracket is 0.093 mV. In sample 29 it is 0.054 mV. The bench fails a run only where the bracket exceeds 0.2 mV.
+
+A run costs about 70 to 80 s of CPU. ngspice's analysis time over the 30 runs, three at a time, was 68 to 77 s, and the nominal run alone took 77 s of CPU in all. A comparator decision costs about 4.3 s and an amplification about 7.4 s. A trial deck with a 250 ps ceiling on the time step read `gain_top` 8% higher, so the bench keeps the 100 ps of `ra_bench`.
+
+## Results
+
+Runs: `signoff sim signoff/pemtrix.toml mode_offset --corner tt --samples 0` (nominal) and `signoff sim -j 3 signoff/pemtrix.toml mode_offset --corner tt --samples 30` (the row's 30 fixed seeds).
+
+| Figure | Nominal | 30 samples: mean | sigma | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|---|---|---|
+| `offset_comparator_mv` | -0.011 | -0.87 | 9.65 | -29.8 | 28.1 |
+| `offset_amplifier_mv` | -0.001 | -3.48 | 26.26 | -82.3 | 75.3 |
+| `difference_mv` | 0.009 | -2.61 | 17.69 | -55.7 | 50.5 |
+| `gain_top` | 53.4 | 52.5 | 4.3 | | |
+
+The row misses by a factor of about 27. Every sample:
+
+| Sample | Comparator (mV) | Amplifier (mV) | Difference (mV) | Bracket (mV) |
+|---|---|---|---|---|
+| 1 | -8.80 | -49.64 | -40.83 | 0.028 |
+| 2 | -1.60 | -7.76 | -6.15 | 0.031 |
+| 3 | -4.15 | -19.56 | -15.41 | 0.029 |
+| 4 | -3.00 | -8.67 | -5.68 | 0.027 |
+| 5 | 16.14 | 46.85 | 30.71 | 0.027 |
+| 6 | 2.70 | 3.32 | 0.63 | 0.027 |
+| 7 | -6.74 | -18.89 | -12.15 | 0.027 |
+| 8 | 1.31 | 10.23 | 8.91 | 0.026 |
+| 9 | 6.45 | 17.18 | 10.73 | 0.028 |
+| 10 | -9.97 | -18.95 | -8.98 | 0.028 |
+| 11 | 3.41 | -8.86 | -12.26 | 0.027 |
+| 12 | -19.33 | -48.29 | -28.96 | 0.027 |
+| 13 | 1.60 | 6.18 | 4.58 | 0.036 |
+| 14 | 1.11 | 2.03 | 0.93 | 0.028 |
+| 15 | 6.45 | 19.63 | 13.18 | 0.093 |
+| 16 | 12.98 | 26.55 | 13.57 | 0.028 |
+| 17 | -18.59 | -40.56 | -21.96 | 0.028 |
+| 18 | -2.54 | -9.60 | -7.06 | 0.028 |
+| 19 | -5.18 | -21.81 | -16.62 | 0.038 |
+| 20 | 8.84 | 33.16 | 24.32 | 0.028 |
+| 21 | -14.91 | -49.43 | -34.51 | 0.028 |
+| 22 | 4.55 | -0.37 | -4.92 | 0.028 |
+| 23 | -7.82 | -11.98 | -4.17 | 0.022 |
+| 24 | 8.76 | 22.46 | 13.69 | 0.027 |
+| 25 | -12.19 | -33.96 | -21.77 | 0.027 |
+| 26 | -16.23 | -17.69 | -1.46 | 0.031 |
+| 27 | 10.69 | 33.61 | 22.91 | 0.028 |
+| 28 | 13.20 | 34.19 | 20.99 | 0.025 |
+| 29 | 3.67 | 15.85 | 12.18 | 0.054 |
+| 30 | 3.18 | -9.57 | -12.75 | 0.026 |
+
+Sample 1 explains the whole-converter run at this seed, where the held residue stayed near +0.93 V for every input. Stage 1 leaves the residue within about 12 mV of -8.8 mV at the top plates, which is 29 to 53 mV above the amplifier's zero at -49.6 mV, so every held residue sits near its positive limit.
+
+## Where it comes from
+
+We used two checks.
+
+First, one offset at a time on the nominal schematic, by plain ngspice on copies of the nominal deck. A gate offset is a source in series with that device's gate.
+
+| Change | Comparator (mV) | Amplifier (mV) | Difference (mV) |
+|---|---|---|---|
+| none | -0.011 | -0.001 | 0.009 |
+| +5 mV at the gate of `XMinp` (input pair) | -5.012 | -5.001 | 0.011 |
+| +10 mV at the gate of `XMnp` (cross-coupled NMOS on `outp`) | 5.559 | 18.345 | 12.786 |
+| +10 mV at the gate of `XMpp` (cross-coupled PMOS on `outp`) | 0.615 | 0.723 | 0.108 |
+| 5.5 fF on `outp_a` (1% of one DAC top plate) | -0.011 | -3.369 | -3.358 |
+| -20 mV at the gate of the `outp_a` switch (`XMpan`) | 0.012 | 0.556 | 0.544 |
+
+Second, a fit of each sample's figures to its drawn device values, which we read from ngspice's expanded listing of that sample's deck. The differences are `XMnp` less `XMnm` and `XMinp` less `XMinm`.
+
+| Term | Comparator | Amplifier | Difference | Sigma over the 30 samples |
+|---|---|---|---|---|
+| Vt of the cross-coupled NMOS pair | -0.55 mV/mV | -1.90 mV/mV | -1.35 mV/mV | 13.0 mV |
+| Length of the cross-coupled NMOS pair | 0.55 mV/nm | 1.73 mV/nm | 1.18 mV/nm | 3.5 nm |
+| Mobility of the cross-coupled NMOS pair | 0.79 mV/% | 2.35 mV/% | 1.56 mV/% | 1.1% |
+| Vt of the input pair | 1.04 mV/mV | 1.02 mV/mV | -0.03 mV/mV | 5.0 mV |
+| Variance explained | 97% | 99% | 99% | |
+
+The Vt difference of the cross-coupled NMOS pair alone explains 91% of the variance of `difference_mv`, and with its length and mobility terms 99%. The findings:
+
+- The input pair moves both thresholds alike, so it leaves the difference alone.
+- The cross-coupled NMOS pair sets the mode offset. It moves the amplifier's threshold 3.5 times as far as the comparator's. The kit's Vt mismatch alone gives each 2 um by 0.13 um device 7.7 mV, so 10.8 mV for the pair.
+- The cross-coupled PMOS pair counts little in either mode.
+- The DAC load counts in amplifier mode only, with 3.4 mV for 1% more capacitance on one DAC top plate. The switch's own Vt counts 0.03 mV/mV.
+
+So the lightly loaded comparator is the mode that is less sensitive to the cross-coupled pair, not the more sensitive one. We read this as follows. With the DAC load the outputs fall slowly, and the cross-coupled NMOS devices carry the input pair's current at a small overdrive for the whole integration, where their Vt difference sets a large share of the differential current. A comparator decision settles within about 1 ns, mostly on the input pair. The waveforms were not examined to confirm it.
+
+To meet 2 mV at 3 sigma, the difference must fall from 17.7 mV to 0.67 mV sigma. Area alone would need about 700 times the area of the cross-coupled NMOS pair, so the next cut of `ra_latch` must make both modes weigh that pair alike. That cut is not part of this note.
+
+## Not run
+
+- Only tt and trim code 4. The comparator's decision is read 2.5 ns after `clk_ra` rises, which is timed for tt.
+- No whole-converter run with these figures, and no extracted netlist.
+- The sensitivity runs used one change at a time on the nominal schematic only. The DAC capacitors' own mismatch was not split out of the samples.
