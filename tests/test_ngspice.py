@@ -58,38 +58,33 @@ def test_a_stopped_run_is_repeated_with_the_next_settings(tmp_path, monkeypatch)
     assert (tmp_path / "adc" / "conversions_stopped0.log").exists()
 
 
+def tries_until_failure(tmp_path, monkeypatch, log, message):
+    """Number of ngspice runs that convert makes when every run fails with this log."""
+    from pemtrix import adc
+
+    tried = []
+
+    def fake_run(text, folder, name, minutes=20):
+        tried.append(name)
+        (folder / f"{name}.log").write_text(log)
+        raise ngspice.SimulationError(message)
+
+    monkeypatch.setattr(adc, "run", fake_run)
+    monkeypatch.setattr(adc, "signoff_files", lambda: ("header.spice", "cells.spice"))
+    with pytest.raises(ngspice.SimulationError):
+        adc.convert(adc.Corner(1.2, 0.9, 0.45, 27, "tt"), [0.1], 4, folder=tmp_path)
+    return len(tried)
+
+
 def test_a_run_that_stops_at_every_setting_fails(tmp_path, monkeypatch):
     from pemtrix import adc
 
-    tried = []
-
-    def fake_run(text, folder, name, minutes=20):
-        tried.append(name)
-        (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; trouble with node \"vref\"\n")
-        raise ngspice.SimulationError("ngspice exited with 1")
-
-    monkeypatch.setattr(adc, "run", fake_run)
-    monkeypatch.setattr(adc, "signoff_files", lambda: ("header.spice", "cells.spice"))
-    with pytest.raises(ngspice.SimulationError):
-        adc.convert(adc.Corner(1.2, 0.9, 0.45, 27, "tt"), [0.1], 4, folder=tmp_path)
-    assert len(tried) == 1 + len(adc.RETRY_OPTIONS)
+    log = "doAnalyses: TRAN:  Timestep too small; trouble with node \"vref\"\n"
+    assert tries_until_failure(tmp_path, monkeypatch, log, "ngspice exited with 1") == 1 + len(adc.RETRY_OPTIONS)
 
 
 def test_a_run_that_fails_otherwise_is_not_repeated(tmp_path, monkeypatch):
-    from pemtrix import adc
-
-    tried = []
-
-    def fake_run(text, folder, name, minutes=20):
-        tried.append(name)
-        (folder / f"{name}.log").write_text("Error: unknown subckt\n")
-        raise ngspice.SimulationError("unknown subckt")
-
-    monkeypatch.setattr(adc, "run", fake_run)
-    monkeypatch.setattr(adc, "signoff_files", lambda: ("header.spice", "cells.spice"))
-    with pytest.raises(ngspice.SimulationError):
-        adc.convert(adc.Corner(1.2, 0.9, 0.45, 27, "tt"), [0.1], 4, folder=tmp_path)
-    assert len(tried) == 1
+    assert tries_until_failure(tmp_path, monkeypatch, "Error: unknown subckt\n", "unknown subckt") == 1
 
 
 def test_a_ramp_slope_passes_through_the_first_sampled_value():
