@@ -166,8 +166,8 @@ The first landed design (whole converter at typical, schematic) was reviewed by 
    * - 20
      - A conversion cost 170 s of CPU against 30 s, and the sign-off took 69 minutes on eight cores.
      - serious for CI
-     - Not met. The cost is device evaluation, 7 to 10 Newton iterations a time point (the note on the cost of a whole-circuit conversion). The conversions were recounted instead: the trim and the DC result share conversions, at most two trim runs are made, and each conversion runs alone so that a repeat costs one conversion. The last sign-off run took 98 minutes on eight cores, about 12 to 13 CPU-hours, against the 3.5 CPU-hours that CI aims at.
-     - The README's table of runs and conversions per bench and CI's wall time.
+     - Not met. The cost is device evaluation (the note on the cost of a whole-circuit conversion). The sequencer went from 1686 to 1274 MOS, each run ends at the clock edge after its conversion, the trim and the DC result share conversions, and each conversion runs alone so that a repeat costs one conversion. A conversion now costs about 150 s. Looser tolerances were tried and refused, because reltol 3e-4 moved codes by up to 3 LSB. The last sign-off run took 104 minutes on eight cores and 12.4 CPU-hours, against 90 minutes and 3.5 CPU-hours.
+     - The README's table of runs, conversions and CPU per bench, and CI's wall time.
    * - 21
      - The locked goal on the untrimmed gain named a bench figure that a run of kind models does not offer to goals.
      - minor

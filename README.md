@@ -20,31 +20,33 @@ All figures come from the schematic (no block is drawn yet). Unless a row says o
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Residue gain, trimmed (code) | 32.27 (7) | 21.18 (0) | 91.48 (7) | 29.44 to 34.56 | `ra_gain` |
-| Residue gain, untrimmed (code 4) | 36.06 | 7.34 | 90.34 | 26.24 to 37.76 (stretch) | `ra_gain` |
-| Held residue, largest distance from its line | 0.93 LSB2 | 8.27 LSB2 | 14.68 LSB2 | 1 LSB2 (project row) | `ra_gain` |
+| Residue gain, trimmed (code) | 32.23 (5) | 14.71 (0) | 78.88 (7) | 29.44 to 34.56 | `ra_gain` |
+| Residue gain, untrimmed (code 4) | 33.18 | 8.88 | 80.69 | 26.24 to 37.76 (stretch) | `ra_gain` |
+| Held residue, largest distance from its line | 0.89 LSB2 | 11.55 LSB2 | 9.21 LSB2 | 1 LSB2 (project row) | `ra_gain` |
 | Held residue monotonic over plus and minus 0.75 LSB1 | yes | no | yes | yes (project row) | `ra_gain` |
-| Largest trim step | 4.29% | 63.85% | 1.94% | 6% | `ra_gain` |
-| Residue gain with the 27 C code, 0 / 70 C | 25.67 / 43.08 | 21.70 / 18.67 | 61.89 / 82.38 | 28.8 to 35.2 | `ra_temp` |
+| Largest trim step | 7.67% | 32.94% | 3.48% | 6% | `ra_gain` |
+| Residue gain with the 27 C code, 0 / 70 C | 27.21 / 42.10 | 14.27 / 16.82 | 54.69 / 74.81 | 28.8 to 35.2 | `ra_temp` |
+| Held residue in the converter against the block bench | 22.8% | | | 2% (project row) | `held_residue` |
+| Latch threshold as amplifier less as comparator, 30 samples | -24.6 to +22.3 mV (mean minus and plus 3 sigma) | | | plus or minus 2 mV (project row) | `mode_offset` |
 | Stage-2 comparator offset sigma, 30 seeds | 5.48 to 6.54 mV over the three corners, worst at ff_hot | | | 12 mV | `s2_comp` |
-| Start-up: missed conversions, first good conversion | 0, 0 | 0, 0 | no figure | 0, 8 | `adc_startup` |
-| DC inputs: distance from the fitted line, worst error (samples 1 to 3) | no figure; 2.58, 8.46; 3.88, 15.42 | 8.93, 34.14; 5.64, 10.42; no figure | 7.97, 23.02; no figure; 14.86, 17.42 | 2 LSB, 8 LSB | `adc_dc` |
-| Power at 5 MS/s | 83.7 uW | | | 100 uW | `adc_dc` |
-| Ramp of 32 conversions, worst error | 2.27 LSB | | | 3 LSB | `adc_ramp` |
-| Cycle, 20 ns acquisition, slowest trim, 0 / 70 C | | 103.4 / 111.6 ns | | 200 ns (100 ns stretch) | `adc_speed` |
+| Start-up: missed conversions, first good conversion | 0, 0 | 0, 0 | 0, none within 8 LSB | 0, 8 | `adc_startup` |
+| DC inputs: distance from the fitted line, worst error (samples 1 to 3) | 3.73, 23.46; 1.77, 5.46; 4.12, 12.46 | 7.74, 34.14; 3.80, 10.42; 5.09, 16.14 | 7.33, 19.02; 11.63, 12.14; 14.86, 17.42 | 2 LSB, 8 LSB | `adc_dc` |
+| DC inputs without mismatch: distance from the line, worst error | 1.28, 1.58 | | | (power run) | `adc_dc` |
+| Power at 5 MS/s | 72.5 uW (logic 20.1 uW) | | | 100 uW | `adc_dc` |
+| Ramp of 32 conversions, worst error | 1.11 LSB | | | 3 LSB | `adc_ramp` |
+| Cycle, 20 ns acquisition, slowest trim, 0 / 70 C | | 103.9 / 112.3 ns | | 200 ns (100 ns stretch) | `adc_speed` |
 
-"No figure" marks a run that gave no value. At tt sample 1 the stage-2 part of the code did not move with the input, so the trim fit found no gain. The other three stopped with "timestep too small" in all three tries (the note on time-step failures on vref). Every whole-circuit bench repeats a stopped process with other numerics and prints `retried_runs`; the ramp needed 6 repeats and the DC runs 1 to 6 each. The residue amplifier holds a straight law at tt only, because its timer does not follow the regeneration speed over the corners (the notes on the linear held law and on the corners). Inside the converter its gain at one code is about 20% above the block bench's (the note on the residue gain inside the converter). Every row that is not met stands in `signoff/pending` with its figure and reason.
+Every whole-circuit run of this sign-off gave its figures. Each bench repeats a process that stops with "timestep too small" with other numerics and prints `retried_runs` and `stopped_runs`; 13 of about 190 processes needed one repeat or more, and none needed all six settings (the note on time-step failures on vref). The residue amplifier holds a straight law at tt only, because its timer does not follow the regeneration speed over the corners (the notes on the linear held law and on the corners). Its threshold as an amplifier differs from its threshold as a comparator by up to 18 mV between mismatch samples, which moves the held span and is behind most of the DC errors at tt (the note on the mode offset). Every row that is not met stands in `signoff/pending` with its figure and reason.
 
 Other figures:
 
 | Figure | Value | Run |
 |---|---|---|
 | Stage-1 top-plate droop at ff, 70 C, 1.08 V | -0.0034 mV (limit 0.2 mV, a project row) | `s1_dac_tran` in the sign-off run |
-| Trim steps in order | smallest step 3.65%, 1.52% and 0.20% at tt, ss_cold and ff_hot (a project row) | `ra_gain` in the sign-off run |
+| Trim steps in order | smallest step 3.39%, 1.55% and 2.08% at tt, ss_cold and ff_hot (a project row) | `ra_gain` in the sign-off run |
 | Sequencer | 229 cells, 1 flip-flop, 1274 MOS | `make rtl` |
 | Logic bench, failures and unknown outputs | 0 and 0 (RTL and three SDF corners) | `logic_bench` in the sign-off run |
 | Planted faults | both caught | the sign-off run |
-| Latch threshold as amplifier less as comparator, 30 samples at tt | sigma 17.7 mV, mean plus and minus 3 sigma -55.7 to +50.5 mV (2 mV at 3 sigma, a project row) | `signoff sim -j 3 signoff/pemtrix.toml mode_offset --corner tt --samples 30` |
 
 ## Sign-off
 
@@ -76,16 +78,19 @@ Other targets are `make tables` (gm/ID and gate-delay tables in `build/tables`),
 
 ## Run times
 
-The last sign-off run (`.ci/run` on a clean clone, eight cores) took 98 minutes of wall time, with the machine loaded to 15 to 29 processes for most of it, so it used about 12 to 13 CPU-hours. That is over three times the 3.5 CPU-hours that CI aims at, and such a run cannot finish within CI's 120 minutes on a machine of two cores. The whole-circuit conversions take nearly all of it. Each is a run of its own, and costs about 180 s of CPU on an idle machine (the note on the cost of a whole-circuit conversion).
+The last sign-off run (`.ci/run` on a clean clone, eight cores) took 104 minutes of wall time, 94 of them in the sign-off's spec check and 9 in its planted faults. The machine's busy CPU time over the run was 12.4 hours, against the 3.5 CPU-hours that CI aims at, so such a run cannot finish within CI's 120 minutes on a machine of two cores. The whole-circuit conversions take nearly all of it. Each is a run of its own, and costs about 150 s of CPU on a lightly loaded machine (the note on the cost of a whole-circuit conversion).
 
-| Bench | Runs in a sign-off | Conversions a run |
-|---|---|---|
-| `adc_dc` | 10 | 8 or 12 (four trim inputs at up to two codes, then the other four) |
-| `adc_ramp` | 1 | 40 (eight trim conversions and 32 ramp conversions) |
-| `adc_speed` | 2 | 3, in one process |
-| `adc_startup` | 3 | 7, in one process |
-| `ra_gain` | 3, and 3 more for the planted fault | 48 of the core alone, about 5 minutes |
-| `ra_temp` | 3 | 50 of the core alone |
-| `mode_offset` | 30 | 17 of the core alone (11 comparator decisions and 6 amplifications), about 75 s |
-| `s2_comp` | 90 | under 0.1 minutes each |
-| `logic_bench` | 1, and 1 more for the planted fault | about 1 minute |
+The CPU of each bench below is its share of the run's busy CPU time, split by the ngspice time that its logs report. That time counts wall time under load, so the split is an estimate.
+
+| Bench | Runs in a sign-off | Conversions a run | CPU (hours, estimated) |
+|---|---|---|---|
+| `adc_dc` | 10 | 8 or 12 (four trim inputs at up to two codes, then the other four) | 7.9 |
+| `adc_ramp` | 1 | 40 (eight trim conversions and 32 ramp conversions) | 2.3 |
+| `adc_speed` | 2 | 3, in one process | 0.3 |
+| `adc_startup` | 3 | 7, in one process | 0.5 |
+| `held_residue` | 1 | 2, and 2 of the core alone | under 0.1 |
+| `ra_gain` | 3, and 3 more for the planted fault | 48 of the core alone | 0.5, of which 0.2 for the fault |
+| `ra_temp` | 3 | 50 of the core alone | 0.4 |
+| `mode_offset` | 30 | 17 of the core alone (11 comparator decisions and 6 amplifications) | 0.4 |
+| `s2_comp` | 90 | under 0.1 minutes each | about 0.1 (its logs give no ngspice time) |
+| `logic_bench` | 1, and 1 more for the planted fault | about 1 minute | under 0.1 |

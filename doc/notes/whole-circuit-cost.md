@@ -45,3 +45,7 @@ We ran the 24 conversions of `adc_dc` at tt and at tt sample 2 from the last sig
 Each conversion now ends 2 ns after the clock edge that follows it, where an unfinished conversion is ended and its `drdy` raised, and no longer at the next sampling edge. That drops the 40 ns of tracking that no figure reads, about a tenth of a conversion's time points.
 
 The sequencer is now 1274 MOS instead of 1686, its decision flip-flops having become set-reset latches of kit gates (note on the decision latches). The two conversions of `held_residue` at tt (`signoff sim signoff/pemtrix.toml held_residue --corner tt`, schematic, ending at the next clock edge, with three to seven other simulations on the eight cores) took 152 and 140 s, with 13,849 and 13,281 Newton iterations over about 2,300 accepted and 1,000 rejected time points. That is 11 ms an iteration against 13 ms before, and about 150 s a conversion, still five times the 30 s that the plan budgets.
+
+## In the latest sign-off run
+
+`.ci/run` on a clean clone (schematic, eight cores) took 104 minutes of wall time, 94 of them in the spec check and 9 in the planted faults, and the machine was busy for 12.4 CPU-hours over it. Split by the ngspice time in the logs, `adc_dc` took about 7.9 of those hours and `adc_ramp` 2.3, and every block bench together under 2. Thirteen of about 190 whole-circuit processes stopped once or more and were repeated, and all of them gave figures. The smaller sequencer and the shorter runs did not bring the whole run down, because the new `mode_offset` and `held_residue` benches and the repeats took what they saved.
