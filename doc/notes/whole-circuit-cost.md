@@ -48,4 +48,4 @@ The sequencer is now 1274 MOS instead of 1686, its decision flip-flops having be
 
 ## In the latest sign-off run
 
-`.ci/run` on a clean clone (schematic, eight cores) took 104 minutes of wall time, 94 of them in the spec check and 9 in the planted faults, and the machine was busy for 12.4 CPU-hours over it. Split by the ngspice time in the logs, `adc_dc` took about 7.9 of those hours and `adc_ramp` 2.3, and every block bench together under 2. Thirteen of about 190 whole-circuit processes stopped once or more and were repeated, and all of them gave figures. The smaller sequencer and the shorter runs did not bring the whole run down, because the new `mode_offset` and `held_residue` benches and the repeats took what they saved.
+`.ci/run` on a clean clone (schematic, eight cores) took 104 minutes of wall time, 94 of them in the spec check and 9 in the planted faults, and the machine was busy for 12.4 CPU-hours over it. Split by the ngspice time in the logs, `adc_dc` took about 7.9 of those hours and `adc_ramp` 2.3, and every block bench together under 2. Thirteen of about 190 whole-circuit processes stopped once or more and were repeated, and all of them gave figures. This is about what the run before took, but that figure was estimated from the machine's load and not measured, so the two runs cannot tell how much the smaller sequencer and the shorter runs saved. The busy CPU time here was read from the kernel's counters over the run, and includes the little else that ran on the machine.
