@@ -59,7 +59,7 @@ The latches accept shorter pulses than the flip-flops did at every corner. The s
 ## Requirements on the analog side
 
 - `valid_ra` and `valid_s2` must stay high for at least 0.3 ns at the slow corner and 0.2 ns at the fast one, with the decisions held for the whole pulse. `async_clock` gives 0.73 ns and 0.30 ns, because it drops the comparator clock when `valid` rises.
-- In stage 1, `dec_ra` must rise no more than 0.049 ns after `valid_ra` at the fast Liberty (the lead in the note on the sequencer), or the latch for a 0 can be set as well.
+- In stage 1, `dec_ra` must rise no more than 0.049 ns after `valid_ra` at the fast Liberty (the head start of `dec_ra` over the strobe in the note on the sequencer), or the latch for a 0 can be set as well.
 - The settling delay of `clk_s2` must be at least 1.2 ns at the slow corner, which is well inside the 20 ns stage-2 budget. `async_clock` gives 3.7 ns there.
 
 The slow Liberty is at 125 C, above the product's 70 C, so these margins are on the safe side. They still have to be checked in a whole-circuit run with the transistor netlists of `async_clock` and the comparators.

@@ -34,10 +34,10 @@ The decision rises and falls with its valid, while the strobe follows the valid 
 
 The latch for a 0 is set by the strobe and `zero_ready = !(dec_ra | dec_ra_late | one)`, one `nor3_1` for each step.
 
-- At the rise, `dec_ra` itself blocks `zero_ready` one gate after it rises, while the strobe is still two gates away (the lead below).
+- At the rise, `dec_ra` itself blocks `zero_ready` one gate after it rises, while the strobe is still two gates away (the head start in the table below).
 - At the fall, `dec_ra` drops while the strobe is still high. The latch for a 1 is set by then, and the buffered decision keeps `zero_ready` low until the strobe has fallen (the lag below).
 
-A decision must therefore be settled no later than the lead after its valid rises, and it must hold until the valid falls. The note on decision latches gives the versions that failed and the shortest valid pulses.
+A decision must therefore be settled within that head start after its valid rises, and it must hold until the valid falls. The note on decision latches gives the versions that failed and the shortest valid pulses.
 
 ## Timing
 
