@@ -29,9 +29,10 @@ MAX_STEP = 2e-9
 # Benches split their conversions into short runs, so that a repeat costs little
 WORKERS = 8
 
-# About one run in five stops with "timestep too small" at the trip of a settling delay in async_clock,
-# where Newton fails at every step down to the smallest. The element behind it has not been found, and
-# any change to the numerics moves the stop to another run (note on time-step failures on vref). A run
+# About one run in five stops with "timestep too small" at the trip of a settling delay in async_clock.
+# There the first Newton iterate of a long step turns NaN in PSP, and ngspice starts every shorter step
+# from it, so any change to the numerics only moves the stop to another run (note on time-step failures
+# on vref). A run
 # that stops is repeated from the start with the next of these settings, and each bench prints the runs
 # that needed a repeat and the stops it met. Backward Euler comes last, as it takes twice the points.
 RETRY_OPTIONS = (

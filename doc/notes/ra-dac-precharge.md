@@ -33,7 +33,7 @@ The final load is 4.2 fF: 1 fF of wire, about 2.2 fF of switch and about 1 fF of
 
 Inside a conversion the DAC top plates come to `amp` from where stage 2 left them, near 0.44 V, and not from a held residue as in the block bench. The latch reset then had 2.1 ns to lift 285 fF a side by 0.75 V through the switches, and at the amplifying fire the top plates were still 29 mV low and the timer's `cm` node 16 mV high (note on the residue gain inside the converter). The gain so depended on what the DACs held before.
 
-`s2_sample` now has a small latch that the first stage-1 decision sets (`clk` rising while `amp` is low) and `amp` clears, and four 1 um PMOS devices to vdd on the DAC nodes that it turns on. They have the whole of stage 1, about 25 ns, and add about 0.5 fF to each top plate. `clk_ra` falls before `amp` does, so the latch cannot set during stage 2.
+`s2_sample` now has a small latch that the first stage-1 decision sets (`clk` rising while `amp` is low) and `amp` clears, and four 1 um PMOS devices to vdd on the DAC nodes that it turns on. They have the whole of stage 1, about 25 ns. Their drain junctions add an estimated 0.5 fF to each top plate, from the drain area and perimeter; the load has not been measured again. `clk_ra` falls before `amp` does, so the latch cannot set during stage 2.
 
 In the `held_residue` run at tt (schematic), the top plates and latch outputs were at 1.201 V and `cm` at its level when the latch fired, as in the block bench, and the held residue in the converter fell from +442 / -453 mV to +362 / -369 mV for residues of +0.3 / -0.3 LSB1.
 
