@@ -124,3 +124,5 @@ To meet 2 mV at 3 sigma, the difference must fall from 17.7 mV to 0.67 mV sigma.
 The runs above used the block bench before `s2_sample` precharged the DAC top plates through stage 1, and before the bench set the stage-1 pattern, drove `clk_ra` through the clock's last gates and made comparator decisions before each amplification (note on DAC precharge, memory and load). On the present bench and circuit, `signoff sim -j 3 signoff/pemtrix.toml mode_offset --corner tt --samples 3` gave differences of -5.3 to +8.1 mV for samples 1 to 3 (sigma 7.0 mV over the three), where the earlier bench gave -40.8, -6.2 and -15.4 mV, and the nominal run gave +0.33 mV. The DAC top plates no longer start the amplification from the previous conversion's held residue, which the earlier bench carried into the amplifier's threshold. Three samples say little about the sigma, and the sign-off run's 30 samples will. The comparator decisions now come 2 ns later in their period, so the bench's times moved with them.
 
 In the latest full sign-off run (`.ci/run`, 30 samples at tt, schematic) the difference ran from -17.6 mV (sample 25) to +14.5 mV (sample 29), with a sigma of about 7.7 mV and -24.6 / +22.3 mV at mean minus and plus 3 sigma. Sample 1, whose stage 2 sat at its limit in the earlier whole-converter run, now gives +8.1 mV. The row still misses by a factor of about 12, and the cross-coupled NMOS pair is still the term to take out.
+
+On the present bench, +10 mV in series with the gate of one cross-coupled NMOS (a scratch copy of `ra_latch`, `signoff sim ... mode_offset --corner tt --samples 0`) moved the comparator's threshold by 5.6 mV and the amplifier's by 13.3 mV, so the difference moves by 0.77 mV per mV of that pair's Vt difference, against 1.28 on the earlier bench. With the 7.7 mV sigma above, the pair's Vt difference has a sigma of about 10 mV. A copy with that pair at W = 4 um and L = 0.26 um changed the gain enough that the bench's amplifier search left the straight part of the law and the run stopped, so it gave no figure.
