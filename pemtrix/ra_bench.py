@@ -12,8 +12,8 @@ TARGET = 32.0
 # CONVERSION TIMING
 # Every deck starts from zero with uic and ramps the supplies, the reference and the inputs over
 # POWER_UP, as the converter's own benches do. The stage-1 array holds until START so that the
-# bootstrap of its top-plate reset charges. amp rises after the ramp and stays high to the end of
-# the hold, so that the DAC top plates charge with the latch outputs; amp low through the ramp
+# bootstrap of its top-plate reset charges. amp rises after the ramp and stays high until 2 ns
+# before START, so that the DAC top plates charge with the latch outputs; amp low through the ramp
 # clears the switch latch of s2_sample, which may power up set.
 POWER_UP = 10e-9
 START = 20e-9
@@ -49,7 +49,8 @@ LEVEL = 0.5 * LSB1
 CONTROLS = [f"ctl_{side}{bit}" for side in "pm" for bit in range(7)]
 
 # Time from amp rising to clk_ra rising, a little under the clk_ra settling delay of async_clock at
-# each corner (2.53, 3.63 and 2.13 ns). The DAC top plates are precharged and equalized in it.
+# each corner (2.53, 3.63 and 2.13 ns). The DAC top plates, already lifted by s2_sample's precharge,
+# are equalized in it.
 PRECHARGE = {"tt": 2.0e-9, "ss_cold": 2.9e-9, "ff_hot": 2.0e-9}
 
 
