@@ -19,11 +19,4 @@ XMinvp push_b det vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p p
 XMpush bias push_b vdd vdd sg13_lv_pmos w=0.2u l=0.5u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
 * holds det at vdd through the supply ramp, since the weak pull-up alone lags it at ss_cold
 XCdet vdd det cap_cmim w=1.14u l=1.14u
-
-* WIRE LOADS
-* 40 um of Metal2 to the latch tail
-cw_bias bias vss 4f
-* 5 um inside the block
-cw_det det vss 0.5f
-cw_push_b push_b vss 0.5f
 .ends

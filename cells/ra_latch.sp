@@ -37,14 +37,4 @@ XMrom outm clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u
 XMreq outp clk outm vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMrdp dp clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMrdm dm clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* WIRE LOADS
-* 30 um of Metal2 each to the timer, decision latch and switch driver
-cw_outp outp vss 3f
-cw_outm outm vss 3f
-* 5 um each inside the latch
-cw_dp dp vss 0.5f
-cw_dm dm vss 0.5f
-* 10 um across the input pair
-cw_tail tail vss 1f
 .ends

@@ -15,9 +15,6 @@ XM8 gx se bb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.
 XM7 gate vdd nd vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.2p pd=2.68u ps=1.6u
 XM10 nd seb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.2p as=0.34p pd=1.6u ps=2.68u
 XM2 bb seb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* bottom plate of the boost MIM and 10 um of Metal2
-cw_bb bb vss 4f
-cw_bt bt vss 1f
 .ends
 
 .subckt s2_sample inp inm clk amp done stop stop_b closed outp_a outm_a outp_b outm_b vdd vss
@@ -125,22 +122,4 @@ XMpan outp_a gate_p inp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=
 XMman outm_a gate_m inm vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XMpbn outp_b gate_p inp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XMmbn outm_b gate_m inm vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
-
-* WIRE LOADS
-* 40 um of Metal3 from the core to the switches at each DAC, two runs on each latch output
-cw_inp inp vss 8f
-cw_inm inm vss 8f
-* 10 um stub from each switch to its DAC top plate
-cw_outp_a outp_a vss 1f
-cw_outm_a outm_a vss 1f
-cw_outp_b outp_b vss 1f
-cw_outm_b outm_b vss 1f
-* 80 um of Metal2 from the driver to both boosts and equalizers, and from each boost to its two switches
-cw_pass pass vss 8f
-cw_pass_b pass_b vss 8f
-cw_pre_b pre_b vss 8f
-cw_gate_p gate_p vss 8f
-cw_gate_m gate_m vss 8f
-* 80 um from the precharge latch to the four precharge devices
-cw_charge_b charge_b vss 8f
 .ends
