@@ -1,0 +1,700 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+# DEVICE SIZES
+# instance: (device, "drain gate source body", w um, l um, fingers), or (cmim, "top bottom", w um, l um)
+LATCH = {
+    "Mtail": ("nmos", "tail_src bias vss vss", 20, 0.25, 4),
+    "Mstop": ("nmos", "tail_mid stop_b tail_src vss", 16, 0.13, 8),
+    "Mclk": ("nmos", "tail clk tail_mid vss", 16, 0.13, 8),
+    "Cbias": ("cmim", "bias vss", 6, 6),
+    "Minp": ("nmos", "dm inp tail vss", 8, 0.2, 4),
+    "Minm": ("nmos", "dp inm tail vss", 8, 0.2, 4),
+    "Mnp": ("nmos", "outp outm dp vss", 2, 0.13, 2),
+    "Mnm": ("nmos", "outm outp dm vss", 2, 0.13, 2),
+    "Mpp": ("pmos", "outp outm head vdd", 4, 0.13, 2),
+    "Mpm": ("pmos", "outm outp head vdd", 4, 0.13, 2),
+    "Mhead": ("pmos", "head stop vdd vdd", 8, 0.13, 4),
+    "Mrop": ("pmos", "outp clk vdd vdd", 4, 0.13, 2),
+    "Mrom": ("pmos", "outm clk vdd vdd", 4, 0.13, 2),
+    "Mreq": ("pmos", "outp clk outm vdd", 4, 0.13, 1),
+    "Mrdp": ("pmos", "dp clk vdd vdd", 1, 0.13, 1),
+    "Mrdm": ("pmos", "dm clk vdd vdd", 1, 0.13, 1),
+}
+
+BIAS = {
+    "Mref": ("pmos", "bias vss vdd vdd", 1, 8, 1),
+    "Mdiode": ("nmos", "bias bias vss vss", 0.5, 0.25, 1),
+    "Mdetp": ("pmos", "det vss vdd vdd", 0.15, 8, 1),
+    "Mdetn": ("nmos", "det bias vss vss", 0.2, 0.25, 1),
+    "Minvn": ("nmos", "push_b det vss vss", 0.3, 0.13, 1),
+    "Minvp": ("pmos", "push_b det vdd vdd", 0.3, 0.13, 1),
+    "Mpush": ("pmos", "bias push_b vdd vdd", 0.2, 0.5, 1),
+    "Cdet": ("cmim", "vdd det", 1.14, 1.14),
+}
+
+TIMER = {
+    "Mrstinv": ("nmos", "rst clk vss vss", 0.3, 0.13, 1),
+    "Mrstinvp": ("pmos", "rst clk vdd vdd", 0.6, 0.13, 1),
+    "Mrst": ("nmos", "x rst vss vss", 0.5, 0.13, 1),
+    "Ccp": ("cmim", "outp cm", 3.6, 3.6),
+    "Ccm": ("cmim", "outm cm", 3.6, 3.6),
+    "Mcmr": ("pmos", "cm clk lvl vdd", 0.3, 0.13, 1),
+    "Mlvd": ("pmos", "lvl lvl vdd vdd", 2, 0.39, 1),
+    "Mlvs": ("nmos", "lvl vdd vss vss", 0.15, 8, 1),
+    "Mb": ("pmos", "x cm vdd vdd", 2.4, 0.39, 1),
+    "Me1": ("pmos", "s1 en1 vdd vdd", 0.8, 0.13, 1),
+    "M1": ("pmos", "x cm s1 vdd", 0.15, 0.6, 1),
+    "Me2": ("pmos", "s2 en2 vdd vdd", 0.8, 0.13, 1),
+    "M2": ("pmos", "x cm s2 vdd", 0.15, 0.8, 1),
+    "Me3": ("pmos", "s3 en3 vdd vdd", 0.8, 0.13, 1),
+    "M3": ("pmos", "x cm s3 vdd", 0.15, 0.8, 1),
+    "Me4": ("pmos", "s4 en4 vdd vdd", 0.8, 0.13, 1),
+    "M4": ("pmos", "x cm s4 vdd", 0.15, 0.75, 1),
+    "Me5": ("pmos", "s5 en5 vdd vdd", 0.8, 0.13, 1),
+    "M5": ("pmos", "x cm s5 vdd", 0.15, 0.74, 1),
+    "Me6": ("pmos", "s6 en6 vdd vdd", 0.8, 0.13, 1),
+    "M6": ("pmos", "x cm s6 vdd", 0.15, 0.74, 1),
+    "Me7": ("pmos", "s7 en7 vdd vdd", 0.8, 0.13, 1),
+    "M7": ("pmos", "x cm s7 vdd", 0.15, 0.76, 1),
+    "Cx": ("cmim", "x vss", 11, 11),
+    "Mx1n": ("nmos", "done_b x vss vss", 0.15, 0.5, 1),
+    "Mx1p": ("pmos", "done_b x vdd vdd", 1, 0.13, 1),
+    "Mx2n": ("nmos", "done done_b vss vss", 0.6, 0.13, 1),
+    "Mx2p": ("pmos", "done done_b vdd vdd", 1.2, 0.13, 1),
+    "Md1n1": ("nmos", "en1 trim0 vss vss", 0.3, 0.13, 1),
+    "Md1n2": ("nmos", "en1 trim1 vss vss", 0.3, 0.13, 1),
+    "Md1n3": ("nmos", "en1 trim2 vss vss", 0.3, 0.13, 1),
+    "Md1p1": ("pmos", "d1a trim0 vdd vdd", 0.6, 0.13, 1),
+    "Md1p2": ("pmos", "d1b trim1 d1a vdd", 0.6, 0.13, 1),
+    "Md1p3": ("pmos", "en1 trim2 d1b vdd", 0.6, 0.13, 1),
+    "Md2n1": ("nmos", "en2 trim1 vss vss", 0.3, 0.13, 1),
+    "Md2n2": ("nmos", "en2 trim2 vss vss", 0.3, 0.13, 1),
+    "Md2p1": ("pmos", "d2a trim1 vdd vdd", 0.6, 0.13, 1),
+    "Md2p2": ("pmos", "en2 trim2 d2a vdd", 0.6, 0.13, 1),
+    "Md3n1": ("nmos", "en3 trim2 vss vss", 0.3, 0.13, 1),
+    "Md3n2": ("nmos", "en3 trim1 d3a vss", 0.3, 0.13, 1),
+    "Md3n3": ("nmos", "d3a trim0 vss vss", 0.3, 0.13, 1),
+    "Md3p1": ("pmos", "d3b trim2 vdd vdd", 0.6, 0.13, 1),
+    "Md3p2": ("pmos", "en3 trim1 d3b vdd", 0.6, 0.13, 1),
+    "Md3p3": ("pmos", "en3 trim0 d3b vdd", 0.6, 0.13, 1),
+    "Md4n": ("nmos", "en4 trim2 vss vss", 0.3, 0.13, 1),
+    "Md4p": ("pmos", "en4 trim2 vdd vdd", 0.6, 0.13, 1),
+    "Md5n1": ("nmos", "en5 trim2 d5a vss", 0.3, 0.13, 1),
+    "Md5n2": ("nmos", "d5a trim1 vss vss", 0.3, 0.13, 1),
+    "Md5n3": ("nmos", "d5a trim0 vss vss", 0.3, 0.13, 1),
+    "Md5p1": ("pmos", "en5 trim2 vdd vdd", 0.6, 0.13, 1),
+    "Md5p2": ("pmos", "d5b trim1 vdd vdd", 0.6, 0.13, 1),
+    "Md5p3": ("pmos", "en5 trim0 d5b vdd", 0.6, 0.13, 1),
+    "Md6n1": ("nmos", "en6 trim2 d6a vss", 0.3, 0.13, 1),
+    "Md6n2": ("nmos", "d6a trim1 vss vss", 0.3, 0.13, 1),
+    "Md6p1": ("pmos", "en6 trim2 vdd vdd", 0.6, 0.13, 1),
+    "Md6p2": ("pmos", "en6 trim1 vdd vdd", 0.6, 0.13, 1),
+    "Md7n1": ("nmos", "en7 trim2 d7a vss", 0.3, 0.13, 1),
+    "Md7n2": ("nmos", "d7a trim1 d7b vss", 0.3, 0.13, 1),
+    "Md7n3": ("nmos", "d7b trim0 vss vss", 0.3, 0.13, 1),
+    "Md7p1": ("pmos", "en7 trim2 vdd vdd", 0.6, 0.13, 1),
+    "Md7p2": ("pmos", "en7 trim1 vdd vdd", 0.6, 0.13, 1),
+    "Md7p3": ("pmos", "en7 trim0 vdd vdd", 0.6, 0.13, 1),
+}
+
+BOOST = {
+    "Cb": ("cmim", "bt bb", 14, 14),
+    "M1": ("pmos", "bt gate vdd bt", 0.5, 0.13, 1),
+    "M3": ("nmos", "bb gate in vss", 1, 0.13, 1),
+    "M5": ("pmos", "gate gx bt bt", 1, 0.13, 1),
+    "M6": ("pmos", "gx se vdd vdd", 0.3, 0.13, 1),
+    "M8": ("nmos", "gx se bb vss", 0.3, 0.13, 1),
+    "M7": ("nmos", "gate vdd nd vss", 1, 0.13, 1),
+    "M10": ("nmos", "nd seb vss vss", 1, 0.13, 1),
+    "M2": ("nmos", "bb seb vss vss", 0.5, 0.13, 1),
+}
+
+SAMPLE = {
+    "Msn1": ("nmos", "stop_b amp sn1 vss", 1.2, 0.13, 1),
+    "Msn2": ("nmos", "sn1 done sn2 vss", 1.2, 0.13, 1),
+    "Msn3": ("nmos", "sn2 closed vss vss", 1.2, 0.13, 1),
+    "Msp1": ("pmos", "stop_b amp vdd vdd", 0.6, 0.13, 1),
+    "Msp2": ("pmos", "stop_b done vdd vdd", 0.6, 0.13, 1),
+    "Msp3": ("pmos", "stop_b closed vdd vdd", 0.6, 0.13, 1),
+    "Mhn": ("nmos", "stop stop_b vss vss", 0.6, 0.13, 1),
+    "Mhp": ("pmos", "stop stop_b vdd vdd", 1.2, 0.13, 1),
+    "Md1n": ("nmos", "d1 done vss vss", 0.3, 1, 1),
+    "Md1p": ("pmos", "d1 done vdd vdd", 0.3, 1, 1),
+    "Md2n": ("nmos", "d2 d1 vss vss", 0.3, 1, 1),
+    "Md2p": ("pmos", "d2 d1 vdd vdd", 0.3, 1, 1),
+    "Md3n": ("nmos", "d3 d2 vss vss", 0.3, 1, 1),
+    "Md3p": ("pmos", "d3 d2 vdd vdd", 0.3, 1, 1),
+    "Md4n": ("nmos", "settled d3 vss vss", 0.3, 1, 1),
+    "Md4p": ("pmos", "settled d3 vdd vdd", 0.3, 1, 1),
+    "Man": ("nmos", "amp_b amp vss vss", 0.6, 0.13, 1),
+    "Map": ("pmos", "amp_b amp vdd vdd", 0.6, 0.13, 1),
+    "Mtn1": ("nmos", "set_b settled tn1 vss", 0.3, 0.13, 1),
+    "Mtn2": ("nmos", "tn1 amp tn2 vss", 0.3, 0.13, 1),
+    "Mtn3": ("nmos", "tn2 done vss vss", 0.3, 0.13, 1),
+    "Mtp1": ("pmos", "set_b settled vdd vdd", 0.3, 0.13, 1),
+    "Mtp2": ("pmos", "set_b amp vdd vdd", 0.3, 0.13, 1),
+    "Mtp3": ("pmos", "set_b done vdd vdd", 0.3, 0.13, 1),
+    "Mqn1": ("nmos", "open set_b qn1 vss", 0.3, 0.13, 1),
+    "Mqn2": ("nmos", "qn1 open_b vss vss", 0.3, 0.13, 1),
+    "Mqp1": ("pmos", "open set_b vdd vdd", 0.3, 0.13, 1),
+    "Mqp2": ("pmos", "open open_b vdd vdd", 0.3, 0.13, 1),
+    "Mbn1": ("nmos", "open_b amp bn1 vss", 0.3, 0.13, 1),
+    "Mbn2": ("nmos", "bn1 open vss vss", 0.3, 0.13, 1),
+    "Mbp1": ("pmos", "open_b amp vdd vdd", 0.3, 0.13, 1),
+    "Mbp2": ("pmos", "open_b open vdd vdd", 0.3, 0.13, 1),
+    "Mpn1": ("nmos", "pass amp_b vss vss", 0.6, 0.13, 1),
+    "Mpn2": ("nmos", "pass open vss vss", 0.6, 0.13, 1),
+    "Mpp1": ("pmos", "pp1 amp_b vdd vdd", 2.4, 0.13, 2),
+    "Mpp2": ("pmos", "pass open pp1 vdd", 2.4, 0.13, 2),
+    "Mbbn": ("nmos", "pass_b pass vss vss", 2, 0.13, 2),
+    "Mbbp": ("pmos", "pass_b pass vdd vdd", 4, 0.13, 2),
+    "Mln": ("nmos", "closed pass_b vss vss", 0.3, 0.13, 1),
+    "Mlp": ("pmos", "closed pass_b vdd vdd", 0.6, 0.13, 1),
+    "Mcn": ("nmos", "clk_b clk vss vss", 0.3, 0.13, 1),
+    "Mcp": ("pmos", "clk_b clk vdd vdd", 0.6, 0.13, 1),
+    "Mrn1": ("nmos", "pre_b pass rn1 vss", 1.2, 0.13, 1),
+    "Mrn2": ("nmos", "rn1 clk_b vss vss", 1.2, 0.13, 1),
+    "Mrp1": ("pmos", "pre_b pass vdd vdd", 0.6, 0.13, 1),
+    "Mrp2": ("pmos", "pre_b clk_b vdd vdd", 0.6, 0.13, 1),
+    "Meqa": ("pmos", "outp_a pre_b outm_a vdd", 1.5, 0.13, 1),
+    "Meqb": ("pmos", "outp_b pre_b outm_b vdd", 1.5, 0.13, 1),
+    "Mgn1": ("nmos", "set_pre_b clk gn1 vss", 0.3, 0.13, 1),
+    "Mgn2": ("nmos", "gn1 amp_b vss vss", 0.3, 0.13, 1),
+    "Mgp1": ("pmos", "set_pre_b clk vdd vdd", 0.3, 0.13, 1),
+    "Mgp2": ("pmos", "set_pre_b amp_b vdd vdd", 0.3, 0.13, 1),
+    "Mkn1": ("nmos", "charge set_pre_b kn1 vss", 0.3, 0.13, 1),
+    "Mkn2": ("nmos", "kn1 charge_b vss vss", 0.3, 0.13, 1),
+    "Mkp1": ("pmos", "charge set_pre_b vdd vdd", 0.3, 0.13, 1),
+    "Mkp2": ("pmos", "charge charge_b vdd vdd", 0.3, 0.13, 1),
+    "Mhn1": ("nmos", "charge_b amp_b hn1 vss", 0.6, 0.13, 1),
+    "Mhn2": ("nmos", "hn1 charge vss vss", 0.6, 0.13, 1),
+    "Mhp1": ("pmos", "charge_b amp_b vdd vdd", 0.6, 0.13, 1),
+    "Mhp2": ("pmos", "charge_b charge vdd vdd", 0.6, 0.13, 1),
+    "Mcpa": ("pmos", "outp_a charge_b vdd vdd", 1, 0.13, 1),
+    "Mcma": ("pmos", "outm_a charge_b vdd vdd", 1, 0.13, 1),
+    "Mcpb": ("pmos", "outp_b charge_b vdd vdd", 1, 0.13, 1),
+    "Mcmb": ("pmos", "outm_b charge_b vdd vdd", 1, 0.13, 1),
+    "Mpan": ("nmos", "outp_a gate_p inp vss", 4, 0.13, 2),
+    "Mman": ("nmos", "outm_a gate_m inm vss", 4, 0.13, 2),
+    "Mpbn": ("nmos", "outp_b gate_p inp vss", 4, 0.13, 2),
+    "Mmbn": ("nmos", "outm_b gate_m inm vss", 4, 0.13, 2),
+}
+
+DECISION = {
+    "Man1": ("nmos", "qp outp vss vss", 0.3, 0.13, 1),
+    "Man2": ("nmos", "qp qm vss vss", 0.3, 0.13, 1),
+    "Map1": ("pmos", "qpa outp vdd vdd", 0.3, 0.13, 1),
+    "Map2": ("pmos", "qp qm qpa vdd", 0.3, 0.13, 1),
+    "Mbn1": ("nmos", "qm outm vss vss", 0.3, 0.13, 1),
+    "Mbn2": ("nmos", "qm qp vss vss", 0.3, 0.13, 1),
+    "Mbp1": ("pmos", "qma outm vdd vdd", 0.3, 0.13, 1),
+    "Mbp2": ("pmos", "qm qp qma vdd", 0.3, 0.13, 1),
+    "Mdn1": ("nmos", "dec_b qm vss vss", 0.3, 0.13, 1),
+    "Mdp1": ("pmos", "dec_b qm vdd vdd", 0.6, 0.13, 1),
+    "Mdn2": ("nmos", "dec dec_b vss vss", 0.6, 0.13, 1),
+    "Mdp2": ("pmos", "dec dec_b vdd vdd", 1.2, 0.13, 1),
+    "Mnn1": ("nmos", "none qp vss vss", 0.3, 0.13, 1),
+    "Mnn2": ("nmos", "none qm vss vss", 0.3, 0.13, 1),
+    "Mnp1": ("pmos", "nonea qp vdd vdd", 0.6, 0.13, 1),
+    "Mnp2": ("pmos", "none qm nonea vdd", 0.6, 0.13, 1),
+    "Mvn1": ("nmos", "valid none vss vss", 0.6, 0.13, 1),
+    "Mvn2": ("nmos", "valid closed vss vss", 0.6, 0.13, 1),
+    "Mvp1": ("pmos", "valida none vdd vdd", 1.2, 0.13, 1),
+    "Mvp2": ("pmos", "valid closed valida vdd", 1.2, 0.13, 1),
+}
+# not in the schematic: shorted dummies at both ends of the input pair
+LATCH_DUMMY = ("nmos", "vss vss vss vss", 2, 0.2, 1)
+
+# LAYERS
+ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+LABEL = 25
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+
+# PITCHES, um
+GRID = 0.005
+GATE_COLUMN = 0.30   # gate contact beyond the active edge
+GAP = 0.25           # between device footprints
+TAP = 0.40
+TRACK = 0.44         # Metal3
+RISER = 0.50         # Metal4
+CAP_GAP = 2.0        # between Metal5 plates, for the TopMetal1 space
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
+
+
+def pad(cell, layer, x, y, width, height):
+    box(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def via(cell, level, x, y):
+    size = 0.42 if level == 5 else 0.19
+    pad(cell, VIA[level], x, y, size, size)
+
+
+def stack(cell, x, y, low, high):
+    """Vias from metal low to metal high, with pads big enough to stand alone in between."""
+    for level in range(low, high):
+        via(cell, level, x, y)
+        if level > low:
+            pad(cell, METAL[level], x, y, 0.38, 0.38)
+
+
+# DEVICE LIBRARY
+def device_name(kind, w, l, fingers=1):
+    return f"{kind}_w{w:g}_l{l:g}_ng{fingers}".replace(".", "p")
+
+
+class Library:
+    def __init__(self, wanted):
+        BUILD.mkdir(parents=True, exist_ok=True)
+        listing, gds = BUILD / "devices.json", BUILD / "devices.gds"
+        cells = sorted({json.dumps(one) for one in wanted})
+        if not gds.exists() or not listing.exists() or json.loads(listing.read_text()) != [json.loads(one) for one in cells]:
+            listing.write_text(json.dumps([json.loads(one) for one in cells]))
+            python = os.environ.get("PYTHON_EXE", "python3")
+            subprocess.run([python, str(ROOT / "layout" / "devices.py"), str(listing), str(gds)], check=True)
+        self.cells = {cell.name: cell for cell in gdstk.read_gds(str(gds)).cells}
+
+    def shapes(self, name, layer):
+        found = {tuple(map(tuple, polygon.bounding_box())) for polygon in self.cells[name].polygons
+                 if (polygon.layer, polygon.datatype) == layer}
+        return sorted(found)
+
+
+def pcell(spec, share=1):
+    kind, _, w, l, *fingers = spec
+    if kind == "cmim":
+        # A MIM of 1.14 um square is just under MIM.f's 1.3 um2, so it is drawn up to 10 nm longer.
+        while w * l < 1.3:
+            l = round(l + GRID, 3)
+        return device_name(kind, w, l), ["cmim", {"w": f"{w}u", "l": f"{l}u"}]
+    fingers = fingers[0] // share
+    w = round(w / share, 4)
+    return device_name(kind, w, l, fingers), [kind, {"w": f"{w}u", "l": f"{l}u", "ng": fingers}]
+
+
+# ROWS
+# Every terminal is brought to Metal2 and dropped by a vertical strap onto its net's Metal3 track in
+# the row's band. Nets that reach more than one row are joined by a Metal4 riser.
+class Row:
+    def __init__(self, kind):
+        self.kind = kind
+        self.cell = gdstk.Cell(f"row{len(ROWS)}")
+        self.pins = []
+        self.x = 0.0
+        self.height = 0.0
+        self.bodies = []
+        self.last_tap = 0.0
+        ROWS.append(self)
+
+    def skip(self, width):
+        self.x = snap(self.x + width)
+
+    def pin(self, net, x, y):
+        self.pins.append((net, snap(x), snap(y)))
+
+    def mos(self, spec, nets, flip=False, share=1):
+        kind, terminals, *_ = spec
+        drain, gate, source, body = (nets(one) for one in terminals.split())
+        if self.x - self.last_tap > 12:
+            self.tap(body)
+        name = pcell(spec, share)[0]
+        active = LIBRARY.shapes(name, ACTIV)
+        right = max(corner[1][0] for corner in active)
+        top = max(corner[1][1] for corner in active)
+        strips = [corner for corner in LIBRARY.shapes(name, METAL[1])]
+        gates = LIBRARY.shapes(name, POLY)
+        cell = self.cell
+        if flip:
+            origin = self.x + GATE_COLUMN + 0.15
+            column = origin - GATE_COLUMN
+            cell.add(gdstk.Reference(LIBRARY.cells[name], (origin + right, 0), rotation=3.141592653589793, x_reflection=True))
+
+            def place(x):
+                return origin + right - x
+            self.x = snap(origin + right + GAP)
+        else:
+            origin = self.x
+            column = origin + right + GATE_COLUMN
+            cell.add(gdstk.Reference(LIBRARY.cells[name], (origin, 0)))
+
+            def place(x):
+                return origin + x
+            self.x = snap(column + 0.15 + GAP)
+
+        # source and drain strips alternate from the left of the PCell
+        centres = sorted({(low[0] + high[0]) / 2 for low, high in strips})
+        for index, centre in enumerate(centres):
+            x = place(centre)
+            box(cell, METAL[1], x - 0.105, 0.005, x + 0.105, 0.445)
+            via(cell, 1, x, 0.15)
+            pad(cell, METAL[2], x, 0.15, 0.20, 0.29)
+            self.pin(source if index % 2 == 0 else drain, x, 0.15)
+
+        # gate fingers joined by a poly bar under the active
+        edges = [place(low[0]) for low, high in gates] + [place(high[0]) for low, high in gates]
+        box(cell, POLY, min(edges + [column - 0.15]), -0.40, max(edges + [column + 0.15]), -0.09)
+        pad(cell, CONT, column, -0.245, 0.16, 0.16)
+        pad(cell, METAL[1], column, -0.245, 0.31, 0.31)
+        via(cell, 1, column, -0.245)
+        pad(cell, METAL[2], column, -0.245, 0.20, 0.29)
+        self.pin(gate, column, -0.245)
+
+        self.height = max(self.height, top)
+        self.bodies.append((kind, body, min(place(0), place(right)), max(place(0), place(right)), top))
+
+    def tap(self, net):
+        x = self.x + 0.35
+        box(self.cell, ACTIV, x, 0, x + TAP, TAP)
+        centre = x + TAP / 2
+        pad(self.cell, CONT, centre, TAP / 2, 0.16, 0.16)
+        pad(self.cell, METAL[1], centre, TAP / 2, 0.31, 0.31)
+        via(self.cell, 1, centre, TAP / 2)
+        pad(self.cell, METAL[2], centre, TAP / 2, 0.20, 0.29)
+        if self.kind == "n":
+            box(self.cell, PSD, x - 0.065, -0.065, x + TAP + 0.065, TAP + 0.065)
+        self.pin(net, centre, TAP / 2)
+        self.last_tap = x
+        self.bodies.append(("tap", net, x, x + TAP, TAP))
+        self.height = max(self.height, TAP)
+        self.x = snap(x + TAP + 0.35 + GAP)
+
+    def cap(self, spec, nets):
+        _, terminals, w, l = spec
+        top_net, bottom_net = (nets(one) for one in terminals.split())
+        name = pcell(spec)[0]
+        x = self.x + 0.6
+        self.cell.add(gdstk.Reference(LIBRARY.cells[name], (x, 0)))
+        (left, low), (right, high) = LIBRARY.shapes(name, METAL[6])[0]
+        centre = x + (right - 0.82 if right - left >= 1.64 else (left + right) / 2)
+
+        # top plate: a TopMetal1 tab down to a Metal5 island below the plate
+        if right - left >= 1.64:
+            box(self.cell, METAL[6], centre - 0.82, -1.84, centre + 0.82, low + 0.3)
+        else:
+            box(self.cell, METAL[6], min(x + left, centre - 0.82), -1.84, max(x + right, centre + 0.82), high)
+        box(self.cell, METAL[5], centre - 0.31, -1.52, centre + 0.31, -0.90)
+        via(self.cell, 5, centre, -1.21)
+        stack(self.cell, centre, -1.21, 2, 5)
+        pad(self.cell, METAL[2], centre, -1.21, 0.20, 0.29)
+        self.pin(top_net, centre, -1.21)
+
+        # bottom plate through its Metal5 margin
+        stack(self.cell, x - 0.3, -0.3, 2, 5)
+        pad(self.cell, METAL[2], x - 0.3, -0.3, 0.20, 0.29)
+        self.pin(bottom_net, x - 0.3, -0.3)
+        self.height = max(self.height, l)
+        self.x = snap(x + w + 0.6 + CAP_GAP)
+
+    def wells(self):
+        if self.kind != "p":
+            return
+        runs = []
+        for kind, body, left, right, top in self.bodies:
+            if runs and runs[-1][0] == body:
+                runs[-1][2], runs[-1][3] = right, max(runs[-1][3], top)
+            else:
+                runs.append([body, left, right, top])
+        for body, left, right, top in runs:
+            box(self.cell, NWELL, left - 0.31, -0.31, right + 0.31, top + 0.31)
+        group = []
+        for kind, body, left, right, top in self.bodies + [("tap", "", 0, 0, 0)]:
+            if kind == "pmos":
+                group.append((left, right, top))
+                continue
+            if group:
+                box(self.cell, PSD, group[0][0] - 0.18, -0.30, group[-1][1] + 0.18, max(one[2] for one in group) + 0.30)
+            group = []
+
+
+ROWS = []
+
+
+def scope(prefix, ports):
+    return lambda net: ports.get(net, f"{prefix}.{net}")
+
+
+# SUB-BLOCKS
+def draw_sample(switch_row, boost_row, logic_n, logic_p, caps):
+    nets = scope("sample", {"inp": "outp", "inm": "outm", "clk": "clk_ra", "amp": "amp", "done": "done", "stop": "stop",
+                            "stop_b": "stop_b", "closed": "closed", "outp_a": "outp_a", "outm_a": "outm_a",
+                            "outp_b": "outp_b", "outm_b": "outm_b", "vdd": "vdd", "vss": "vss"})
+    sides = {"p": scope("sample.boostp", {"se": "sample.pass", "seb": "sample.pass_b", "in": "outp", "gate": "sample.gate_p",
+                                         "vdd": "vdd", "vss": "vss"}),
+             "m": scope("sample.boostm", {"se": "sample.pass", "seb": "sample.pass_b", "in": "outm", "gate": "sample.gate_m",
+                                         "vdd": "vdd", "vss": "vss"})}
+
+    # switches in the middle, each boost mirrored on its own side
+    switch_row.tap("vss")
+    for name in ("M2", "M10", "M7", "M8", "M3"):
+        switch_row.mos(BOOST[name], sides["p"])
+    switch_row.tap("vss")
+    switch_row.mos(SAMPLE["Mpan"], nets)
+    switch_row.mos(SAMPLE["Mpbn"], nets)
+    switch_row.mos(SAMPLE["Mmbn"], nets, flip=True)
+    switch_row.mos(SAMPLE["Mman"], nets, flip=True)
+    switch_row.tap("vss")
+    for name in ("M3", "M8", "M7", "M10", "M2"):
+        switch_row.mos(BOOST[name], sides["m"], flip=True)
+    switch_row.tap("vss")
+
+    # boost wells on the bootstrapped node, 1.8 um from the supply well
+    boost_row.tap("sample.boostp.bt")
+    boost_row.mos(BOOST["M1"], sides["p"])
+    boost_row.mos(BOOST["M5"], sides["p"])
+    boost_row.skip(2.5)
+    boost_row.tap("vdd")
+    boost_row.mos(BOOST["M6"], sides["p"])
+    for name in ("Mcpa", "Mcpb", "Meqa"):
+        boost_row.mos(SAMPLE[name], nets)
+    for name in ("Meqb", "Mcmb", "Mcma"):
+        boost_row.mos(SAMPLE[name], nets, flip=True)
+    boost_row.mos(BOOST["M6"], sides["m"], flip=True)
+    boost_row.tap("vdd")
+    boost_row.skip(2.5)
+    boost_row.mos(BOOST["M5"], sides["m"], flip=True)
+    boost_row.mos(BOOST["M1"], sides["m"], flip=True)
+    boost_row.tap("sample.boostm.bt")
+
+    # stop gate, settling delay, open latch, switch driver, equalizer and precharge control
+    logic_n.tap("vss")
+    for name in ("Msn1", "Msn2", "Msn3", "Mhn", "Md1n", "Md2n", "Md3n", "Md4n", "Man", "Mtn1", "Mtn2", "Mtn3", "Mqn1", "Mqn2",
+                 "Mbn1", "Mbn2", "Mpn1", "Mpn2", "Mbbn", "Mln", "Mcn", "Mrn1", "Mrn2", "Mgn1", "Mgn2", "Mkn1", "Mkn2",
+                 "Mhn1", "Mhn2"):
+        logic_n.mos(SAMPLE[name], nets)
+    logic_n.tap("vss")
+    logic_p.tap("vdd")
+    for name in ("Msp1", "Msp2", "Msp3", "Mhp", "Md1p", "Md2p", "Md3p", "Md4p", "Map", "Mtp1", "Mtp2", "Mtp3", "Mqp1", "Mqp2",
+                 "Mbp1", "Mbp2", "Mpp1", "Mpp2", "Mbbp", "Mlp", "Mcp", "Mrp1", "Mrp2", "Mgp1", "Mgp2", "Mkp1", "Mkp2",
+                 "Mhp1", "Mhp2"):
+        logic_p.mos(SAMPLE[name], nets)
+    logic_p.tap("vdd")
+
+    caps.cap(BOOST["Cb"], sides["p"])
+    caps.cap(BOOST["Cb"], sides["m"])
+
+
+def draw_decision(row_n, row_p):
+    nets = scope("decision", {"outp": "outp", "outm": "outm", "closed": "closed", "dec": "dec", "valid": "valid",
+                              "vdd": "vdd", "vss": "vss"})
+    row_n.tap("vss")
+    for name in ("Man1", "Man2", "Mnn1", "Mvn1", "Mdn1", "Mdn2", "Mvn2", "Mnn2", "Mbn2", "Mbn1"):
+        row_n.mos(DECISION[name], nets)
+    row_n.tap("vss")
+    row_p.tap("vdd")
+    for name in ("Map1", "Map2", "Mnp1", "Mvp1", "Mdp1", "Mdp2", "Mvp2", "Mnp2", "Mbp2", "Mbp1"):
+        row_p.mos(DECISION[name], nets)
+    row_p.tap("vdd")
+
+
+def draw_bias(row_n, row_p, caps):
+    nets = scope("bias", {"bias": "bias", "vdd": "vdd", "vss": "vss"})
+    row_n.tap("vss")
+    for name in ("Mdiode", "Mdetn", "Minvn"):
+        row_n.mos(BIAS[name], nets)
+    row_n.tap("vss")
+    row_p.tap("vdd")
+    for name in ("Mref", "Mdetp", "Minvp", "Mpush"):
+        row_p.mos(BIAS[name], nets)
+    row_p.tap("vdd")
+    caps.cap(BIAS["Cdet"], nets)
+
+
+def draw_latch(tail_row, pair_row, load_row, caps):
+    nets = scope("latch", {"inp": "inp", "inm": "inm", "clk": "clk_ra", "stop": "stop", "stop_b": "stop_b", "outp": "outp",
+                           "outm": "outm", "bias": "bias", "vdd": "vdd", "vss": "vss"})
+    tail_row.tap("vss")
+    for name in ("Mtail", "Mstop", "Mclk"):
+        tail_row.mos(LATCH[name], nets)
+    tail_row.tap("vss")
+
+    # input pair as A B B A in halves between dummies, cross-coupled pair mirrored
+    pair_row.tap("vss")
+    pair_row.mos(LATCH_DUMMY, nets)
+    for name, flip in (("Minp", False), ("Minm", False), ("Minm", True), ("Minp", True)):
+        pair_row.mos(LATCH[name], nets, flip=flip, share=2)
+    pair_row.mos(LATCH_DUMMY, nets, flip=True)
+    pair_row.tap("vss")
+    pair_row.mos(LATCH["Mnp"], nets)
+    pair_row.mos(LATCH["Mnm"], nets, flip=True)
+    pair_row.tap("vss")
+
+    # loads and resets mirrored about the equalizer, the header in halves
+    load_row.tap("vdd")
+    for name in ("Mrdp", "Mrop", "Mpp"):
+        load_row.mos(LATCH[name], nets)
+    load_row.mos(LATCH["Mhead"], nets, share=2)
+    load_row.mos(LATCH["Mreq"], nets)
+    load_row.mos(LATCH["Mhead"], nets, flip=True, share=2)
+    for name in ("Mpm", "Mrom", "Mrdm"):
+        load_row.mos(LATCH[name], nets, flip=True)
+    load_row.tap("vdd")
+
+    caps.cap(LATCH["Cbias"], nets)
+
+
+def draw_timer(row_n, segment_row, decode_row, caps):
+    nets = scope("timer", {"outp": "outp", "outm": "outm", "clk": "clk_ra", "trim0": "trim0", "trim1": "trim1",
+                           "trim2": "trim2", "done": "done", "vdd": "vdd", "vss": "vss"})
+    row_n.tap("vss")
+    for name in ("Mrstinv", "Mrst", "Mx1n", "Mx2n", "Mlvs"):
+        row_n.mos(TIMER[name], nets)
+    row_n.tap("vss")
+    for name in ("Md1n1", "Md1n2", "Md1n3", "Md2n1", "Md2n2", "Md3n1", "Md3n2", "Md3n3", "Md4n", "Md5n1", "Md5n2", "Md5n3",
+                 "Md6n1", "Md6n2", "Md7n1", "Md7n2", "Md7n3"):
+        row_n.mos(TIMER[name], nets)
+    row_n.tap("vss")
+
+    # segments in one line on the timer node, each beside its enable switch
+    segment_row.tap("vdd")
+    for name in ("Mrstinvp", "Mcmr", "Mlvd", "Mb"):
+        segment_row.mos(TIMER[name], nets)
+    for index in range(1, 8):
+        segment_row.mos(TIMER[f"Me{index}"], nets)
+        segment_row.mos(TIMER[f"M{index}"], nets)
+    segment_row.mos(TIMER["Mx1p"], nets)
+    segment_row.mos(TIMER["Mx2p"], nets)
+    segment_row.tap("vdd")
+
+    decode_row.tap("vdd")
+    for name in ("Md1p1", "Md1p2", "Md1p3", "Md2p1", "Md2p2", "Md3p1", "Md3p2", "Md3p3", "Md4p", "Md5p1", "Md5p2", "Md5p3",
+                 "Md6p1", "Md6p2", "Md7p1", "Md7p2", "Md7p3"):
+        decode_row.mos(TIMER[name], nets)
+    decode_row.tap("vdd")
+
+    caps.cap(TIMER["Cx"], nets)
+    caps.cap(TIMER["Ccp"], nets)
+    caps.cap(TIMER["Ccm"], nets)
+
+
+# WIRING
+def wire(top):
+    members = {}
+    for index, row in enumerate(ROWS):
+        for net, x, y in row.pins:
+            members.setdefault(net, {}).setdefault(index, []).append(x)
+
+    risers, taken = {}, []
+    for net in sorted(members, key=lambda one: (-len(members[one]), one)):
+        rows = sorted(members[net])
+        if len(rows) < 2:
+            continue
+        low, high = rows[0], rows[-1]
+        x = min(members[net][low])
+        while any(abs(x - other) < RISER and low <= top_row and high >= bottom_row for other, bottom_row, top_row in taken):
+            x = snap(x + RISER)
+        taken.append((x, low, high))
+        risers[net] = x
+
+    # tracks packed into lines, the row's band sized to hold them
+    offset, tracks = 0.0, {}
+    for index, row in enumerate(ROWS):
+        spans = []
+        for net, xs in members_in(row):
+            points = xs + ([risers[net]] if net in risers else [])
+            left, right = min(points) - 0.15, max(points) + 0.15
+            if right - left < 0.75:
+                left, right = (left + right) / 2 - 0.375, (left + right) / 2 + 0.375
+            spans.append((left, right, net))
+        ends, lines = [], {}
+        for left, right, net in sorted(spans):
+            line = next((k for k, end in enumerate(ends) if end + 0.3 <= left), len(ends))
+            ends[line:line + 1] = [right]
+            lines[net] = (line, left, right)
+        first = -2.2 if row.kind == "cap" else row.height + 0.2
+        bottom = min(-0.9, first - (len(ends) - 1) * TRACK - 0.3)
+        ceiling = row.height + (1.4 if row.kind == "cap" else 0.6)
+        offset -= bottom
+        row.offset = snap(offset)
+        for net, (line, left, right) in lines.items():
+            tracks.setdefault(net, []).append((row.offset + snap(first - line * TRACK), left, right, row))
+        offset += ceiling
+
+    for row in ROWS:
+        row.wells()
+        top.add(gdstk.Reference(row.cell, (0, row.offset)))
+    for net, runs in tracks.items():
+        for y, left, right, row in runs:
+            box(top, METAL[3], left, y - 0.1, right, y + 0.1)
+            for name, x, pin_y in row.pins:
+                if name != net:
+                    continue
+                low, high = sorted((row.offset + pin_y, y))
+                low, high = low - 0.145, high + 0.145
+                if high - low < 0.75:
+                    low, high = (low + high) / 2 - 0.375, (low + high) / 2 + 0.375
+                box(top, METAL[2], x - 0.1, low, x + 0.1, high)
+                via(top, 2, x, y)
+        if net in risers:
+            ys = [y for y, *_ in runs]
+            box(top, METAL[4], risers[net] - 0.1, min(ys) - 0.145, risers[net] + 0.1, max(ys) + 0.145)
+            for y in ys:
+                via(top, 3, risers[net], y)
+    return tracks, risers
+
+
+def members_in(row):
+    found = {}
+    for net, x, y in row.pins:
+        found.setdefault(net, []).append(x)
+    return sorted(found.items())
+
+
+PORTS = "inp inm clk_ra amp trim0 trim1 trim2 outp_a outm_a outp_b outm_b dec valid done vdd vss".split()
+
+
+def label(top, tracks, risers):
+    for net in PORTS:
+        if net in risers:
+            ys = [y for y, *_ in tracks[net]]
+            top.add(gdstk.Label(net, (risers[net], snap((min(ys) + max(ys)) / 2)), layer=METAL[4][0], texttype=LABEL))
+        else:
+            y, left, right, _ = tracks[net][0]
+            top.add(gdstk.Label(net, (snap((left + right) / 2), y), layer=METAL[3][0], texttype=LABEL))
+
+
+def main(path):
+    global LIBRARY
+    rows = {name: Row(kind) for name, kind in (
+        ("switch", "n"), ("boost", "p"), ("sample_n", "n"), ("sample_p", "p"), ("small_n", "n"), ("small_p", "p"),
+        ("tail", "n"), ("pair", "n"), ("load", "p"), ("timer_n", "n"), ("segment", "p"), ("decode", "p"),
+        ("caps", "cap"))}
+    wanted = [pcell(spec, share)[1] + [pcell(spec, share)[0]] for table in (LATCH, BIAS, TIMER, SAMPLE, BOOST, DECISION)
+              for spec in table.values() for share in (1, 2) if spec[0] == "cmim" or spec[4] % share == 0]
+    wanted += [pcell(LATCH_DUMMY)[1] + [pcell(LATCH_DUMMY)[0]]]
+    LIBRARY = Library([[name, kind, params] for kind, params, name in wanted])
+
+    draw_sample(rows["switch"], rows["boost"], rows["sample_n"], rows["sample_p"], rows["caps"])
+    draw_decision(rows["small_n"], rows["small_p"])
+    draw_bias(rows["small_n"], rows["small_p"], rows["caps"])
+    draw_latch(rows["tail"], rows["pair"], rows["load"], rows["caps"])
+    draw_timer(rows["timer_n"], rows["segment"], rows["decode"], rows["caps"])
+
+    top = gdstk.Cell("ra_core")
+    label(top, *wire(top))
+    library = gdstk.Library("ra_core", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(path)
+    width, height = (top.bounding_box()[1][k] - top.bounding_box()[0][k] for k in (0, 1))
+    print(f"ra_core: {width:.1f} x {height:.1f} um, {sum(len(row.pins) for row in ROWS)} terminals in {len(ROWS)} rows")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else str(BUILD / "ra_core.gds"))
