@@ -312,7 +312,7 @@ class Row:
     def mos(self, spec, nets, flip=False, share=1):
         kind, terminals, *_ = spec
         drain, gate, source, body = (nets(one) for one in terminals.split())
-        if self.x - self.last_tap > 12:
+        if self.x - self.last_tap > 16:
             self.tap(body)
         name = pcell(spec, share)[0]
         active = LIBRARY.shapes(name, ACTIV)
@@ -375,14 +375,17 @@ class Row:
         self.height = max(self.height, TAP)
         self.x = snap(x + TAP + 0.35 + GAP)
 
-    def cap(self, spec, nets):
+    def cap(self, spec, nets, flip=False):
         _, terminals, w, l = spec
         top_net, bottom_net = (nets(one) for one in terminals.split())
         name = pcell(spec)[0]
         x = self.x + 0.6
         self.cell.add(gdstk.Reference(LIBRARY.cells[name], (x, 0)))
         (left, low), (right, high) = LIBRARY.shapes(name, METAL[6])[0]
-        centre = x + (right - 0.82 if right - left >= 1.64 else (left + right) / 2)
+        if right - left < 1.64:
+            centre = x + (left + right) / 2
+        else:
+            centre = x + (left + 0.82 if flip else right - 0.82)
 
         # top plate: a TopMetal1 tab down to a Metal5 island below the plate
         if right - left >= 1.64:
@@ -396,11 +399,28 @@ class Row:
         self.pin(top_net, centre, -1.21)
 
         # bottom plate through its Metal5 margin
-        stack(self.cell, x - 0.3, -0.3, 2, 5)
-        pad(self.cell, METAL[2], x - 0.3, -0.3, 0.20, 0.29)
-        self.pin(bottom_net, x - 0.3, -0.3)
+        corner = x + w + 0.3 if flip else x - 0.3
+        stack(self.cell, corner, -0.3, 2, 5)
+        pad(self.cell, METAL[2], corner, -0.3, 0.20, 0.29)
+        self.pin(bottom_net, corner, -0.3)
         self.height = max(self.height, l)
         self.x = snap(x + w + 0.6 + CAP_GAP)
+
+    def group(self, centre, draw):
+        """Draw a symmetric group and move it so that it is centred on x = centre."""
+        start, polygons, references = self.x, len(self.cell.polygons), len(self.cell.references)
+        pins, bodies = len(self.pins), len(self.bodies)
+        draw()
+        shift = snap(centre - (start + self.x - (CAP_GAP if self.kind == "cap" else GAP)) / 2)
+        if shift < 0:
+            sys.exit(f"ra_core: a group in row {ROWS.index(self)} is {-shift:.2f} um too wide to centre on {centre}")
+        for polygon in self.cell.polygons[polygons:]:
+            polygon.translate(shift, 0)
+        for reference in self.cell.references[references:]:
+            reference.origin = (reference.origin[0] + shift, reference.origin[1])
+        self.pins[pins:] = [(net, snap(x + shift), y) for net, x, y in self.pins[pins:]]
+        self.bodies[bodies:] = [(kind, body, left + shift, right + shift, top) for kind, body, left, right, top in self.bodies[bodies:]]
+        self.x = snap(self.x + shift)
 
     def wells(self):
         if self.kind != "p":
@@ -431,6 +451,9 @@ def scope(prefix, ports):
 
 
 # SUB-BLOCKS
+CENTRE = 15.0   # mirror line of the latch, the switches and the common-mode caps
+
+
 def draw_sample(switch_row, boost_row, logic_n, logic_p, caps):
     nets = scope("sample", {"inp": "outp", "inm": "outm", "clk": "clk_ra", "amp": "amp", "done": "done", "stop": "stop",
                             "stop_b": "stop_b", "closed": "closed", "outp_a": "outp_a", "outm_a": "outm_a",
@@ -441,36 +464,40 @@ def draw_sample(switch_row, boost_row, logic_n, logic_p, caps):
                                          "vdd": "vdd", "vss": "vss"})}
 
     # switches in the middle, each boost mirrored on its own side
-    switch_row.tap("vss")
-    for name in ("M2", "M10", "M7", "M8", "M3"):
-        switch_row.mos(BOOST[name], sides["p"])
-    switch_row.tap("vss")
-    switch_row.mos(SAMPLE["Mpan"], nets)
-    switch_row.mos(SAMPLE["Mpbn"], nets)
-    switch_row.mos(SAMPLE["Mmbn"], nets, flip=True)
-    switch_row.mos(SAMPLE["Mman"], nets, flip=True)
-    switch_row.tap("vss")
-    for name in ("M3", "M8", "M7", "M10", "M2"):
-        switch_row.mos(BOOST[name], sides["m"], flip=True)
-    switch_row.tap("vss")
+    def switches():
+        switch_row.tap("vss")
+        for name in ("M2", "M10", "M7", "M8", "M3"):
+            switch_row.mos(BOOST[name], sides["p"])
+        switch_row.tap("vss")
+        switch_row.mos(SAMPLE["Mpan"], nets)
+        switch_row.mos(SAMPLE["Mpbn"], nets)
+        switch_row.mos(SAMPLE["Mmbn"], nets, flip=True)
+        switch_row.mos(SAMPLE["Mman"], nets, flip=True)
+        switch_row.tap("vss")
+        for name in ("M3", "M8", "M7", "M10", "M2"):
+            switch_row.mos(BOOST[name], sides["m"], flip=True)
+        switch_row.tap("vss")
+    switch_row.group(CENTRE, switches)
 
     # boost wells on the bootstrapped node, 1.8 um from the supply well
-    boost_row.tap("sample.boostp.bt")
-    boost_row.mos(BOOST["M1"], sides["p"])
-    boost_row.mos(BOOST["M5"], sides["p"])
-    boost_row.skip(2.5)
-    boost_row.tap("vdd")
-    boost_row.mos(BOOST["M6"], sides["p"])
-    for name in ("Mcpa", "Mcpb", "Meqa"):
-        boost_row.mos(SAMPLE[name], nets)
-    for name in ("Meqb", "Mcmb", "Mcma"):
-        boost_row.mos(SAMPLE[name], nets, flip=True)
-    boost_row.mos(BOOST["M6"], sides["m"], flip=True)
-    boost_row.tap("vdd")
-    boost_row.skip(2.5)
-    boost_row.mos(BOOST["M5"], sides["m"], flip=True)
-    boost_row.mos(BOOST["M1"], sides["m"], flip=True)
-    boost_row.tap("sample.boostm.bt")
+    def boosts():
+        boost_row.tap("sample.boostp.bt")
+        boost_row.mos(BOOST["M1"], sides["p"])
+        boost_row.mos(BOOST["M5"], sides["p"])
+        boost_row.skip(2.5)
+        boost_row.tap("vdd")
+        boost_row.mos(BOOST["M6"], sides["p"])
+        for name in ("Mcpa", "Mcpb", "Meqa"):
+            boost_row.mos(SAMPLE[name], nets)
+        for name in ("Meqb", "Mcmb", "Mcma"):
+            boost_row.mos(SAMPLE[name], nets, flip=True)
+        boost_row.mos(BOOST["M6"], sides["m"], flip=True)
+        boost_row.tap("vdd")
+        boost_row.skip(2.5)
+        boost_row.mos(BOOST["M5"], sides["m"], flip=True)
+        boost_row.mos(BOOST["M1"], sides["m"], flip=True)
+        boost_row.tap("sample.boostm.bt")
+    boost_row.group(CENTRE, boosts)
 
     # stop gate, settling delay, open latch, switch driver, equalizer and precharge control
     logic_n.tap("vss")
@@ -487,18 +514,20 @@ def draw_sample(switch_row, boost_row, logic_n, logic_p, caps):
     logic_p.tap("vdd")
 
     caps.cap(BOOST["Cb"], sides["p"])
-    caps.cap(BOOST["Cb"], sides["m"])
+    caps.cap(BOOST["Cb"], sides["m"], flip=True)
 
 
 def draw_decision(row_n, row_p):
     nets = scope("decision", {"outp": "outp", "outm": "outm", "closed": "closed", "dec": "dec", "valid": "valid",
                               "vdd": "vdd", "vss": "vss"})
+
+    # the inputs first and side by side, so both latch outputs reach as far
     row_n.tap("vss")
-    for name in ("Man1", "Man2", "Mnn1", "Mvn1", "Mdn1", "Mdn2", "Mvn2", "Mnn2", "Mbn2", "Mbn1"):
+    for name in ("Man1", "Mbn1", "Man2", "Mbn2", "Mnn1", "Mnn2", "Mvn1", "Mvn2", "Mdn1", "Mdn2"):
         row_n.mos(DECISION[name], nets)
     row_n.tap("vss")
     row_p.tap("vdd")
-    for name in ("Map1", "Map2", "Mnp1", "Mvp1", "Mdp1", "Mdp2", "Mvp2", "Mnp2", "Mbp2", "Mbp1"):
+    for name in ("Map1", "Mbp1", "Map2", "Mbp2", "Mnp1", "Mnp2", "Mvp1", "Mvp2", "Mdp1", "Mdp2"):
         row_p.mos(DECISION[name], nets)
     row_p.tap("vdd")
 
@@ -519,32 +548,40 @@ def draw_bias(row_n, row_p, caps):
 def draw_latch(tail_row, pair_row, load_row, caps):
     nets = scope("latch", {"inp": "inp", "inm": "inm", "clk": "clk_ra", "stop": "stop", "stop_b": "stop_b", "outp": "outp",
                            "outm": "outm", "bias": "bias", "vdd": "vdd", "vss": "vss"})
-    tail_row.tap("vss")
-    for name in ("Mtail", "Mstop", "Mclk"):
-        tail_row.mos(LATCH[name], nets)
-    tail_row.tap("vss")
 
-    # input pair as A B B A in halves between dummies, cross-coupled pair mirrored
-    pair_row.tap("vss")
-    pair_row.mos(LATCH_DUMMY, nets)
-    for name, flip in (("Minp", False), ("Minm", False), ("Minm", True), ("Minp", True)):
-        pair_row.mos(LATCH[name], nets, flip=flip, share=2)
-    pair_row.mos(LATCH_DUMMY, nets, flip=True)
-    pair_row.tap("vss")
-    pair_row.mos(LATCH["Mnp"], nets)
-    pair_row.mos(LATCH["Mnm"], nets, flip=True)
-    pair_row.tap("vss")
+    def tail():
+        tail_row.tap("vss")
+        for name in ("Mtail", "Mstop", "Mclk"):
+            tail_row.mos(LATCH[name], nets)
+        tail_row.tap("vss")
+    tail_row.group(CENTRE, tail)
+
+    # input pair as A B B A in halves between dummies, with the cross-coupled pair mirrored at the centre
+    def pair():
+        pair_row.tap("vss")
+        pair_row.mos(LATCH_DUMMY, nets)
+        pair_row.mos(LATCH["Minp"], nets, share=2)
+        pair_row.mos(LATCH["Minm"], nets, share=2)
+        pair_row.mos(LATCH["Mnp"], nets)
+        pair_row.mos(LATCH["Mnm"], nets, flip=True)
+        pair_row.mos(LATCH["Minm"], nets, flip=True, share=2)
+        pair_row.mos(LATCH["Minp"], nets, flip=True, share=2)
+        pair_row.mos(LATCH_DUMMY, nets, flip=True)
+        pair_row.tap("vss")
+    pair_row.group(CENTRE, pair)
 
     # loads and resets mirrored about the equalizer, the header in halves
-    load_row.tap("vdd")
-    for name in ("Mrdp", "Mrop", "Mpp"):
-        load_row.mos(LATCH[name], nets)
-    load_row.mos(LATCH["Mhead"], nets, share=2)
-    load_row.mos(LATCH["Mreq"], nets)
-    load_row.mos(LATCH["Mhead"], nets, flip=True, share=2)
-    for name in ("Mpm", "Mrom", "Mrdm"):
-        load_row.mos(LATCH[name], nets, flip=True)
-    load_row.tap("vdd")
+    def load():
+        load_row.tap("vdd")
+        for name in ("Mrdp", "Mrop", "Mpp"):
+            load_row.mos(LATCH[name], nets)
+        load_row.mos(LATCH["Mhead"], nets, share=2)
+        load_row.mos(LATCH["Mreq"], nets)
+        load_row.mos(LATCH["Mhead"], nets, flip=True, share=2)
+        for name in ("Mpm", "Mrom", "Mrdm"):
+            load_row.mos(LATCH[name], nets, flip=True)
+        load_row.tap("vdd")
+    load_row.group(CENTRE, load)
 
     caps.cap(LATCH["Cbias"], nets)
 
@@ -552,6 +589,14 @@ def draw_latch(tail_row, pair_row, load_row, caps):
 def draw_timer(row_n, segment_row, decode_row, caps):
     nets = scope("timer", {"outp": "outp", "outm": "outm", "clk": "clk_ra", "trim0": "trim0", "trim1": "trim1",
                            "trim2": "trim2", "done": "done", "vdd": "vdd", "vss": "vss"})
+
+    # the common-mode caps mirrored on the latch's centre line
+    def common_mode():
+        caps.cap(TIMER["Ccp"], nets, flip=True)
+        caps.cap(TIMER["Ccm"], nets)
+    caps.group(CENTRE, common_mode)
+    caps.cap(TIMER["Cx"], nets)
+
     row_n.tap("vss")
     for name in ("Mrstinv", "Mrst", "Mx1n", "Mx2n", "Mlvs"):
         row_n.mos(TIMER[name], nets)
@@ -578,10 +623,6 @@ def draw_timer(row_n, segment_row, decode_row, caps):
         decode_row.mos(TIMER[name], nets)
     decode_row.tap("vdd")
 
-    caps.cap(TIMER["Cx"], nets)
-    caps.cap(TIMER["Ccp"], nets)
-    caps.cap(TIMER["Ccm"], nets)
-
 
 # WIRING
 def wire(top):
@@ -590,14 +631,22 @@ def wire(top):
         for net, x, y in row.pins:
             members.setdefault(net, {}).setdefault(index, []).append(x)
 
-    risers, taken = {}, []
+    # the latch outputs and the common-mode node on the centre line, the rest where they first appear
+    risers = {"outp": CENTRE - 0.75, "outm": CENTRE + 0.75, "timer.cm": CENTRE}
+    taken = [(x, min(members[net]), max(members[net])) for net, x in risers.items()]
+    stacks = [(x, index) for index, row in enumerate(ROWS) if row.kind == "cap" for _, x, _ in row.pins]
+
+    def free(x, low, high):
+        return (not any(abs(x - other) < RISER and low <= top_row and high >= bottom_row for other, bottom_row, top_row in taken)
+                and not any(abs(x - other) < RISER and low <= row < high for other, row in stacks))
+
     for net in sorted(members, key=lambda one: (-len(members[one]), one)):
         rows = sorted(members[net])
-        if len(rows) < 2:
+        if len(rows) < 2 or net in risers:
             continue
         low, high = rows[0], rows[-1]
         x = min(members[net][low])
-        while any(abs(x - other) < RISER and low <= top_row and high >= bottom_row for other, bottom_row, top_row in taken):
+        while not free(x, low, high):
             x = snap(x + RISER)
         taken.append((x, low, high))
         risers[net] = x
@@ -672,19 +721,18 @@ def label(top, tracks, risers):
 def main(path):
     global LIBRARY
     rows = {name: Row(kind) for name, kind in (
-        ("switch", "n"), ("boost", "p"), ("sample_n", "n"), ("sample_p", "p"), ("small_n", "n"), ("small_p", "p"),
-        ("tail", "n"), ("pair", "n"), ("load", "p"), ("timer_n", "n"), ("segment", "p"), ("decode", "p"),
-        ("caps", "cap"))}
+        ("boost_caps", "cap"), ("sample_n", "n"), ("sample_p", "p"), ("switch", "n"), ("boost", "p"), ("tail", "n"),
+        ("pair", "n"), ("load", "p"), ("caps", "cap"), ("segment", "p"), ("timer_n", "n"), ("decode", "p"))}
     wanted = [pcell(spec, share)[1] + [pcell(spec, share)[0]] for table in (LATCH, BIAS, TIMER, SAMPLE, BOOST, DECISION)
               for spec in table.values() for share in (1, 2) if spec[0] == "cmim" or spec[4] % share == 0]
     wanted += [pcell(LATCH_DUMMY)[1] + [pcell(LATCH_DUMMY)[0]]]
     LIBRARY = Library([[name, kind, params] for kind, params, name in wanted])
 
-    draw_sample(rows["switch"], rows["boost"], rows["sample_n"], rows["sample_p"], rows["caps"])
-    draw_decision(rows["small_n"], rows["small_p"])
-    draw_bias(rows["small_n"], rows["small_p"], rows["caps"])
-    draw_latch(rows["tail"], rows["pair"], rows["load"], rows["caps"])
+    draw_sample(rows["switch"], rows["boost"], rows["sample_n"], rows["sample_p"], rows["boost_caps"])
     draw_timer(rows["timer_n"], rows["segment"], rows["decode"], rows["caps"])
+    draw_latch(rows["tail"], rows["pair"], rows["load"], rows["caps"])
+    draw_decision(rows["pair"], rows["load"])
+    draw_bias(rows["tail"], rows["load"], rows["caps"])
 
     top = gdstk.Cell("ra_core")
     label(top, *wire(top))
