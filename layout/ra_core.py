@@ -301,6 +301,7 @@ class Row:
         self.height = 0.0
         self.bodies = []
         self.last_tap = 0.0
+        self.order = []
         ROWS.append(self)
 
     def skip(self, width):
@@ -453,6 +454,10 @@ def scope(prefix, ports):
 # SUB-BLOCKS
 CENTRE = 15.0   # mirror line of the latch, the switches and the common-mode caps
 
+# risers of the matched nets, mirrored about the centre line
+PAIRED_RISERS = {"timer.cm": 0, "latch.tail": 0, "outp": -0.75, "outm": 0.75, "latch.dp": -1.5, "latch.dm": 1.5,
+                 "sample.gate_p": -1.5, "sample.gate_m": 1.5, "outp_b": -2.25, "outm_b": 2.25, "outp_a": -3.0, "outm_a": 3.0}
+
 
 def draw_sample(switch_row, boost_row, logic_n, logic_p, caps):
     nets = scope("sample", {"inp": "outp", "inm": "outm", "clk": "clk_ra", "amp": "amp", "done": "done", "stop": "stop",
@@ -478,6 +483,7 @@ def draw_sample(switch_row, boost_row, logic_n, logic_p, caps):
             switch_row.mos(BOOST[name], sides["m"], flip=True)
         switch_row.tap("vss")
     switch_row.group(CENTRE, switches)
+    switch_row.order = ["sample.gate_p", "outp", "vss", "outm", "sample.gate_m", ""]
 
     # boost wells on the bootstrapped node, 1.8 um from the supply well
     def boosts():
@@ -499,19 +505,28 @@ def draw_sample(switch_row, boost_row, logic_n, logic_p, caps):
         boost_row.tap("sample.boostm.bt")
     boost_row.group(CENTRE, boosts)
 
-    # stop gate, settling delay, open latch, switch driver, equalizer and precharge control
+    # stop gate, settling delay, open latch, switch driver and equalizer control
     logic_n.tap("vss")
     for name in ("Msn1", "Msn2", "Msn3", "Mhn", "Md1n", "Md2n", "Md3n", "Md4n", "Man", "Mtn1", "Mtn2", "Mtn3", "Mqn1", "Mqn2",
-                 "Mbn1", "Mbn2", "Mpn1", "Mpn2", "Mbbn", "Mln", "Mcn", "Mrn1", "Mrn2", "Mgn1", "Mgn2", "Mkn1", "Mkn2",
-                 "Mhn1", "Mhn2"):
+                 "Mbn1", "Mbn2", "Mpn1", "Mpn2", "Mbbn", "Mln", "Mcn", "Mrn1", "Mrn2"):
         logic_n.mos(SAMPLE[name], nets)
     logic_n.tap("vss")
     logic_p.tap("vdd")
     for name in ("Msp1", "Msp2", "Msp3", "Mhp", "Md1p", "Md2p", "Md3p", "Md4p", "Map", "Mtp1", "Mtp2", "Mtp3", "Mqp1", "Mqp2",
-                 "Mbp1", "Mbp2", "Mpp1", "Mpp2", "Mbbp", "Mlp", "Mcp", "Mrp1", "Mrp2", "Mgp1", "Mgp2", "Mkp1", "Mkp2",
-                 "Mhp1", "Mhp2"):
+                 "Mbp1", "Mbp2", "Mpp1", "Mpp2", "Mbbp", "Mlp", "Mcp", "Mrp1", "Mrp2"):
         logic_p.mos(SAMPLE[name], nets)
     logic_p.tap("vdd")
+
+    # precharge latch beside the precharge devices, clear of the boost well
+    boost_row.skip(2.5)
+    switch_row.tap("vss")
+    for name in ("Mgn1", "Mgn2", "Mkn1", "Mkn2", "Mhn1", "Mhn2"):
+        switch_row.mos(SAMPLE[name], nets)
+    switch_row.tap("vss")
+    boost_row.tap("vdd")
+    for name in ("Mgp1", "Mgp2", "Mkp1", "Mkp2", "Mhp1", "Mhp2"):
+        boost_row.mos(SAMPLE[name], nets)
+    boost_row.tap("vdd")
 
     caps.cap(BOOST["Cb"], sides["p"])
     caps.cap(BOOST["Cb"], sides["m"], flip=True)
@@ -532,14 +547,18 @@ def draw_decision(row_n, row_p):
     row_p.tap("vdd")
 
 
-def draw_bias(row_n, row_p, caps):
+def draw_bias(row_n, long_row, row_p, caps):
     nets = scope("bias", {"bias": "bias", "vdd": "vdd", "vss": "vss"})
     row_n.tap("vss")
     for name in ("Mdiode", "Mdetn", "Minvn"):
         row_n.mos(BIAS[name], nets)
     row_n.tap("vss")
+    long_row.tap("vdd")
+    for name in ("Mref", "Mdetp"):
+        long_row.mos(BIAS[name], nets)
+    long_row.tap("vdd")
     row_p.tap("vdd")
-    for name in ("Mref", "Mdetp", "Minvp", "Mpush"):
+    for name in ("Minvp", "Mpush"):
         row_p.mos(BIAS[name], nets)
     row_p.tap("vdd")
     caps.cap(BIAS["Cdet"], nets)
@@ -569,6 +588,7 @@ def draw_latch(tail_row, pair_row, load_row, caps):
         pair_row.mos(LATCH_DUMMY, nets, flip=True)
         pair_row.tap("vss")
     pair_row.group(CENTRE, pair)
+    pair_row.order = ["inp", "latch.dm", "outp", "latch.tail", "outm", "latch.dp", "inm", ""]
 
     # loads and resets mirrored about the equalizer, the header in halves
     def load():
@@ -582,6 +602,7 @@ def draw_latch(tail_row, pair_row, load_row, caps):
             load_row.mos(LATCH[name], nets, flip=True)
         load_row.tap("vdd")
     load_row.group(CENTRE, load)
+    load_row.order = ["latch.dp", "outp", "latch.head", "outm", "latch.dm", ""]
 
     caps.cap(LATCH["Cbias"], nets)
 
@@ -595,21 +616,24 @@ def draw_timer(row_n, segment_row, decode_row, caps):
         caps.cap(TIMER["Ccp"], nets, flip=True)
         caps.cap(TIMER["Ccm"], nets)
     caps.group(CENTRE, common_mode)
-    caps.cap(TIMER["Cx"], nets)
+    caps.order = ["outp", "timer.cm", "outm", ""]
+    caps.cap(TIMER["Cx"], nets, flip=True)
 
+    # the timer node's reset and inverter under the segments, the clock kept away from them
     row_n.tap("vss")
-    for name in ("Mrstinv", "Mrst", "Mx1n", "Mx2n", "Mlvs"):
-        row_n.mos(TIMER[name], nets)
-    row_n.tap("vss")
+    row_n.mos(TIMER["Mrstinv"], nets)
     for name in ("Md1n1", "Md1n2", "Md1n3", "Md2n1", "Md2n2", "Md3n1", "Md3n2", "Md3n3", "Md4n", "Md5n1", "Md5n2", "Md5n3",
                  "Md6n1", "Md6n2", "Md7n1", "Md7n2", "Md7n3"):
         row_n.mos(TIMER[name], nets)
     row_n.tap("vss")
+    for name in ("Mrst", "Mx1n", "Mx2n", "Mlvs"):
+        row_n.mos(TIMER[name], nets)
+    row_n.tap("vss")
 
     # segments in one line on the timer node, each beside its enable switch
+    segment_row.order = ["timer.cm", "vdd", "timer.x"]
     segment_row.tap("vdd")
-    for name in ("Mrstinvp", "Mcmr", "Mlvd", "Mb"):
-        segment_row.mos(TIMER[name], nets)
+    segment_row.mos(TIMER["Mb"], nets)
     for index in range(1, 8):
         segment_row.mos(TIMER[f"Me{index}"], nets)
         segment_row.mos(TIMER[f"M{index}"], nets)
@@ -618,6 +642,8 @@ def draw_timer(row_n, segment_row, decode_row, caps):
     segment_row.tap("vdd")
 
     decode_row.tap("vdd")
+    for name in ("Mrstinvp", "Mcmr", "Mlvd"):
+        decode_row.mos(TIMER[name], nets)
     for name in ("Md1p1", "Md1p2", "Md1p3", "Md2p1", "Md2p2", "Md3p1", "Md3p2", "Md3p3", "Md4p", "Md5p1", "Md5p2", "Md5p3",
                  "Md6p1", "Md6p2", "Md7p1", "Md7p2", "Md7p3"):
         decode_row.mos(TIMER[name], nets)
@@ -631,13 +657,13 @@ def wire(top):
         for net, x, y in row.pins:
             members.setdefault(net, {}).setdefault(index, []).append(x)
 
-    # the latch outputs and the common-mode node on the centre line, the rest where they first appear
-    risers = {"outp": CENTRE - 0.75, "outm": CENTRE + 0.75, "timer.cm": CENTRE}
-    taken = [(x, min(members[net]), max(members[net])) for net, x in risers.items()]
+    # the matched nets on the centre line, the rest where they first appear and 1 um clear of the matched ones
+    risers = {net: CENTRE + offset for net, offset in PAIRED_RISERS.items() if len(members.get(net, {})) > 1}
+    taken = [(x, min(members[net]), max(members[net]), 1.0) for net, x in risers.items()]
     stacks = [(x, index) for index, row in enumerate(ROWS) if row.kind == "cap" for _, x, _ in row.pins]
 
     def free(x, low, high):
-        return (not any(abs(x - other) < RISER and low <= top_row and high >= bottom_row for other, bottom_row, top_row in taken)
+        return (not any(abs(x - other) < space and low <= top_row and high >= bottom_row for other, bottom_row, top_row, space in taken)
                 and not any(abs(x - other) < RISER and low <= row < high for other, row in stacks))
 
     for net in sorted(members, key=lambda one: (-len(members[one]), one)):
@@ -648,7 +674,7 @@ def wire(top):
         x = min(members[net][low])
         while not free(x, low, high):
             x = snap(x + RISER)
-        taken.append((x, low, high))
+        taken.append((x, low, high, RISER))
         risers[net] = x
 
     # tracks packed into lines, the row's band sized to hold them
@@ -661,7 +687,12 @@ def wire(top):
             if right - left < 0.75:
                 left, right = (left + right) / 2 - 0.375, (left + right) / 2 + 0.375
             spans.append((left, right, net))
+        # the row's own order of lines first, "" for a spare line
         ends, lines = [], {}
+        for net in row.order:
+            ends.append(1e9)
+            lines.update({one: (len(ends) - 1, left, right) for left, right, one in spans if one == net})
+        spans = [span for span in spans if span[2] not in lines]
         for left, right, net in sorted(spans):
             line = next((k for k, end in enumerate(ends) if end + 0.3 <= left), len(ends))
             ends[line:line + 1] = [right]
@@ -732,7 +763,7 @@ def main(path):
     draw_timer(rows["timer_n"], rows["segment"], rows["decode"], rows["caps"])
     draw_latch(rows["tail"], rows["pair"], rows["load"], rows["caps"])
     draw_decision(rows["pair"], rows["load"])
-    draw_bias(rows["tail"], rows["load"], rows["caps"])
+    draw_bias(rows["tail"], rows["segment"], rows["decode"], rows["caps"])
 
     top = gdstk.Cell("ra_core")
     label(top, *wire(top))
