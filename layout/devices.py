@@ -12,7 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 
 def main(wanted_path, gds_path):
-    wanted = json.load(open(wanted_path))
+    wanted = [json.loads(one) for one in json.load(open(wanted_path))]
     layout = db.Layout()
     layout.dbu = 0.001
     for name, pcell, params in wanted:

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import subprocess
 import sys
@@ -213,8 +214,8 @@ LATCH_DUMMY = ("nmos", "vss vss vss vss", 2, 0.2, 1)
 
 # LAYERS
 ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}   # 6 is TopMetal1
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}                 # 5 is TopVia1
 LABEL = 25
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -264,9 +265,9 @@ class Library:
     def __init__(self, wanted):
         BUILD.mkdir(parents=True, exist_ok=True)
         listing, gds = BUILD / "devices.json", BUILD / "devices.gds"
-        cells = sorted({json.dumps(one) for one in wanted})
-        if not gds.exists() or not listing.exists() or json.loads(listing.read_text()) != [json.loads(one) for one in cells]:
-            listing.write_text(json.dumps([json.loads(one) for one in cells]))
+        text = json.dumps(sorted({json.dumps(one) for one in wanted}))
+        if not gds.exists() or not listing.exists() or listing.read_text() != text:
+            listing.write_text(text)
             python = os.environ.get("PYTHON_EXE", "python3")
             subprocess.run([python, str(ROOT / "layout" / "devices.py"), str(listing), str(gds)], check=True)
         self.cells = {cell.name: cell for cell in gdstk.read_gds(str(gds)).cells}
@@ -283,10 +284,10 @@ def pcell(spec, share=1):
         # A MIM of 1.14 um square is just under MIM.f's 1.3 um2, so it is drawn up to 10 nm longer.
         while w * l < 1.3:
             l = round(l + GRID, 3)
-        return device_name(kind, w, l), ["cmim", {"w": f"{w}u", "l": f"{l}u"}]
+        return [device_name(kind, w, l), "cmim", {"w": f"{w}u", "l": f"{l}u"}]
     fingers = fingers[0] // share
     w = round(w / share, 4)
-    return device_name(kind, w, l, fingers), [kind, {"w": f"{w}u", "l": f"{l}u", "ng": fingers}]
+    return [device_name(kind, w, l, fingers), kind, {"w": f"{w}u", "l": f"{l}u", "ng": fingers}]
 
 
 # ROWS
@@ -319,13 +320,13 @@ class Row:
         active = LIBRARY.shapes(name, ACTIV)
         right = max(corner[1][0] for corner in active)
         top = max(corner[1][1] for corner in active)
-        strips = [corner for corner in LIBRARY.shapes(name, METAL[1])]
+        strips = LIBRARY.shapes(name, METAL[1])
         gates = LIBRARY.shapes(name, POLY)
         cell = self.cell
         if flip:
             origin = self.x + GATE_COLUMN + 0.15
             column = origin - GATE_COLUMN
-            cell.add(gdstk.Reference(LIBRARY.cells[name], (origin + right, 0), rotation=3.141592653589793, x_reflection=True))
+            cell.add(gdstk.Reference(LIBRARY.cells[name], (origin + right, 0), rotation=math.pi, x_reflection=True))
 
             def place(x):
                 return origin + right - x
@@ -754,10 +755,8 @@ def main(path):
     rows = {name: Row(kind) for name, kind in (
         ("boost_caps", "cap"), ("sample_n", "n"), ("sample_p", "p"), ("switch", "n"), ("boost", "p"), ("tail", "n"),
         ("pair", "n"), ("load", "p"), ("caps", "cap"), ("segment", "p"), ("timer_n", "n"), ("decode", "p"))}
-    wanted = [pcell(spec, share)[1] + [pcell(spec, share)[0]] for table in (LATCH, BIAS, TIMER, SAMPLE, BOOST, DECISION)
-              for spec in table.values() for share in (1, 2) if spec[0] == "cmim" or spec[4] % share == 0]
-    wanted += [pcell(LATCH_DUMMY)[1] + [pcell(LATCH_DUMMY)[0]]]
-    LIBRARY = Library([[name, kind, params] for kind, params, name in wanted])
+    specs = [spec for table in (LATCH, BIAS, TIMER, SAMPLE, BOOST, DECISION) for spec in table.values()] + [LATCH_DUMMY]
+    LIBRARY = Library([pcell(spec, share) for spec in specs for share in (1, 2) if spec[0] == "cmim" or spec[4] % share == 0])
 
     draw_sample(rows["switch"], rows["boost"], rows["sample_n"], rows["sample_p"], rows["boost_caps"])
     draw_timer(rows["timer_n"], rows["segment"], rows["decode"], rows["caps"])
