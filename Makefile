@@ -14,11 +14,12 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/ra_core.toml; core=$$?; \
 	signoff run signoff/pemtrix.toml; status=$$?; \
-	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	echo "Open items (signoff/pending):"; cat signoff/pending; [ $$core -eq 0 ] && exit $$status; exit $$core
 
-test: rtl
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 

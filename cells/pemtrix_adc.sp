@@ -78,4 +78,9 @@ cw_clk_ra clk_ra vss 4f
 cw_clk_s2 clk_s2 vss 6f
 cw_sample sample vss 4f
 cw_sample_early sample_early vss 4f
+* about 40 um of Metal3 from the drawn core to each stage-2 DAC and its comparators
+cw_outp_a outp_a vss 4f
+cw_outm_a outm_a vss 4f
+cw_outp_b outp_b vss 4f
+cw_outm_b outm_b vss 4f
 .ends

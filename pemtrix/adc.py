@@ -12,6 +12,9 @@ from . import codes
 from .ngspice import SimulationError, run, run_folder, signoff_files
 
 STDCELLS = "{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# The converter's own level is included from the tree, since a listed parent would hide the drawn core below it
+TOP = Path(__file__).resolve().parent.parent / "cells" / "pemtrix_adc.sp"
 SOURCE_OHMS = 50
 # capacitance of a pad with its ESD on each bench pin, a lumped stand-in
 PAD_FARADS = 100e-15
@@ -148,6 +151,7 @@ def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_fro
         "pemtrix conversions",
         f'.include "{header}"',
         f'.include "{netlist}"',
+        f'.include "{TOP}"',
         f'.include "{STDCELLS.format(root=root)}"',
         "",
         "* SUPPLIES",

@@ -2,6 +2,7 @@
 
 import os
 import re
+from pathlib import Path
 
 from pemtrix import ngspice
 
@@ -142,6 +143,14 @@ def _trim(codes, bit, vdd, times=None):
     return _pwl(points)
 
 
+def inner_net(netlist, child, net):
+    """Probe of a net inside a child of xcore: child.net in the schematic, child_net in the drawn core's flat extraction."""
+    flat = f"{child}_{net}"
+    if re.search(rf"\b{flat}\b", Path(netlist).read_text()):
+        return f"xcore.{flat}"
+    return f"xcore.{child}.{net}"
+
+
 def deck(codes, residues, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_RISE, amplify=None, search=None):
     """A deck of one conversion a residue (input-referred, V), each at its own trim code.
 
@@ -159,6 +168,7 @@ def deck(codes, residues, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_R
     if len(amplify) != count:
         raise ValueError(f"{len(amplify)} modes for {count} residues")
     times, end = starts(amplify)
+    passing = inner_net(netlist, "xsample", "pass")
     source_p, source_n = ("vp_src", "vn_src") if search is None else ("vp_sum", "vn_sum")
     lines = [
         "ra_core conversions on the stage-1 array",
@@ -221,6 +231,7 @@ def deck(codes, residues, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_R
         "xcomp_a outp_a outm_a lo comp_ap comp_am comp_av vdd 0 s2_comp",
         "xcomp_b outp_b outm_b lo comp_bp comp_bm comp_bv vdd 0 s2_comp",
         "xcomp_i outp_a outm_a outp_b outm_b lo comp_ip comp_im comp_iv vdd 0 s2_interp",
+        *[f"cw_{net} {net} 0 4f" for net in ("outp_a", "outm_a", "outp_b", "outm_b")],
         "",
         "* MEASUREMENTS",
     ]
@@ -246,15 +257,15 @@ def deck(codes, residues, vdd, vref, vicm, temp=None, precharge=CLK_RISE - AMP_R
             f".meas tran trip_p_{k} find v(xcore.outp) when v(done)={half:g} rise=1 td={fire:.6g}",
             f".meas tran trip_m_{k} find v(xcore.outm) when v(done)={half:g} rise=1 td={fire:.6g}",
             f".meas tran topen_{k} when v(xcore.closed)={half:g} fall=1 td={fire:.6g}",
-            f".meas tran frozen_p_{k} find v(xcore.outp) when v(xcore.xsample.pass)={0.9 * vdd:g} fall=1 td={fire:.6g}",
-            f".meas tran frozen_m_{k} find v(xcore.outm) when v(xcore.xsample.pass)={0.9 * vdd:g} fall=1 td={fire:.6g}",
+            f".meas tran frozen_p_{k} find v(xcore.outp) when v({passing})={0.9 * vdd:g} fall=1 td={fire:.6g}",
+            f".meas tran frozen_m_{k} find v(xcore.outm) when v({passing})={0.9 * vdd:g} fall=1 td={fire:.6g}",
             f".meas tran tvalid_{k} when v(valid)={half:g} rise=1 td={fire:.6g}",
             f".meas tran dec_{k} find v(dec) at={t0 + HOLD_READ:.6g}",
         ]
     lines += [
         "",
         ".save v(outp_a) v(outm_a) v(outp_b) v(outm_b) v(done) v(valid) v(dec) v(xcore.outp) v(xcore.outm) v(xcore.closed) "
-        "v(xcore.xsample.pass) v(topp) v(topm)" + " v(search)" * (search is not None),
+        f"v({passing}) v(topp) v(topm)" + " v(search)" * (search is not None),
         f".tran {STEP} {end:.6g} 0 {STEP} uic",
         ".end",
         "",

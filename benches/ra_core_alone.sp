@@ -1,0 +1,60 @@
+ra_core alone, four comparator decisions and one amplification
+
+* The core is the only cell, so the row on it is judged on its drawn and extracted netlist. The
+* stage-1 top plates are sources at their reset level vref behind 1 kohm and 290 fF, and each
+* output carries the input of one stage-2 DAC and its comparators.
+.param lsb1=28.125m
+.param residue={0.25*lsb1}
+
+* SUPPLIES
+vsup vdd 0 pwl(0 0 10n {vdd})
+
+* TOP PLATES
+* +20, -20, +5 and -5 mV for the decisions, then the residue for the amplification
+vdiff diff 0 pwl(0 0 23n 0 23.1n 20m 26.5n 20m 26.6n -20m 30n -20m 30.1n 5m 33.5n 5m 33.6n -5m 37n -5m 37.1n {residue})
+bp top_p 0 v={vref}+v(diff)/2
+bm top_m 0 v={vref}-v(diff)/2
+rp top_p inp 1k
+rm top_m inm 1k
+cp inp 0 0.29p
+cm inm 0 0.29p
+
+* CLOCKS
+* amp is high after the ramp, which clears the switch latch, and again for the amplification
+vclk clk_ra 0 pwl(0 0 25n 0 25.1n {vdd} 27n {vdd} 27.1n 0 28.5n 0 28.6n {vdd} 30.5n {vdd} 30.6n 0 32n 0 32.1n {vdd} 34n {vdd} 34.1n 0 35.5n 0 35.6n {vdd} 37.5n {vdd} 37.6n 0 41n 0 41.1n {vdd} 52.5n {vdd} 52.6n 0)
+vamp amp 0 pwl(0 0 12n 0 12.1n {vdd} 21.4n {vdd} 21.5n 0 39n 0 39.1n {vdd} 52n {vdd} 52.1n 0)
+
+* TRIM AT THE UNTRIMMED CODE
+vtrim2 trim2 0 pwl(0 0 10n {vdd})
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* CORE AND ITS LOAD
+xcore inp inm clk_ra amp trim0 trim1 trim2 outp_a outm_a outp_b outm_b dec valid done vdd 0 ra_core
+* the 62 units of one stage-2 DAC half and its comparator gates
+cload_pa outp_a 0 0.28p
+cload_ma outm_a 0 0.28p
+cload_pb outp_b 0 0.28p
+cload_mb outm_b 0 0.28p
+
+* DECISIONS
+.meas tran dec0 find par('v(dec)/{vdd}') at=26.9n
+.meas tran dec1 find par('v(dec)/{vdd}') at=30.4n
+.meas tran dec2 find par('v(dec)/{vdd}') at=33.9n
+.meas tran dec3 find par('v(dec)/{vdd}') at=37.4n
+.meas tran decision_errors param='(dec0 > 0.5 ? 0 : 1) + (dec1 > 0.5 ? 1 : 0) + (dec2 > 0.5 ? 0 : 1) + (dec3 > 0.5 ? 1 : 0)'
+.meas tran t_valid_compare trig v(clk_ra) val={vdd/2} rise=1 targ v(valid) val={vdd/2} rise=1
+.meas tran t_valid_compare_ns param='t_valid_compare*1e9'
+
+* BIAS
+.meas tran bias_mv find par('1000*v(xcore.bias)') at=24.9n
+
+* AMPLIFICATION
+.meas tran held_mv find par('1000*(v(outp_a)-v(outm_a))') at=51.5n
+.meas tran gain param='held_mv/1000/residue'
+.meas tran t_done trig v(clk_ra) val={vdd/2} rise=5 targ v(done) val={vdd/2} rise=1 td=40n
+.meas tran t_done_ns param='t_done*1e9'
+
+.save v(clk_ra) v(dec) v(valid) v(done) v(outp_a) v(outm_a) v(inp) v(inm)
+.tran 50p 53n 0 50p uic
+.end
