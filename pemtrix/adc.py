@@ -24,26 +24,29 @@ POWER_UP = 10e-9
 EDGE = 100e-12
 
 # NUMERICS
-# Every whole-converter run adds these to the sign-off's own (gear, reltol 1e-4). Looser tolerances
-# stopped with "timestep too small" or moved codes, see the note on whole-circuit cost.
-OPTIONS = "klu cshunt=1e-16"
-MAX_STEP = 2e-9
+# Trapezoidal integration with steps of at most 0.2 ns. On twelve decks of the last sign-off it took
+# 16 to 22% fewer iterations than gear, gave the same codes within the 1 to 2 LSB by which gear's own
+# tolerance moves them at ff_hot, and none of the decks stopped, where the long steps of the acquisition
+# had stopped a third of them at the first trip of async_clock. Looser tolerances stopped more runs or
+# moved codes (note on whole-circuit cost).
+OPTIONS = "klu cshunt=1e-16 method=trap"
+MAX_STEP = 0.2e-9
 
 # Benches split their conversions into short runs, so that a repeat costs little
 WORKERS = 8
 
-# About one run in five stops with "timestep too small" at the trip of a settling delay in async_clock.
-# There the first Newton iterate of a long step turns NaN in PSP, and ngspice starts every shorter step
-# from it, so any change to the numerics only moves the stop to another run (note on time-step failures
-# on vref). A run
-# that stops is repeated from the start with the next of these settings, and each bench prints the runs
-# that needed a repeat and the stops it met. Backward Euler comes last, as it takes twice the points.
+# A run can still stop with "timestep too small" at the trip of a settling delay in async_clock. There
+# the first Newton iterate of a long step turns NaN in PSP, and ngspice starts every shorter step from
+# it, so any change to the numerics only moves the stop to another run (note on time-step failures on
+# vref). A run that stops is repeated from the start with the next of these settings, and each bench
+# prints the runs that needed a repeat and the stops it met. Backward Euler comes last, as it takes
+# twice the points.
 RETRY_OPTIONS = (
-    "klu cshunt=1e-15",
-    "klu cshunt=1e-16 trtol=15",
-    "klu cshunt=1e-16 abstol=1e-10",
-    "klu cshunt=1e-16 pivrel=1e-2",
-    "klu cshunt=1e-16 maxord=1",
+    "klu cshunt=1e-16 method=gear",
+    "klu cshunt=1e-15 method=gear",
+    "klu cshunt=1e-16 method=gear abstol=1e-10",
+    "klu cshunt=1e-16 method=gear pivrel=1e-2",
+    "klu cshunt=1e-16 method=gear maxord=1",
 )
 PORTS = ("vinp vinn vref clk rst_n trim0 trim1 trim2 " + " ".join(f"dout{bit}" for bit in range(10))
          + " drdy vdd vddd vss")
