@@ -52,17 +52,17 @@ The sequencer is now 1274 MOS instead of 1686, its decision flip-flops having be
 
 ## Trapezoidal integration
 
-We ran ten decks of `adc_dc` from the latest sign-off run again with plain ngspice, each as it was (schematic, KLU, cshunt 0.1 fF, reltol 1e-4) except for the integration method and the largest step. The reference is gear at trtol 7, the benches' setting until now, and on two decks gear at trtol 3.
+We ran ten decks of `adc_dc` from the latest sign-off run again with plain ngspice, each as it was (schematic, KLU, cshunt 0.1 fF, reltol 1e-4) except for the integration method and the largest step. Inputs are counted from 0 in the bench's list of eight. The reference is gear at trtol 7, the benches' setting until now, and on two decks gear at trtol 3.
 
 | Deck | Gear, trtol 7 | Gear, trtol 3 | Trap, step 2 ns | Trap, step 0.2 ns |
 |---|---|---|---|---|
 | tt sample 1, code 4, input 0 | 84 (13,449 iterations) | 84 (17,054) | 84 (10,494) | 83 (11,116) |
-| tt sample 1, code 4, input 4 | 690 | | 690 (10,515) | |
+| tt sample 1, code 4, input 5 | 690 | | 690 (10,515) | |
 | tt sample 1, code 4, input 3 | 482 | | 482 (10,744) | |
-| tt sample 3, code 4, input 5 | 553 (13,488) | | 553 (10,431) | |
+| tt sample 3, code 4, input 4 | 553 (13,488) | | 553 (10,431) | |
 | tt, code 4, input 2 | 340 (13,650) | | stopped at 62 ns | 341 (11,643) |
 | ss_cold sample 1, code 0, input 2 | 371 | | 371 (11,068) | 371 (11,183) |
-| ss_cold sample 1, code 0, input 7 | 819 | | stopped at 63 ns | 819 (11,216) |
+| ss_cold sample 1, code 0, input 6 | 819 | | stopped at 63 ns | 819 (11,216) |
 | ss_cold sample 2, code 0, input 0 | 61 (14,388) | | 61 (11,043) | |
 | ff_hot sample 1, code 7, input 5 | 664 | 666 (16,208) | 665 (9,876) | 667 (10,690) |
 | ff_hot sample 3, code 4, input 2 | 359 (13,357) | | stopped at 62 ns | 357 (10,895) |
