@@ -50,7 +50,7 @@ Other figures:
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the development and CI machines. `signoff run signoff/pemtrix.toml` judges the design against the specification's rows, and only a last line of SIGNOFF PASS is signed off. Every row, cell and fault that is not met or not built yet stands in `signoff/pending`, with its measured figure and reason, and `make test` prints that list.
+The project needs the `signoff` command, which is installed on the development and CI machines. `signoff run signoff/ra_core.toml` checks the drawn residue amplifier core (DRC with the kit's KLayout deck, LVS with netgen, extraction with Magic, and one row on the core alone), and `signoff run signoff/pemtrix.toml` judges the whole design against the specification's rows on the extracted core. Only a last line of SIGNOFF PASS is signed off. Every row, cell and fault that is not met or not built yet stands in `signoff/pending`, with its measured figure and reason, and `make test` prints that list.
 
 ## Use
 
@@ -59,9 +59,9 @@ Two commands do all the set-up on a fresh machine with the kit and the tools:
 | Command | What it does |
 |---|---|
 | `make` | Synthesises the sequencer, writes its netlist, and converts a few DC inputs at tt, printing the codes |
-| `make test` | Runs pytest, then `signoff run signoff/pemtrix.toml`, and prints `signoff/pending` |
+| `make test` | Runs pytest, draws the core, then `signoff run` on `signoff/ra_core.toml` and `signoff/pemtrix.toml`, and prints `signoff/pending` |
 
-Other targets are `make tables` (gm/ID and gate-delay tables in `build/tables`), `make rtl`, `make logic_bench` and `make lock` (copies the locked rows). While designing, one bench runs at one corner with `signoff sim signoff/pemtrix.toml BENCH --corner tt`.
+Other targets are `make layout` (draws `ra_core` into `build/layout/ra_core.gds` and renders `doc/ra_core_layout.png`), `make tables` (gm/ID and gate-delay tables in `build/tables`), `make rtl`, `make logic_bench` and `make lock` (copies the locked rows). While designing, one bench runs at one corner with `signoff sim signoff/pemtrix.toml BENCH --corner tt`.
 
 ## Files
 
@@ -71,6 +71,7 @@ Other targets are `make tables` (gm/ID and gate-delay tables in `build/tables`),
 | `rtl/` | The sequencer |
 | `benches/` | Plain ngspice decks |
 | `pemtrix/` | Command benches, measurements, trim search and table generator (Python) |
+| `layout/` | The gdstk script that draws `ra_core` on the kit's device cells, and its helpers |
 | `scripts/` | Synthesis and the netlist writer |
 | `tests/` | pytest cases, the logic bench, and planted faults |
 | `signoff/` | Configuration, the copy of the locked rows, and the pending list |
