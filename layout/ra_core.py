@@ -285,7 +285,8 @@ def pcell(spec, share=1):
         while w * l < 1.3:
             l = round(l + GRID, 3)
         return [device_name(kind, w, l), "cmim", {"w": f"{w}u", "l": f"{l}u"}]
-    fingers = fingers[0] // share
+    # a single finger is shared by halving its width
+    fingers = max(1, fingers[0] // share)
     w = round(w / share, 4)
     return [device_name(kind, w, l, fingers), kind, {"w": f"{w}u", "l": f"{l}u", "ng": fingers}]
 
@@ -294,8 +295,12 @@ def pcell(spec, share=1):
 # Every terminal is brought to Metal2 and dropped by a vertical strap onto its net's Metal3 track in
 # the row's band. Nets that reach more than one row are joined by a Metal4 riser.
 class Row:
-    def __init__(self, kind):
+    def __init__(self, kind, cap_top=0.0):
         self.kind = kind
+        self.cap_top = cap_top
+        self.caps = []
+        self.mirror = []
+        self.under = []
         self.cell = gdstk.Cell(f"row{len(ROWS)}")
         self.pins = []
         self.x = 0.0
@@ -311,9 +316,12 @@ class Row:
     def pin(self, net, x, y):
         self.pins.append((net, snap(x), snap(y)))
 
-    def mos(self, spec, nets, flip=False, share=1):
+    def mos(self, spec, nets, flip=False, share=1, swap=False):
         kind, terminals, *_ = spec
         drain, gate, source, body = (nets(one) for one in terminals.split())
+        # the drain strip is the one beside the gate column, so swap keeps a quiet net off the gate strap
+        if swap:
+            drain, source = source, drain
         if self.x - self.last_tap > 16:
             self.tap(body)
         name = pcell(spec, share)[0]
@@ -382,36 +390,42 @@ class Row:
         top_net, bottom_net = (nets(one) for one in terminals.split())
         name = pcell(spec)[0]
         x = self.x + 0.6
-        self.cell.add(gdstk.Reference(LIBRARY.cells[name], (x, 0)))
+        # caps are top-aligned, with their pins and the row's band above them
+        base = self.cap_top - l
+        self.cell.add(gdstk.Reference(LIBRARY.cells[name], (x, base)))
         (left, low), (right, high) = LIBRARY.shapes(name, METAL[6])[0]
         if right - left < 1.64:
             centre = x + (left + right) / 2
         else:
             centre = x + (left + 0.82 if flip else right - 0.82)
 
-        # top plate: a TopMetal1 tab down to a Metal5 island below the plate
+        def up(y):
+            return base + l - y
+
+        # top plate: a TopMetal1 tab up to a Metal5 island above the plate
         if right - left >= 1.64:
-            box(self.cell, METAL[6], centre - 0.82, -1.84, centre + 0.82, low + 0.3)
+            box(self.cell, METAL[6], centre - 0.82, up(-1.84), centre + 0.82, base + high - 0.3)
         else:
-            box(self.cell, METAL[6], min(x + left, centre - 0.82), -1.84, max(x + right, centre + 0.82), high)
-        box(self.cell, METAL[5], centre - 0.31, -1.52, centre + 0.31, -0.90)
-        via(self.cell, 5, centre, -1.21)
-        stack(self.cell, centre, -1.21, 2, 5)
-        pad(self.cell, METAL[2], centre, -1.21, 0.20, 0.29)
-        self.pin(top_net, centre, -1.21)
+            box(self.cell, METAL[6], min(x + left, centre - 0.82), up(-1.84), max(x + right, centre + 0.82), base + low)
+        box(self.cell, METAL[5], centre - 0.31, up(-0.90), centre + 0.31, up(-1.52))
+        via(self.cell, 5, centre, up(-1.21))
+        stack(self.cell, centre, up(-1.21), 2, 5)
+        pad(self.cell, METAL[2], centre, up(-1.21), 0.20, 0.29)
+        self.pin(top_net, centre, up(-1.21))
 
         # bottom plate through its Metal5 margin
         corner = x + w + 0.3 if flip else x - 0.3
-        stack(self.cell, corner, -0.3, 2, 5)
-        pad(self.cell, METAL[2], corner, -0.3, 0.20, 0.29)
-        self.pin(bottom_net, corner, -0.3)
-        self.height = max(self.height, l)
+        stack(self.cell, corner, up(-0.3), 2, 5)
+        pad(self.cell, METAL[2], corner, up(-0.3), 0.20, 0.29)
+        self.pin(bottom_net, corner, up(-0.3))
+        self.caps.append((x - 0.6, x + w + 0.6))
+        self.height = max(self.height, self.cap_top)
         self.x = snap(x + w + 0.6 + CAP_GAP)
 
     def group(self, centre, draw):
         """Draw a symmetric group and move it so that it is centred on x = centre."""
         start, polygons, references = self.x, len(self.cell.polygons), len(self.cell.references)
-        pins, bodies = len(self.pins), len(self.bodies)
+        pins, bodies, caps = len(self.pins), len(self.bodies), len(self.caps)
         draw()
         shift = snap(centre - (start + self.x - (CAP_GAP if self.kind == "cap" else GAP)) / 2)
         if shift < 0:
@@ -422,6 +436,7 @@ class Row:
             reference.origin = (reference.origin[0] + shift, reference.origin[1])
         self.pins[pins:] = [(net, snap(x + shift), y) for net, x, y in self.pins[pins:]]
         self.bodies[bodies:] = [(kind, body, left + shift, right + shift, top) for kind, body, left, right, top in self.bodies[bodies:]]
+        self.caps[caps:] = [(left + shift, right + shift) for left, right in self.caps[caps:]]
         self.x = snap(self.x + shift)
 
     def wells(self):
@@ -453,7 +468,13 @@ def scope(prefix, ports):
 
 
 # SUB-BLOCKS
-CENTRE = 15.0   # mirror line of the latch, the switches and the common-mode caps
+CENTRE = 16.5   # mirror line of the latch, the switches, the boost caps and the common-mode caps
+
+# nets that must see the same wiring as their partner
+MIRRORED = [("outp", "outm"), ("latch.dm", "latch.dp"), ("inp", "inm"), ("sample.gate_p", "sample.gate_m"),
+            ("outp_a", "outm_a"), ("outp_b", "outm_b"), ("sample.boostp.bt", "sample.boostm.bt"),
+            ("sample.boostp.bb", "sample.boostm.bb"), ("sample.boostp.gx", "sample.boostm.gx"),
+            ("sample.boostp.nd", "sample.boostm.nd")]
 
 # risers of the matched nets, mirrored about the centre line
 PAIRED_RISERS = {"timer.cm": 0, "latch.tail": 0, "outp": -0.75, "outm": 0.75, "latch.dp": -1.5, "latch.dm": 1.5,
@@ -484,7 +505,9 @@ def draw_sample(switch_row, boost_row, logic_n, logic_p, caps):
             switch_row.mos(BOOST[name], sides["m"], flip=True)
         switch_row.tap("vss")
     switch_row.group(CENTRE, switches)
-    switch_row.order = ["sample.gate_p", "outp", "vss", "outm", "sample.gate_m", ""]
+    switch_row.mirror = [("outp", "outm"), ("sample.gate_p", "sample.gate_m"), ("outp_a", "outm_a"), ("outp_b", "outm_b"),
+                         ("sample.boostp.bb", "sample.boostm.bb"), ("sample.boostp.nd", "sample.boostm.nd"),
+                         ("sample.boostp.gx", "sample.boostm.gx")]
 
     # boost wells on the bootstrapped node, 1.8 um from the supply well
     def boosts():
@@ -494,9 +517,14 @@ def draw_sample(switch_row, boost_row, logic_n, logic_p, caps):
         boost_row.skip(2.5)
         boost_row.tap("vdd")
         boost_row.mos(BOOST["M6"], sides["p"])
-        for name in ("Mcpa", "Mcpb", "Meqa"):
+        # each equalizer in two halves, the right-hand ones with drain and source exchanged to mirror the left
+        for name in ("Mcpa", "Mcpb"):
             boost_row.mos(SAMPLE[name], nets)
-        for name in ("Meqb", "Mcmb", "Mcma"):
+        boost_row.mos(SAMPLE["Meqb"], nets, share=2)
+        boost_row.mos(SAMPLE["Meqa"], nets, share=2)
+        boost_row.mos(SAMPLE["Meqa"], nets, flip=True, share=2, swap=True)
+        boost_row.mos(SAMPLE["Meqb"], nets, flip=True, share=2, swap=True)
+        for name in ("Mcmb", "Mcma"):
             boost_row.mos(SAMPLE[name], nets, flip=True)
         boost_row.mos(BOOST["M6"], sides["m"], flip=True)
         boost_row.tap("vdd")
@@ -505,6 +533,8 @@ def draw_sample(switch_row, boost_row, logic_n, logic_p, caps):
         boost_row.mos(BOOST["M1"], sides["m"], flip=True)
         boost_row.tap("sample.boostm.bt")
     boost_row.group(CENTRE, boosts)
+    boost_row.mirror = [("outp_a", "outm_a"), ("outp_b", "outm_b"), ("sample.gate_p", "sample.gate_m"),
+                        ("sample.boostp.bt", "sample.boostm.bt"), ("sample.boostp.gx", "sample.boostm.gx")]
 
     # stop gate, settling delay, open latch, switch driver and equalizer control
     logic_n.tap("vss")
@@ -529,8 +559,11 @@ def draw_sample(switch_row, boost_row, logic_n, logic_p, caps):
         boost_row.mos(SAMPLE[name], nets)
     boost_row.tap("vdd")
 
-    caps.cap(BOOST["Cb"], sides["p"])
-    caps.cap(BOOST["Cb"], sides["m"], flip=True)
+    def boost_caps():
+        caps.cap(BOOST["Cb"], sides["p"], flip=True)
+        caps.cap(BOOST["Cb"], sides["m"])
+    caps.group(CENTRE, boost_caps)
+    caps.order = [("sample.boostp.bb", "sample.boostm.bb"), ("sample.boostp.bt", "sample.boostm.bt")]
 
 
 def draw_decision(row_n, row_p):
@@ -589,7 +622,7 @@ def draw_latch(tail_row, pair_row, load_row, caps):
         pair_row.mos(LATCH_DUMMY, nets, flip=True)
         pair_row.tap("vss")
     pair_row.group(CENTRE, pair)
-    pair_row.order = ["inp", "latch.dm", "outp", "latch.tail", "outm", "latch.dp", "inm", ""]
+    pair_row.mirror = [("outp", "outm"), ("latch.dm", "latch.dp"), ("inp", "inm")]
 
     # loads and resets mirrored about the equalizer, the header in halves
     def load():
@@ -603,7 +636,7 @@ def draw_latch(tail_row, pair_row, load_row, caps):
             load_row.mos(LATCH[name], nets, flip=True)
         load_row.tap("vdd")
     load_row.group(CENTRE, load)
-    load_row.order = ["latch.dp", "outp", "latch.head", "outm", "latch.dm", ""]
+    load_row.mirror = [("outp", "outm"), ("latch.dp", "latch.dm")]
 
     caps.cap(LATCH["Cbias"], nets)
 
@@ -612,60 +645,95 @@ def draw_timer(row_n, segment_row, decode_row, caps):
     nets = scope("timer", {"outp": "outp", "outm": "outm", "clk": "clk_ra", "trim0": "trim0", "trim1": "trim1",
                            "trim2": "trim2", "done": "done", "vdd": "vdd", "vss": "vss"})
 
-    # the common-mode caps mirrored on the latch's centre line
+    # the common-mode caps mirrored on the latch's centre line, cm between their inner corners
     def common_mode():
         caps.cap(TIMER["Ccp"], nets, flip=True)
         caps.cap(TIMER["Ccm"], nets)
     caps.group(CENTRE, common_mode)
-    caps.order = ["outp", "timer.cm", "outm", ""]
+    caps.order = ["timer.cm", ("outp", "outm"), "", ""]
     caps.cap(TIMER["Cx"], nets, flip=True)
 
-    # the timer node's reset and inverter under the segments, the clock kept away from them
+    # the reset of the timer node under it, the clock inverter at the far end beside the clock riser
     row_n.tap("vss")
-    row_n.mos(TIMER["Mrstinv"], nets)
     for name in ("Md1n1", "Md1n2", "Md1n3", "Md2n1", "Md2n2", "Md3n1", "Md3n2", "Md3n3", "Md4n", "Md5n1", "Md5n2", "Md5n3",
                  "Md6n1", "Md6n2", "Md7n1", "Md7n2", "Md7n3"):
         row_n.mos(TIMER[name], nets)
     row_n.tap("vss")
-    for name in ("Mrst", "Mx1n", "Mx2n", "Mlvs"):
+    row_n.mos(TIMER["Mrst"], nets, swap=True)
+    row_n.mos(TIMER["Mx1n"], nets, swap=True)
+    for name in ("Mx2n", "Mlvs"):
         row_n.mos(TIMER[name], nets)
     row_n.tap("vss")
+    row_n.mos(TIMER["Mrstinv"], nets)
+    row_n.tap("vss")
 
-    # segments in one line on the timer node, each beside its enable switch
-    segment_row.order = ["timer.cm", "vdd", "timer.x"]
+    # Every device gated by cm in one run, with cm on the only line below the pins, so that its straps are short
+    # and cross nothing. The timer node takes the top line with two spare lines under it.
+    segment_row.order = ["timer.x", "", ""]
+    segment_row.under = ["timer.cm"]
     segment_row.tap("vdd")
     segment_row.mos(TIMER["Mb"], nets)
     for index in range(1, 8):
-        segment_row.mos(TIMER[f"Me{index}"], nets)
         segment_row.mos(TIMER[f"M{index}"], nets)
-    segment_row.mos(TIMER["Mx1p"], nets)
+    segment_row.mos(TIMER["Mcmr"], nets, swap=True)
+    segment_row.mos(TIMER["Mlvd"], nets)
+    segment_row.mos(TIMER["Mx1p"], nets, swap=True)
     segment_row.mos(TIMER["Mx2p"], nets)
+    segment_row.tap("vdd")
+    for index in range(1, 8):
+        segment_row.mos(TIMER[f"Me{index}"], nets)
     segment_row.tap("vdd")
 
     decode_row.tap("vdd")
-    for name in ("Mrstinvp", "Mcmr", "Mlvd"):
-        decode_row.mos(TIMER[name], nets)
     for name in ("Md1p1", "Md1p2", "Md1p3", "Md2p1", "Md2p2", "Md3p1", "Md3p2", "Md3p3", "Md4p", "Md5p1", "Md5p2", "Md5p3",
                  "Md6p1", "Md6p2", "Md7p1", "Md7p2", "Md7p3"):
         decode_row.mos(TIMER[name], nets)
+    decode_row.mos(TIMER["Mrstinvp"], nets)
     decode_row.tap("vdd")
 
 
 # WIRING
+PIN_MIDDLE = -0.05   # halfway between the gate and the source-drain pins
+MIRROR_GAP = 0.50    # from PIN_MIDDLE to the first line on either side, clear of both rows of pads
+
+
+def mirrored(x):
+    return snap(2 * CENTRE - x)
+
+
 def wire(top):
     members = {}
     for index, row in enumerate(ROWS):
         for net, x, y in row.pins:
             members.setdefault(net, {}).setdefault(index, []).append(x)
+    partner = {a: b for a, b in MIRRORED} | {b: a for a, b in MIRRORED}
 
-    # the matched nets on the centre line, the rest where they first appear and 1 um clear of the matched ones
+    # RISERS
+    # fixed ones on the centre line first, then the other mirrored pairs, then the rest where they first appear
     risers = {net: CENTRE + offset for net, offset in PAIRED_RISERS.items() if len(members.get(net, {})) > 1}
     taken = [(x, min(members[net]), max(members[net]), 1.0) for net, x in risers.items()]
     stacks = [(x, index) for index, row in enumerate(ROWS) if row.kind == "cap" for _, x, _ in row.pins]
+    plates = [(left, right, index) for index, row in enumerate(ROWS) for left, right in row.caps]
 
     def free(x, low, high):
+        # a riser that reaches a cap row from below passes its plates and its via stacks
         return (not any(abs(x - other) < space and low <= top_row and high >= bottom_row for other, bottom_row, top_row, space in taken)
-                and not any(abs(x - other) < RISER and low <= row < high for other, row in stacks))
+                and not any(abs(x - other) < RISER and low < row <= high for other, row in stacks)
+                and not any(left - 0.3 < x < right + 0.3 and low < row <= high for left, right, row in plates))
+
+    def place(net, x, low, high):
+        taken.append((x, low, high, RISER))
+        risers[net] = x
+
+    for a, b in MIRRORED:
+        if a in risers or len(members.get(a, {})) < 2:
+            continue
+        low, high = min(min(members[a]), min(members[b])), max(max(members[a]), max(members[b]))
+        x = min(members[a][min(members[a])])
+        while not (free(x, low, high) and free(mirrored(x), low, high)) or mirrored(x) - x < 2 * RISER:
+            x = snap(x - RISER)
+        place(a, x, low, high)
+        place(b, mirrored(x), low, high)
 
     for net in sorted(members, key=lambda one: (-len(members[one]), one)):
         rows = sorted(members[net])
@@ -675,46 +743,139 @@ def wire(top):
         x = min(members[net][low])
         while not free(x, low, high):
             x = snap(x + RISER)
-        taken.append((x, low, high, RISER))
-        risers[net] = x
+        place(net, x, low, high)
+    reach = {net: (min(members[net]), max(members[net])) for net in risers}
+    for a, b in MIRRORED:
+        if a in reach and b in reach:
+            reach[a] = reach[b] = (min(reach[a][0], reach[b][0]), max(reach[a][1], reach[b][1]))
 
-    # tracks packed into lines, the row's band sized to hold them
-    offset, tracks = 0.0, {}
+    # LINES
+    # Every line is (net, side, level, pins, left, right). In a mirror row each pair has one net above the pins and
+    # its partner below at the same distance, and any other net with pins on both halves is split into a line on
+    # each side with the same extent, so the two nets of a pair see the same straps, lines and risers.
+    jumpers, rows_lines = [], []
     for index, row in enumerate(ROWS):
-        spans = []
-        for net, xs in members_in(row):
+        found = dict(members_in(row))
+
+        def extent(net, xs):
             points = xs + ([risers[net]] if net in risers else [])
             left, right = min(points) - 0.15, max(points) + 0.15
             if right - left < 0.75:
                 left, right = (left + right) / 2 - 0.375, (left + right) / 2 + 0.375
-            spans.append((left, right, net))
-        # the row's own order of lines first, "" for a spare line
-        ends, lines = [], {}
-        for net in row.order:
-            ends.append(1e9)
-            lines.update({one: (len(ends) - 1, left, right) for left, right, one in spans if one == net})
-        spans = [span for span in spans if span[2] not in lines]
-        for left, right, net in sorted(spans):
-            line = next((k for k, end in enumerate(ends) if end + 0.3 <= left), len(ends))
-            ends[line:line + 1] = [right]
-            lines[net] = (line, left, right)
-        first = -2.2 if row.kind == "cap" else row.height + 0.2
-        bottom = min(-0.9, first - (len(ends) - 1) * TRACK - 0.3)
-        ceiling = row.height + (1.4 if row.kind == "cap" else 0.6)
+            return [left, right]
+
+        spans = {net: extent(net, xs) for net, xs in found.items()}
+        entries = []   # [net, sides, pins by side, span, fixed level]
+        if row.mirror:
+            for level, (a, b) in enumerate(row.mirror):
+                both = [spans[net] for net in (a, b) if net in spans]
+                left = min([one[0] for one in both] + [mirrored(one[1]) for one in both])
+                for net, side in ((a, "above"), (b, "under")):
+                    if net in found:
+                        entries.append([net, {side: found[net]}, [left, mirrored(left)], level])
+            paired = {net for pair in row.mirror for net in pair}
+            for net, xs in found.items():
+                if net in paired:
+                    continue
+                left_pins, right_pins = [x for x in xs if x < CENTRE], [x for x in xs if x >= CENTRE]
+                span = spans[net]
+                if left_pins and right_pins:
+                    if net not in risers:
+                        span = [min(span[0], CENTRE - 0.375), max(span[1], CENTRE + 0.375)]
+                        jumpers.append((net, index))
+                    entries.append([net, {"above": left_pins, "under": right_pins}, span, None])
+                else:
+                    entries.append([net, {"above" if left_pins else "under": xs}, span, None])
+        else:
+            for level, names in enumerate(row.order):
+                for net in names if isinstance(names, tuple) else (names,):
+                    if net in found:
+                        entries.append([net, {"above": found[net]}, spans[net], level])
+            for level, net in enumerate(row.under):
+                if net in found:
+                    entries.append([net, {"under": found[net]}, spans[net], level])
+            placed = {entry[0] for entry in entries}
+            entries += [[net, {"above": xs}, spans[net], None] for net, xs in found.items() if net not in placed]
+
+        # a line that crosses one riser of a mirrored pair is drawn across the other as well
+        passing = [(risers[a], risers[b]) for a, b in MIRRORED
+                   if a in risers and b in risers and reach[a][0] <= index <= reach[a][1]]
+        for entry in entries:
+            if entry[0] in partner:
+                continue
+            span = entry[2]
+            for one, other in passing:
+                for x in (one, other):
+                    mate = other if x == one else one
+                    if span[0] <= x <= span[1] and not span[0] <= mate <= span[1]:
+                        span[0], span[1] = min(span[0], mate - 0.15), max(span[1], mate + 0.15)
+
+        # fixed levels first, then packing, lines of split nets on the same level on both sides
+        fixed = [entry for entry in entries if entry[3] is not None]
+        base = max([entry[3] + 1 for entry in fixed] + [0 if row.mirror else len(row.order)])
+        matched = [entry[2] for entry in fixed if entry[0] in partner]
+        reserve = (min(one[0] for one in matched) - 0.5, max(one[1] for one in matched) + 0.5) if matched and row.mirror else None
+        ends = {"above": [], "under": []}
+        for entry in fixed:
+            for side in entry[1]:
+                while len(ends[side]) <= entry[3]:
+                    ends[side].append(-1e9)
+                ends[side][entry[3]] = 1e9
+        for side in ends:
+            while len(ends[side]) < base:
+                ends[side].append(1e9)
+        rest = sorted((entry for entry in entries if entry[3] is None), key=lambda entry: (-len(entry[1]), entry[2][0]))
+        for entry in rest:
+            sides, (left, right) = list(entry[1]), entry[2]
+            level = base
+            if reserve and len(sides) == 1 and left < reserve[1] and right > reserve[0]:
+                level = base + 1
+            while not all(level >= len(ends[side]) or ends[side][level] + 0.3 <= left for side in sides):
+                level += 1
+            for side in sides:
+                while len(ends[side]) <= level:
+                    ends[side].append(-1e9)
+                ends[side][level] = right
+            entry[3] = level
+
+        # line heights
+        if row.kind == "cap":
+            def height(side, level):
+                return row.height + 2.2 + level * TRACK
+        elif row.mirror:
+            def height(side, level):
+                return PIN_MIDDLE + (MIRROR_GAP + level * TRACK) * (1 if side == "above" else -1)
+        else:
+            above = len(ends["above"])
+            first = row.height + 0.2 if not row.under else max(row.height + 0.2, 0.45 + (above - 1) * TRACK)
+
+            def height(side, level):
+                return first - level * TRACK if side == "above" else min(-0.55, first - above * TRACK) - level * TRACK
+        lines = [(net, snap(height(side, level)), pins, left, right)
+                 for net, sides, (left, right), level in entries for side, pins in sides.items()]
+        rows_lines.append(lines)
+
+    # band of each row
+    offset, tracks = 0.0, {}
+    for row, lines in zip(ROWS, rows_lines):
+        ys = [y for _, y, *_ in lines] or [0.0]
+        bottom = min(-1.4 if row.kind == "cap" else -0.9, min(ys) - 0.3)
+        ceiling = max(row.height + 0.6, max(ys) + 0.6)
         offset -= bottom
         row.offset = snap(offset)
-        for net, (line, left, right) in lines.items():
-            tracks.setdefault(net, []).append((row.offset + snap(first - line * TRACK), left, right, row))
+        row.lines = [(net, snap(row.offset + y), pins, left, right) for net, y, pins, left, right in lines]
+        for net, y, pins, left, right in row.lines:
+            tracks.setdefault(net, []).append((y, left, right, row))
         offset += ceiling
 
     for row in ROWS:
         row.wells()
         top.add(gdstk.Reference(row.cell, (0, row.offset)))
-    for net, runs in tracks.items():
-        for y, left, right, row in runs:
+    for row in ROWS:
+        for net, y, pins, left, right in row.lines:
             box(top, METAL[3], left, y - 0.1, right, y + 0.1)
             for name, x, pin_y in row.pins:
-                if name != net:
+                if name != net or x not in pins:
                     continue
                 low, high = sorted((row.offset + pin_y, y))
                 low, high = low - 0.145, high + 0.145
@@ -722,11 +883,22 @@ def wire(top):
                     low, high = (low + high) / 2 - 0.375, (low + high) / 2 + 0.375
                 box(top, METAL[2], x - 0.1, low, x + 0.1, high)
                 via(top, 2, x, y)
-        if net in risers:
-            ys = [y for y, *_ in runs]
-            box(top, METAL[4], risers[net] - 0.1, min(ys) - 0.145, risers[net] + 0.1, max(ys) + 0.145)
-            for y in ys:
-                via(top, 3, risers[net], y)
+
+    # risers, a mirrored pair drawn over the same height, and a split net joined on the centre line
+    heights = {net: (min(y for y, *_ in runs), max(y for y, *_ in runs)) for net, runs in tracks.items()}
+    for a, b in MIRRORED:
+        if a in risers and b in risers:
+            heights[a] = heights[b] = (min(heights[a][0], heights[b][0]), max(heights[a][1], heights[b][1]))
+    for net, x in risers.items():
+        low, high = heights[net]
+        box(top, METAL[4], x - 0.1, low - 0.145, x + 0.1, high + 0.145)
+        for y, *_ in tracks[net]:
+            via(top, 3, x, y)
+    for net, index in jumpers:
+        ys = [y for one, y, *_ in ROWS[index].lines if one == net]
+        box(top, METAL[4], CENTRE - 0.1, min(ys) - 0.145, CENTRE + 0.1, max(ys) + 0.145)
+        for y in ys:
+            via(top, 3, CENTRE, y)
     return tracks, risers
 
 
@@ -752,11 +924,14 @@ def label(top, tracks, risers):
 
 def main(path):
     global LIBRARY
-    rows = {name: Row(kind) for name, kind in (
-        ("boost_caps", "cap"), ("sample_n", "n"), ("sample_p", "p"), ("switch", "n"), ("boost", "p"), ("tail", "n"),
-        ("pair", "n"), ("load", "p"), ("caps", "cap"), ("segment", "p"), ("timer_n", "n"), ("decode", "p"))}
+    tallest = max(spec[3] for spec in (TIMER["Ccp"], TIMER["Cx"], LATCH["Cbias"], BIAS["Cdet"]))
+    rows = {name: Row(kind, top) for name, kind, top in (
+        ("boost_caps", "cap", BOOST["Cb"][3]), ("sample_n", "n", 0), ("sample_p", "p", 0), ("switch", "n", 0), ("boost", "p", 0),
+        ("tail", "n", 0), ("pair", "n", 0), ("load", "p", 0), ("caps", "cap", tallest), ("segment", "p", 0), ("timer_n", "n", 0),
+        ("decode", "p", 0))}
     specs = [spec for table in (LATCH, BIAS, TIMER, SAMPLE, BOOST, DECISION) for spec in table.values()] + [LATCH_DUMMY]
-    LIBRARY = Library([pcell(spec, share) for spec in specs for share in (1, 2) if spec[0] == "cmim" or spec[4] % share == 0])
+    halves = [spec for spec in specs if spec[0] != "cmim" and spec[4] % 2 == 0] + [SAMPLE["Meqa"], SAMPLE["Meqb"]]
+    LIBRARY = Library([pcell(spec) for spec in specs] + [pcell(spec, 2) for spec in halves])
 
     draw_sample(rows["switch"], rows["boost"], rows["sample_n"], rows["sample_p"], rows["boost_caps"])
     draw_timer(rows["timer_n"], rows["segment"], rows["decode"], rows["caps"])
