@@ -570,15 +570,34 @@ def draw_decision(row_n, row_p):
     nets = scope("decision", {"outp": "outp", "outm": "outm", "closed": "closed", "dec": "dec", "valid": "valid",
                               "vdd": "vdd", "vss": "vss"})
 
-    # the inputs first and side by side, so both latch outputs reach as far
+    # A compact pair of rows of its own, crossed by the latch outputs' risers. The input devices are mirrored on
+    # the centre line with their gates outside, so both outputs drop onto one line below the pins, and each has its
+    # source beside the gate column, which keeps qp and qm off each other's straps.
+    def inputs_n():
+        row_n.mos(DECISION["Man2"], nets, swap=True)
+        row_n.mos(DECISION["Man1"], nets, flip=True, swap=True)
+        row_n.mos(DECISION["Mbn1"], nets, swap=True)
+        row_n.mos(DECISION["Mbn2"], nets, flip=True, swap=True)
     row_n.tap("vss")
-    for name in ("Man1", "Mbn1", "Man2", "Mbn2", "Mnn1", "Mnn2", "Mvn1", "Mvn2", "Mdn1", "Mdn2"):
+    row_n.group(CENTRE, inputs_n)
+    for name in ("Mnn1", "Mnn2", "Mvn1", "Mvn2", "Mdn1", "Mdn2"):
         row_n.mos(DECISION[name], nets)
     row_n.tap("vss")
+    row_n.under = [("outp", "outm")]
+    row_n.order = ["decision.qp", "", "decision.qm", ""]
+
+    def inputs_p():
+        row_p.mos(DECISION["Map2"], nets, swap=True)
+        row_p.mos(DECISION["Map1"], nets, flip=True, swap=True)
+        row_p.mos(DECISION["Mbp1"], nets, swap=True)
+        row_p.mos(DECISION["Mbp2"], nets, flip=True, swap=True)
     row_p.tap("vdd")
-    for name in ("Map1", "Mbp1", "Map2", "Mbp2", "Mnp1", "Mnp2", "Mvp1", "Mvp2", "Mdp1", "Mdp2"):
+    row_p.group(CENTRE, inputs_p)
+    for name in ("Mnp1", "Mnp2", "Mvp1", "Mvp2", "Mdp1", "Mdp2"):
         row_p.mos(DECISION[name], nets)
     row_p.tap("vdd")
+    row_p.under = [("outp", "outm")]
+    row_p.order = ["decision.qp", "", "decision.qm", ""]
 
 
 def draw_bias(row_n, long_row, row_p, caps):
@@ -721,8 +740,8 @@ def wire(top):
                 and not any(abs(x - other) < RISER and low < row <= high for other, row in stacks)
                 and not any(left - 0.3 < x < right + 0.3 and low < row <= high for left, right, row in plates))
 
-    def place(net, x, low, high):
-        taken.append((x, low, high, RISER))
+    def place(net, x, low, high, space=RISER):
+        taken.append((x, low, high, space))
         risers[net] = x
 
     for a, b in MIRRORED:
@@ -730,10 +749,11 @@ def wire(top):
             continue
         low, high = min(min(members[a]), min(members[b])), max(max(members[a]), max(members[b]))
         x = min(members[a][min(members[a])])
-        while not (free(x, low, high) and free(mirrored(x), low, high)) or mirrored(x) - x < 2 * RISER:
+        while not (free(x, low, high) and free(mirrored(x), low, high)) or mirrored(x) - x < 2.0:
             x = snap(x - RISER)
-        place(a, x, low, high)
-        place(b, mirrored(x), low, high)
+        # kept a pitch clear of other risers, as on the centre line
+        place(a, x, low, high, 1.0)
+        place(b, mirrored(x), low, high, 1.0)
 
     for net in sorted(members, key=lambda one: (-len(members[one]), one)):
         rows = sorted(members[net])
@@ -791,9 +811,10 @@ def wire(top):
                 for net in names if isinstance(names, tuple) else (names,):
                     if net in found:
                         entries.append([net, {"above": found[net]}, spans[net], level])
-            for level, net in enumerate(row.under):
-                if net in found:
-                    entries.append([net, {"under": found[net]}, spans[net], level])
+            for level, names in enumerate(row.under):
+                for net in names if isinstance(names, tuple) else (names,):
+                    if net in found:
+                        entries.append([net, {"under": found[net]}, spans[net], level])
             placed = {entry[0] for entry in entries}
             entries += [[net, {"above": xs}, spans[net], None] for net, xs in found.items() if net not in placed]
 
@@ -927,7 +948,7 @@ def main(path):
     tallest = max(spec[3] for spec in (TIMER["Ccp"], TIMER["Cx"], LATCH["Cbias"], BIAS["Cdet"]))
     rows = {name: Row(kind, top) for name, kind, top in (
         ("boost_caps", "cap", BOOST["Cb"][3]), ("sample_n", "n", 0), ("sample_p", "p", 0), ("switch", "n", 0), ("boost", "p", 0),
-        ("tail", "n", 0), ("pair", "n", 0), ("load", "p", 0), ("caps", "cap", tallest), ("segment", "p", 0), ("timer_n", "n", 0),
+        ("decision_p", "p", 0), ("decision_n", "n", 0), ("tail", "n", 0), ("pair", "n", 0), ("load", "p", 0), ("caps", "cap", tallest), ("segment", "p", 0), ("timer_n", "n", 0),
         ("decode", "p", 0))}
     specs = [spec for table in (LATCH, BIAS, TIMER, SAMPLE, BOOST, DECISION) for spec in table.values()] + [LATCH_DUMMY]
     halves = [spec for spec in specs if spec[0] != "cmim" and spec[4] % 2 == 0] + [SAMPLE["Meqa"], SAMPLE["Meqb"]]
@@ -936,7 +957,7 @@ def main(path):
     draw_sample(rows["switch"], rows["boost"], rows["sample_n"], rows["sample_p"], rows["boost_caps"])
     draw_timer(rows["timer_n"], rows["segment"], rows["decode"], rows["caps"])
     draw_latch(rows["tail"], rows["pair"], rows["load"], rows["caps"])
-    draw_decision(rows["pair"], rows["load"])
+    draw_decision(rows["decision_n"], rows["decision_p"])
     draw_bias(rows["tail"], rows["segment"], rows["decode"], rows["caps"])
 
     top = gdstk.Cell("ra_core")

@@ -1,33 +1,76 @@
-# Residue amplifier core: first layout
+# Residue amplifier core: layout
 
-`make layout` draws `ra_core` with `layout/ra_core.py`. The kit's KLayout PCells make one cell for each device size (`layout/devices.py`), and the gdstk script places them by hand in twelve rows and wires them. Every source, drain and gate terminal gets a Metal2 strap that drops onto its net's Metal3 track in the row's band, and a net that reaches more than one row is joined by one Metal4 riser. The MIM caps sit in two rows of their own, each plate reached through a via stack from Metal2.
+`make layout` draws `ra_core` with `layout/ra_core.py`. The kit's KLayout PCells make one cell for each device size (`layout/devices.py`), and the gdstk script places them by hand in fourteen rows and wires them. Every source, drain and gate terminal gets a Metal2 strap that drops onto its net's Metal3 track in the row's band, and a net that reaches more than one row is joined by one Metal4 riser. The MIM caps sit in two rows of their own, each plate reached through a via stack from Metal2.
 
-The matched parts share one vertical centre line:
+The matched parts share one vertical centre line at x = 16.5 um:
 - the input pair as A B B A in halves of two fingers, with shorted dummies at both ends and the cross-coupled NMOS pair mirrored in the middle
 - the PMOS loads, resets and header mirrored about the equalizer
 - the stage-2 switches mirrored, each boost on its own side, and the two bootstrapped wells 2.5 um from the supply well
-- the common-mode caps of the timer mirrored, with `cm` between their bottom plates
-- the seven trim segments in one row on the timer node, each beside its enable switch
+- the two equalizers of the stage-2 outputs drawn in halves (LVS merges them), the right-hand halves with drain and source exchanged, so the boost row is an exact mirror image
+- the two boost caps, and the common-mode caps of the timer with `cm` between their inner corners
+- the input devices of the decision latch, in a pair of rows of their own with their gates outside
 
-The risers of `outp`, `outm`, `cm`, `tail`, `dp`, `dm`, the boosted switch gates and the four DAC outputs are placed in mirrored pairs on that line, and the rows that carry them take their tracks in a set order (for example `inp dm outp tail outm dp inm` in the input-pair row). The timer's reset inverter moved to the decoder row, so `clk_ra` no longer runs beside the timer node.
+## Symmetric wiring
+
+The first extraction showed that a fixed order of tracks does not make a pair's wiring equal. Every strap runs from the pins at the bottom of a row up to its track, so it crosses every track between, and a net on the top track is crossed by nothing while its partner lower down is crossed by most of the row. The ABBA pair also gives `inp` and `dm` longer tracks than `inm` and `dp`. A sidewall between neighbouring Metal3 tracks at the 0.24 um space is about 0.19 fF per um in Magic's rules, so a few microns of unequal track decide the offset.
+
+The switch, boost, pair and load rows are therefore mirror rows:
+- each pair of a row takes one track above the pins and one below, at the same distance from the midpoint of the gate and drain pins, so the two partners are crossed by the same straps
+- any other net with pins on both halves of the row is split, its left-hand pins on a track above and its right-hand pins on a track below, both of the same extent, and both halves meet on its riser (or on a short Metal4 jumper on the centre line if it has none)
+- the tracks of a pair are drawn over the same extent, symmetric about the centre line
+- a track that crosses one riser of a mirrored pair is drawn across the other as well
+- the risers of a pair are drawn over the same height, and mirrored pairs without a fixed riser are placed as mirror images, a pitch clear of other risers
+
+The cap rows now have their pins and tracks above the caps, and the caps of a row are top-aligned, so the timer's `cm` runs from the inner corners of its two caps straight up to the segment row. In the segment row every device gated by `cm` is in one run (`Mb`, `M1` to `M7`, then `Mcmr`), and `cm` is the only track below the pins, so its straps are short and nothing crosses it. The timer node `x` takes the top track with two spare tracks under it. `Mcmr` and `Mlvd` moved from the decode row to the segment row, which removed the long `cm` track beside `clk_ra` there. The clock inverter of the timer's reset and its PMOS are at the far ends of their rows beside the clock riser, and `Mrst`, `Mx1n`, `Mx1p`, `Mcmr` and the decision latch's cross-coupled devices have drain and source exchanged in the drawing, so that a quiet net, not the timer node or `cm`, lies beside the gate strap.
 
 ## Results
 
-From `signoff run signoff/ra_core.toml --only lock,drc,lvs,pex` and `signoff extract signoff/ra_core.toml ra_core`:
+From `signoff run signoff/ra_core.toml --only drc,lvs,pex` and `signoff extract signoff/ra_core.toml ra_core`, with the coupling capacitors of the extracted netlist summed by net:
 
-| Item | Result |
-|---|---|
-| DRC, the kit's KLayout deck | no violation (density and antenna rules not run) |
-| LVS, Magic and netgen | 192 devices and 16 ports match |
-| Size | 55.9 um by 86.7 um, 4848 um2 |
-| Wiring capacitance, Magic, capacitance only | 676.9 fF in all |
-| `outp`, `outm` | 27.6 fF, 25.5 fF |
-| `outp` and `outm` to `cm` | 0.71 fF, 0.61 fF |
-| `cm`, timer node `x` | 26.3 fF, 28.5 fF |
-| `dp`, `dm` | 7.8 fF, 9.6 fF |
-| `inp`, `inm` | 4.3 fF, 2.6 fF |
+| Item | First layout | Symmetric wiring |
+|---|---|---|
+| DRC, the kit's KLayout deck | no violation | no violation (density and antenna rules not run) |
+| LVS, Magic and netgen | 192 devices and 16 ports match | match |
+| Size | 55.9 um by 86.7 um, 4848 um2 | 60.5 um by 121.9 um, 7377 um2 |
+| Wiring capacitance, Magic, capacitance only | 676.9 fF | 972.6 fF |
+| `outp`, `outm` | 27.6 fF, 25.5 fF | 25.7 fF, 25.6 fF |
+| `outp` to `outm` | 3.3 fF | 4.6 fF |
+| `dp`, `dm` | 7.8 fF, 9.6 fF | 13.2 fF, 12.9 fF |
+| `inp`, `inm` | 4.3 fF, 2.6 fF | 5.6 fF, 5.3 fF |
+| `inp` to `dm`, `inm` to `dp` | 2.02 fF, 1.13 fF | equal within 0.2 fF |
+| `outp` to `head`, `outm` to `head` | 4.18 fF, 3.68 fF | equal within 0.2 fF |
+| `outp` to `bias`, `outm` to `bias` | 0.75 fF, 0.08 fF | 0.06 fF, 0.27 fF |
+| boosted gates `gate_p`, `gate_m` | 10.7 fF, 10.3 fF | 19.6 fF, 19.6 fF, every coupling equal within 0.2 fF |
+| `outp_a`, `outm_a`, `outp_b`, `outm_b` | 4.0, 4.2, 4.4, 3.5 fF | 9.2, 9.4, 10.2, 10.5 fF |
+| timer `cm` | 26.3 fF (9.9 to vdd, 3.2 to `x`, 2.5 to `clk_ra`) | 8.2 fF (3.5 to vss, 1.8 to vdd, 0.95 to each output, 0.27 to `x`, none to `clk_ra`) |
+| timer node `x` | 28.5 fF | 18.4 fF (5.6 to vss, 4.8 to vdd) |
+| decision latch `qp`, `qm` | 11.5 fF, 13.6 fF | 8.1 fF, 11.6 fF |
 
-No bench has run on the extracted netlist yet. The timer node carries about 28 fF of wire against the 1.5 fF that the schematic estimated, so the untrimmed gain will move and the trim must be searched again on the extracted core.
+The pairs still apart by more than 0.2 fF are `inp` and `inm` to the tail (0.92 fF against 0.44 fF), `outp` and `outm` to vss (3.06 fF against 2.78 fF) and to `bias`, and the boost nodes `bt` and `bb`, whose risers pass the sample logic with different neighbours (for example `bt` of the minus side has 1.4 fF to `pass` and the plus side 0.08 fF). The boost caps are 294 fF, so the last is a small error in the boosted voltage and not an offset.
+
+The bench of the core alone, `signoff sim signoff/ra_core.toml ra_core_alone --corner tt` on the extracted netlist and with `--schematic`:
+
+| Figure | Schematic | First layout | Symmetric wiring |
+|---|---|---|---|
+| `decision_errors` | 0 | 1 | 0 |
+| `t_valid_compare_ns` | 0.69 | 1.49 | 1.20 |
+| `t_done_ns` | 4.31 | 7.26 | 5.21 |
+| `held_mv` | 254 | 1060 | 506 |
+| `gain` | 36 | 151 | 72 |
+| `bias_mv` | 455 | 452 | 448 |
+
+The systematic offset is gone, and the four decisions now take the same time on either sign. The decisions and the timer are still slower than in the schematic, for reasons found by taking the wiring of chosen nets out of a scratch copy of the extracted netlist:
+- Without the wiring of the decision latch's nets (`qp`, `qm`, `none`, `valid` and their internal nodes) `t_valid_compare` is 0.73 ns. Its devices are 0.3 um wide, so even 8 fF of wire dominates them.
+- Without the wiring of `cm` and `x`, `t_done` is 4.61 ns. One femtofarad on `cm` moves the held output by about 10 mV at this gain.
+- With all wiring taken out, the figures are 0.59 ns, 4.06 ns and 199 mV, so what is left is the wiring and not the junction areas below.
+- With the residue set to zero the extracted core holds -152 mV (the schematic 0 mV). Without the wiring of the four stage-2 outputs it holds -31 mV, so the residual offset comes from many couplings of about 0.1 fF around the switches (for example `outm_a` has 0.38 fF to `pre_b` against 0.26 fF on `outp_a`), amplified by a gain twice the intended one.
+
+## Open items
+
+- The timer's `cm` is 8.2 fF against a target under 6 fF, and `x` 18.4 fF against 10 fF. The two bottom plates of the common-mode caps alone give about 1.4 fF to the substrate. Until the wiring is lower, the trim must be searched again on the extracted core, or `Cx` reduced by the wiring it carries.
+- The decision latch needs tracks of a few microns, with spare tracks between `qp` and `qm`, before `t_valid_compare` comes within 10% of the schematic.
+- `outp` to `outm` rose to 4.6 fF, because the two outputs now run parallel 1 um apart on either side of the pins in the pair and load rows. Moving `dp` and `dm` to the innermost tracks there would trade it for coupling between `dp` and `dm`.
+- The mirror rows made the matched nets longer (`dp` and `dm` from 8 fF to 13 fF, each stage-2 output from 4 fF to 9 fF), because a track is drawn over its partner's extent too.
 
 ## Failures found and mended
 
