@@ -40,7 +40,7 @@ XM7 x cm s7 vdd sg13_lv_pmos w=0.15u l=0.76u ng=1 ad=0.051p as=0.051p pd=0.98u p
 
 * NODE CAPACITANCE
 * sets the untrimmed gain
-XCx x vss cap_cmim w=11u l=11u
+XCx x vss cap_cmim w=8.5u l=8.5u
 
 * OUTPUT
 * High threshold, weak long NMOS: the later trip raises the timer's share of the gain and

@@ -63,7 +63,7 @@ TIMER = {
     "M6": ("pmos", "x cm s6 vdd", 0.15, 0.74, 1),
     "Me7": ("pmos", "s7 en7 vdd vdd", 0.8, 0.13, 1),
     "M7": ("pmos", "x cm s7 vdd", 0.15, 0.76, 1),
-    "Cx": ("cmim", "x vss", 11, 11),
+    "Cx": ("cmim", "x vss", 8.5, 8.5),
     "Mx1n": ("nmos", "done_b x vss vss", 0.15, 0.5, 1),
     "Mx1p": ("pmos", "done_b x vdd vdd", 1, 0.13, 1),
     "Mx2n": ("nmos", "done done_b vss vss", 0.6, 0.13, 1),
