@@ -1,17 +1,20 @@
-ra_core alone, four comparator decisions and one amplification
+ra_core alone, four comparator decisions and three amplifications
 
 * The core is the only cell, so the row on it is judged on its drawn and extracted netlist. The
 * stage-1 top plates are sources at their reset level vref behind 1 kohm and 290 fF, and each
 * output carries the input of one stage-2 DAC and its comparators.
 .param lsb1=28.125m
-.param residue={0.25*lsb1}
+* the stage-1 array passes 0.87 of the input residue to the top plates (mode-offset note)
+.param attenuation=0.87
+.param residue={0.5*lsb1}
 
 * SUPPLIES
 vsup vdd 0 pwl(0 0 10n {vdd})
 
 * TOP PLATES
-* +20, -20, +5 and -5 mV for the decisions, then the residue for the amplification
-vdiff diff 0 pwl(0 0 23n 0 23.1n 20m 26.5n 20m 26.6n -20m 30n -20m 30.1n 5m 33.5n 5m 33.6n -5m 37n -5m 37.1n {residue})
+* +20, -20, +5 and -5 mV for the decisions, then plus, minus and zero residue for three amplifications
+vdiff diff 0 pwl(0 0 23n 0 23.1n 20m 26.5n 20m 26.6n -20m 30n -20m 30.1n 5m 33.5n 5m 33.6n -5m 37n -5m
++ 37.1n {attenuation*residue} 52.9n {attenuation*residue} 53n {-attenuation*residue} 70.4n {-attenuation*residue} 70.5n 0)
 bp top_p 0 v={vref}+v(diff)/2
 bm top_m 0 v={vref}-v(diff)/2
 rp top_p inp 1k
@@ -20,9 +23,13 @@ cp inp 0 0.29p
 cm inm 0 0.29p
 
 * CLOCKS
-* amp is high after the ramp, which clears the switch latch, and again for the amplification
-vclk clk_ra 0 pwl(0 0 25n 0 25.1n {vdd} 27n {vdd} 27.1n 0 28.5n 0 28.6n {vdd} 30.5n {vdd} 30.6n 0 32n 0 32.1n {vdd} 34n {vdd} 34.1n 0 35.5n 0 35.6n {vdd} 37.5n {vdd} 37.6n 0 41n 0 41.1n {vdd} 52.5n {vdd} 52.6n 0)
-vamp amp 0 pwl(0 0 12n 0 12.1n {vdd} 21.4n {vdd} 21.5n 0 39n 0 39.1n {vdd} 52n {vdd} 52.1n 0)
+* amp is high after the ramp, which clears the switch latch. Each amplification follows a comparator
+* decision, as in the converter, since that decision starts the DACs' precharge.
+vclk clk_ra 0 pwl(0 0 25n 0 25.1n {vdd} 27n {vdd} 27.1n 0 28.5n 0 28.6n {vdd} 30.5n {vdd} 30.6n 0 32n 0 32.1n {vdd} 34n {vdd} 34.1n 0 35.5n 0 35.6n {vdd} 37.5n {vdd} 37.6n 0
++ 41n 0 41.1n {vdd} 52.5n {vdd} 52.6n 0 53n 0 53.1n {vdd} 55n {vdd} 55.1n 0 57.5n 0 57.6n {vdd} 69n {vdd} 69.1n 0
++ 70.5n 0 70.6n {vdd} 72.5n {vdd} 72.6n 0 75n 0 75.1n {vdd} 86.5n {vdd} 86.6n 0)
+vamp amp 0 pwl(0 0 12n 0 12.1n {vdd} 21.4n {vdd} 21.5n 0 39n 0 39.1n {vdd} 52n {vdd} 52.1n 0
++ 55.5n 0 55.6n {vdd} 68.5n {vdd} 68.6n 0 73n 0 73.1n {vdd} 86n {vdd} 86.1n 0)
 
 * TRIM AT THE UNTRIMMED CODE
 vtrim2 trim2 0 pwl(0 0 10n {vdd})
@@ -50,11 +57,14 @@ cload_mb outm_b 0 0.28p
 .meas tran bias_mv find par('1000*v(xcore.bias)') at=24.9n
 
 * AMPLIFICATION
-.meas tran held_mv find par('1000*(v(outp_a)-v(outm_a))') at=51.5n
-.meas tran gain param='held_mv/1000/residue'
+* gain is the slope of the held residue over plus and minus 0.5 LSB1 of input residue
+.meas tran held_p_mv find par('1000*(v(outp_a)-v(outm_a))') at=51.5n
+.meas tran held_m_mv find par('1000*(v(outp_a)-v(outm_a))') at=68n
+.meas tran held_0_mv find par('1000*(v(outp_a)-v(outm_a))') at=85.5n
+.meas tran gain param='(held_p_mv-held_m_mv)/2000/residue'
 .meas tran t_done trig v(clk_ra) val={vdd/2} rise=5 targ v(done) val={vdd/2} rise=1 td=40n
 .meas tran t_done_ns param='t_done*1e9'
 
 .save v(clk_ra) v(dec) v(valid) v(done) v(outp_a) v(outm_a) v(inp) v(inm)
-.tran 50p 53n 0 50p uic
+.tran 50p 87n 0 50p uic
 .end
