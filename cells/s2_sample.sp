@@ -116,9 +116,8 @@ XMcmb outm_b charge_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p p
 
 * SWITCHES
 * Boosted NMOS devices into 285 fF of DAC top plate, sized for under 400 ohm at every corner so that
-* the DACs follow the latch during regeneration. The resistance itself has not been measured; at tt
-* the DACs followed the latch within about 10 mV. They sit at the DACs with the top plate on
-* the shared middle drain, so a top plate sees one drain strip and a short stub.
+* the DACs follow the latch during regeneration (stage2_tran prints the resistance). They sit at the
+* DACs with the top plate on the shared middle drain, so a top plate sees one drain strip and a short stub.
 Xboostp pass pass_b inp gate_p vdd vss s2_boost
 Xboostm pass pass_b inm gate_m vdd vss s2_boost
 XMpan outp_a gate_p inp vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
