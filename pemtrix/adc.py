@@ -122,12 +122,15 @@ def pwl(points, scale=1.0, offset=0.0):
     return "pwl(" + " ".join(f"{time:.6e} {offset + scale * value:.6f}" for time, value in points) + ")"
 
 
-def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_from=0, options=OPTIONS, probes=()):
+def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_from=0, options=OPTIONS, probes=(),
+         netlist=None):
     """A deck of len(vin) conversions, from every supply ramped up from zero (startup seconds) with uic.
 
     The bootstrapped and floating nodes of the converter have no operating point, so no run starts from one.
+    netlist replaces the cell netlist that signoff hands the bench, for a bench's own edited copy.
     """
-    header, netlist = signoff_files()
+    header, signoff_netlist = signoff_files()
+    netlist = netlist or signoff_netlist
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     count = len(vin)
     # the run ends just after the clock edge that starts the next acquisition, where an unfinished
@@ -219,7 +222,8 @@ def stopped_on_timestep(path):
         return False
 
 
-def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False, startup=None, warmup=0, probes=()):
+def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False, startup=None, warmup=0, probes=(),
+            netlist=None):
     """Run len(vin) conversions and read their codes, after warmup conversions of the first input that are not read.
 
     Each node in probes is saved as well, and its waveform is in the result's waves under its name.
@@ -231,7 +235,8 @@ def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False,
     played = [vin[0]] * warmup + vin
     seconds = 0.0
     for retries, options in enumerate((OPTIONS, *RETRY_OPTIONS)):
-        text, stop = deck(corner, played, trim, timing, ramp, startup, ramp_from=warmup, options=options, probes=probes)
+        text, stop = deck(corner, played, trim, timing, ramp, startup, ramp_from=warmup, options=options, probes=probes,
+                          netlist=netlist)
         try:
             log = run(text, folder, "conversions", minutes=60)
         except SimulationError:
@@ -258,9 +263,10 @@ def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False,
     return Result(sampled, found, strobes, stage1, edges, table, seconds, retries)
 
 
-def convert_parts(corner, parts, trim, timing=None, folder=None, name="adc", ramp=False, probes=()):
+def convert_parts(corner, parts, trim, timing=None, folder=None, name="adc", ramp=False, probes=(), netlist=None):
     """Several independent runs, one ngspice process each, at most WORKERS at a time."""
     with ThreadPoolExecutor(min(len(parts), WORKERS)) as pool:
-        futures = [pool.submit(convert, corner, part, trim, timing, folder, f"{name}{index}", ramp, probes=probes)
+        futures = [pool.submit(convert, corner, part, trim, timing, folder, f"{name}{index}", ramp, probes=probes,
+                               netlist=netlist)
                    for index, part in enumerate(parts)]
         return [future.result() for future in futures]

@@ -58,6 +58,25 @@ def test_a_stopped_run_is_repeated_with_the_next_settings(tmp_path, monkeypatch)
     assert (tmp_path / "adc" / "conversions_stopped0.log").exists()
 
 
+def test_a_bench_copy_of_the_netlist_replaces_signoff_s(tmp_path, monkeypatch):
+    from pemtrix import adc
+
+    decks = []
+
+    def fake_run(text, folder, name, minutes=20):
+        decks.append(text)
+        raise ngspice.SimulationError("stop")
+
+    monkeypatch.setattr(adc, "run", fake_run)
+    monkeypatch.setattr(adc, "signoff_files", lambda: ("header.spice", "cells.spice"))
+    corner = adc.Corner(1.2, 0.9, 0.45, 27, "tt")
+    for netlist in (None, tmp_path / "copy.spice"):
+        with pytest.raises(ngspice.SimulationError):
+            adc.convert_parts(corner, [[0.1]], 4, folder=tmp_path, netlist=netlist)
+    assert '.include "cells.spice"' in decks[0] and "copy.spice" not in decks[0]
+    assert f'.include "{tmp_path / "copy.spice"}"' in decks[1] and "cells.spice" not in decks[1]
+
+
 def tries_until_failure(tmp_path, monkeypatch, log, message):
     """Number of ngspice runs that convert makes when every run fails with this log."""
     from pemtrix import adc

@@ -88,7 +88,7 @@ The CPU of each bench below is its share of the run's busy CPU time, split by th
 | `adc_ramp` | 1 | 40 (eight trim conversions and 32 ramp conversions) | 2.3 |
 | `adc_speed` | 2 | 3, in one process | 0.3 |
 | `adc_startup` | 3 | 7, in one process | 0.5 |
-| `held_residue` | 1 | 2, and 2 of the core alone | under 0.1 |
+| `held_residue` | 1 | 4 (two inputs, with and without 50 ps added after `done`), and 2 of the core alone | about 0.2 |
 | `ra_gain` | 3, and 3 more for the planted fault | 48 of the core alone | 0.5, of which 0.2 for the fault |
 | `ra_temp` | 3 | 50 of the core alone | 0.4 |
 | `mode_offset` | 30 | 17 of the core alone (11 comparator decisions and 6 amplifications) | 0.4 |
