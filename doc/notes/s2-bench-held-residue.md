@@ -27,6 +27,6 @@ The runs were `signoff sim signoff/pemtrix.toml stage2_tran --corner CORNER` at 
 | `dac_lsb_step_lsb2` (1.006, 1.007, 1.003 with the stand-in) | 0.992 | 0.995 | 0.989 |
 | `decision_errors` | 0 | 0 | 0 |
 
-So the boosted switch holds the residue at ss_cold, and the DACs have settled onto the switch inputs to within 0.13 mV when the switches open. The resistance stays under 400 ohm at every corner, with the least margin on the upper side at ss_cold (333 ohm), where the body effect raises the threshold. It was measured at the held levels only; during regeneration the latch outputs sit higher and the resistance there is larger.
+So the boosted switch holds the residue at ss_cold, and the DACs have settled onto the switch inputs to within 0.13 mV when the switches open. The resistance stays under 400 ohm at every corner, with the least margin on the upper side at ss_cold (333 ohm), where the body effect raises the threshold. During regeneration the latch outputs sit higher. Plain ngspice runs of the same deck with the measuring copy's inputs moved to 0.2 and 0.4 V below vdd gave 261 and 242 ohm at tt, 370 and 332 ohm at ss_cold, and 218 and 208 ohm at ff_hot, so at ss_cold the upper side comes within 8% of 400 ohm.
 
 The held residue now comes out 0.07 to 0.12 LSB2 (0.7 to 1.2%) under the 10.5 LSB2 that the sources hold. At tt, 0.9 mV of that is the sources' own 1 kohm settling and 1.7 mV appears as the switches open, most likely because the two switches carry different channel charge at their two input levels. A loss in proportion to the residue acts as a small gain error, which the trim takes up. The real switch also adds load to each top plate, so one DAC step is 1.3% short of an LSB2 at tt against the 1% that the DAC is scaled for (note on the DAC step against the load of `s2_sample`). The unit has not been set again.
