@@ -63,14 +63,24 @@ def _delay_done(ports, body, delay):
         raise codes.MeasurementError("ra_core has no done or vss port")
     if any("done_timer" in line.split() for line in body):
         raise codes.MeasurementError("ra_core already has a node done_timer")
-    timers = [index for index, line in enumerate(body) if line.split() and line.split()[-1].lower() == "ra_timer"]
-    if len(timers) != 1:
-        raise codes.MeasurementError(f"ra_core has {len(timers)} instances of ra_timer, not one")
-    fields = body[timers[0]].split()
-    if fields[1:-1].count("done") != 1:
-        raise codes.MeasurementError("the timer in ra_core does not drive done")
     body = list(body)
-    body[timers[0]] = " ".join("done_timer" if field == "done" else field for field in fields)
+    timers = [index for index, line in enumerate(body) if line.split() and line.split()[-1].lower() == "ra_timer"]
+    if timers:
+        if len(timers) != 1:
+            raise codes.MeasurementError(f"ra_core has {len(timers)} instances of ra_timer, not one")
+        fields = body[timers[0]].split()
+        if fields[1:-1].count("done") != 1:
+            raise codes.MeasurementError("the timer in ra_core does not drive done")
+        body[timers[0]] = " ".join("done_timer" if field == "done" else field for field in fields)
+    else:
+        # the drawn core's flat extraction: the timer's output stage is the devices gated by its done_b
+        drivers = [index for index, line in enumerate(body) if _drives_done(line.split())]
+        if len(drivers) < 2:
+            raise codes.MeasurementError("no output stage of the timer drives done in the flat ra_core")
+        for index in drivers:
+            fields = body[index].split()
+            fields[1:4:2] = ["done_timer" if field == "done" else field for field in fields[1:4:2]]
+            body[index] = " ".join(fields)
     # Source and far end are matched, so the line halves the step and the output buffer doubles it.
     # With its default abs of 1 V/s the line set a breakpoint after every time point on slope noise,
     # and the run crawled and stopped with "timestep too small"; 1 V/ns still marks every edge of done.
@@ -82,6 +92,12 @@ def _delay_done(ports, body, delay):
         f"rdone_end done_line_out vss {LINE_OHMS}",
         "edone_receive done vss done_line_out vss 2",
     ]
+
+
+def _drives_done(fields):
+    """A flat MOS line (name drain gate source bulk model ...) gated by the timer's done_b, with done at drain or source."""
+    return (len(fields) > 5 and fields[0][:1].lower() == "x" and fields[2].lower() == "xtimer_done_b"
+            and "done" in (fields[1], fields[3]))
 
 
 def done_before_open(waves, vdd, after):

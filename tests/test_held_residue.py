@@ -140,3 +140,30 @@ def test_change_fails_on_missing_or_garbled_values():
         change_pct([0.3, -0.3], [0.3, 0.0])
     with pytest.raises(ValueError):
         change_pct(["0.3", "garbled"], [0.3, -0.3])
+
+
+FLAT = """* ra_core, extracted
+.subckt ra_core inp inm clk_ra amp trim0 trim1 trim2 outp_a outm_a outp_b outm_b dec valid done vdd vss
+X31 done xtimer_done_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+X209 vss xtimer_done_b done vss sg13_lv_nmos w=0.6u l=0.13u
+X40 xsample_stop_b done vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+C12 done vss 3f
+.ends
+"""
+
+
+def test_delay_in_the_flat_core_moves_only_the_timer_output_stage():
+    copy = delayed_netlist(FLAT, 50e-12)
+    assert "X31 done_timer xtimer_done_b vdd vdd" in copy
+    assert "X209 vss xtimer_done_b done_timer vss" in copy
+    # what done drives, and its wire, stay on done
+    assert "X40 xsample_stop_b done vdd vdd" in copy
+    assert "C12 done vss 3f" in copy
+    assert "edone_receive done vss done_line_out vss 2" in copy
+
+
+def test_delay_fails_on_a_flat_core_without_the_timer_output_stage():
+    with pytest.raises(codes.MeasurementError):
+        delayed_netlist(FLAT.replace("xtimer_done_b", "xtimer_other"), 50e-12)
+    with pytest.raises(codes.MeasurementError):
+        delayed_netlist(FLAT.replace("X209 vss xtimer_done_b done vss", "X209 vss xtimer_done_b fired vss"), 50e-12)
