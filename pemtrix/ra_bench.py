@@ -17,26 +17,29 @@ TARGET = 32.0
 # clears the switch latch of s2_sample, which may power up set.
 POWER_UP = 10e-9
 START = 20e-9
-PERIOD = 24e-9  # leaves 15 ns from clk_ra to amp falling, so that a slow amplification is measured
-TRACK_END = 4e-9  # sample falls; sample_early falls 0.2 ns before
-MOVE = 4.3e-9  # stage-1 controls take their final pattern
-AMP_RISE = 6.3e-9
-CLK_RISE = 8.3e-9  # with the 2 ns of precharge of tt
-HOLD_READ = 21.5e-9
-CLK_FALL = 22e-9  # before amp, as the converter has it
-AMP_FALL = 22.5e-9
-COMPARE_PERIOD = 12.5e-9  # a comparator decision, with amp low throughout
-COMPARE_READ = 10.8e-9  # dec is read, 2.5 ns after clk_ra rises at tt
-COMPARE_FALL = 12.2e-9
+TRACK_END = 20e-9  # sample falls; sample_early falls 0.2 ns before
+PERIOD = TRACK_END + 20e-9  # leaves 15 ns from clk_ra to amp falling, so that a slow amplification is measured
+MOVE = TRACK_END + 0.3e-9  # stage-1 controls take their final pattern
+AMP_RISE = TRACK_END + 2.3e-9
+CLK_RISE = TRACK_END + 4.3e-9  # with the 2 ns of precharge of tt
+HOLD_READ = TRACK_END + 17.5e-9
+CLK_FALL = TRACK_END + 18e-9  # before amp, as the converter has it
+AMP_FALL = TRACK_END + 18.5e-9
+COMPARE_PERIOD = TRACK_END + 8.5e-9  # a comparator decision, with amp low throughout
+COMPARE_READ = TRACK_END + 6.8e-9  # dec is read, 2.5 ns after clk_ra rises at tt
+COMPARE_FALL = TRACK_END + 8.2e-9
 EDGE = 100e-12
 STEP = "100p"
 
+# The array tracks for 20 ns, the converter's shortest acquisition. With 4 ns the bottom plates did not
+# settle at ss_cold, and the top plates carried a fifth of the residue.
+
 # Comparator decisions (clk_ra with amp low) precede each amplification, as stage 1's do in the
-# converter. The one while the array tracks sets the DAC precharge of s2_sample, which then has 5.8 ns
-# to lift the DAC top plates. The one after MOVE leaves the latch as stage 1's last decision does,
+# converter. The one while the array tracks sets the DAC precharge of s2_sample, which then has about
+# 22 ns to lift the DAC top plates. The one after MOVE leaves the latch as stage 1's last decision does,
 # about 4 ns before the amplifying fire. A comparator conversion sets the precharge itself.
 DECIDE_FIRST = 0.5e-9
-DECIDE_LAST = 4.4e-9
+DECIDE_LAST = TRACK_END + 0.4e-9
 DECIDE_WIDTH = 0.6e-9
 
 # STAGE-1 PATTERN
