@@ -1,54 +1,73 @@
-.subckt ra_timer outp outm clk trim0 trim1 trim2 done vdd vss
-* RESET
-XMrstinv rst clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMrstinvp rst clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMrst x rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+.subckt ra_timer inp inm clk amp bias trim0 trim1 trim2 done vdd vss
+* REPLICA TAIL
+* A quarter of the latch, device for device, so that the replica integrates and regenerates as the
+* latch does. amp takes the place of stop, which keeps the replica idle through comparator decisions.
+XMtail rsrc bias vss vss sg13_lv_nmos w=5u l=0.25u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XMamp rmid amp rsrc vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMclk rtail clk rmid vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* COMMON MODE
-* A MIM from each output averages them on cm, so the timer devices see the common mode only and the
-* trip does not depend on the residue. cm is reset with the latch to lvl, one diode drop of a
-* timer-like PMOS below vdd, so the timer starts to conduct as soon as the outputs fall and the trip
-* follows |Vtp|. The reference sink takes about 1 uA.
-XCcp outp cm cap_cmim w=3.6u l=3.6u
-XCcm outm cm cap_cmim w=3.6u l=3.6u
-XMcmr cm clk lvl vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMlvd lvl lvl vdd vdd sg13_lv_pmos w=2u l=0.39u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMlvs lvl vdd vss vss sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* REPLICA INPUT PAIR
+* Each side takes one half on inp and one on inm, so the replica sees the input common mode and no
+* residue, and both top plates carry the same load and kick.
+XMipp sm inp rtail vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMipm sm inm rtail vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMimp sp inp rtail vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMimm sp inm rtail vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* BASE SEGMENT
-* Long channels, so that the timer node needs the whole integration and the start of regeneration to
-* reach the inverter's threshold
-XMb x cm vdd vdd sg13_lv_pmos w=2.4u l=0.39u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+* REPLICA CROSS-COUPLED PAIRS
+XMnp fp fm sp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMnm fm fp sm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMpp fp fm head vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMpm fm fp head vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* header always on, for the latch's drop
+XMhead head vss vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* REPLICA RESET
+XMrop fp clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrom fm clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMreq fp clk fm vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrdp sp clk vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+XMrdm sm clk vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
+
+* REPLICA LOAD
+* a quarter of the latch output with both DACs, about 150 fF a side
+XClp fp vss cap_cmim w=9.5u l=9.5u
+XClm fm vss cap_cmim w=9.5u l=9.5u
+
+* IMBALANCE
+* Extra load on fm, so fp always falls first. The replica decides when its imbalance has grown to
+* the detection level, and the latch's gain at that instant is set by the ratio of the two.
+XCfix fm vss cap_cmim w=4.1u l=4.1u
 
 * TRIM SEGMENTS
-* Thermometer segment k is on for code >= k. Minimum width, with the channel length setting each
-* segment's share, because one step of 5% is only about 20 ps of regeneration at tt.
-XMe1 s1 en1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM1 x cm s1 vdd sg13_lv_pmos w=0.15u l=0.6u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMe2 s2 en2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM2 x cm s2 vdd sg13_lv_pmos w=0.15u l=0.8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMe3 s3 en3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM3 x cm s3 vdd sg13_lv_pmos w=0.15u l=0.8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMe4 s4 en4 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM4 x cm s4 vdd sg13_lv_pmos w=0.15u l=0.75u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMe5 s5 en5 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM5 x cm s5 vdd sg13_lv_pmos w=0.15u l=0.74u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMe6 s6 en6 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM6 x cm s6 vdd sg13_lv_pmos w=0.15u l=0.74u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMe7 s7 en7 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XM7 x cm s7 vdd sg13_lv_pmos w=0.15u l=0.76u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* Segment k joins fm for code >= k through a PMOS to vdd. A higher code adds imbalance, fires
+* done earlier and lowers the gain.
+XCt1 fm s1 cap_cmim w=1.14u l=1.14u
+XMe1 s1 en1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XCt2 fm s2 cap_cmim w=1.14u l=1.14u
+XMe2 s2 en2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XCt3 fm s3 cap_cmim w=1.14u l=1.14u
+XMe3 s3 en3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XCt4 fm s4 cap_cmim w=1.14u l=1.14u
+XMe4 s4 en4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XCt5 fm s5 cap_cmim w=1.14u l=1.14u
+XMe5 s5 en5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XCt6 fm s6 cap_cmim w=1.14u l=1.14u
+XMe6 s6 en6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XCt7 fm s7 cap_cmim w=1.14u l=1.14u
+XMe7 s7 en7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* NODE CAPACITANCE
-* sets the untrimmed gain
-XCx x vss cap_cmim w=11u l=11u
-
-* OUTPUT
-* High threshold, weak long NMOS: the later trip raises the timer's share of the gain and
-* moves with |Vtp|, which slows the fall of gain with temperature.
-XMx1n done_b x vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMx1p done_b x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMx2n done done_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMx2p done done_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* DETECT
+* The first inverter takes its supply from fm, so it switches on the difference of the outputs and
+* not on their common mode. Its twin on the other side keeps the outputs' load equal.
+XMdetn split fp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMdetp split fp fm vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMtwinn twin fm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMtwinp twin fm fp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMb1n split_b split vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMb1p split_b split vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMb2n done split_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMb2p done split_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 * TRIM DECODE
 * en1 = !(t0|t1|t2)
@@ -94,7 +113,10 @@ XMd7p2 en7 trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd
 XMd7p3 en7 trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * WIRE LOADS
-* 15 um of Metal2 across the segments
-cw_x x vss 1.5f
-cw_cm cm vss 1.5f
+* 10 um of Metal2 on each replica output
+cw_fp fp vss 1f
+cw_fm fm vss 1f
+* 20 um from the latch inputs to the replica
+cw_inp inp vss 2f
+cw_inm inm vss 2f
 .ends
