@@ -56,6 +56,8 @@ Runs: `signoff sim signoff/pemtrix.toml ra_gain --corner tt`, `--corner ss_cold`
 
 The untrimmed gain now spans 17.5 to 41.6 over the corners, a ratio of 2.4, where the previous timer spanned 8.9 to 80.7. At tt every `ra_gain` row is met. The laws at ss_cold and tt are straight, and ss_cold is monotonic again. ff_hot holds 1.65 LSB2, because at 39.7 the held span reaches about 0.65 V differential, where the cross-coupled pairs compress. The trim steps fall from 4% at tt to 3% at ss_cold and 2% at ff_hot, so the trim range is narrower where it is needed most.
 
+`signoff sim signoff/pemtrix.toml ra_temp --corner tt` found code 2 at 27 C and gave 31.42 at 27 C, 31.96 at 0 C (+1.7%) and 29.79 at 70 C (-5.2%), so both temperature rows are met at tt. The previous timer gave 27.21 and 42.10 with its 27 C code.
+
 `signoff sim signoff/pemtrix.toml ra_core_tran --corner tt` on this cut gave the seven decisions right (`decision_errors` 0, printed as 3e-7), `t_valid_compare_ns` 0.557 (0.620 on the previous cells, because the latch outputs lost the timer's coupling MIMs), `bias_settle_mv` 1.66, `valid_after_open_ns` 0.308, `t_done_ns` 4.31 and a held -81.95 mV for -0.3 LSB1 (gain 9.71).
 
 ## Why the corners still miss
@@ -102,5 +104,5 @@ Attempts 1 to 10 are scratch `ra_bench` decks at code 4 by plain ngspice, with r
 - The trimmed gain at ss_cold (20.2) and ff_hot (39.7), and the untrimmed gain there (17.5 and 41.6) against the plus or minus 18% of the trim range.
 - The linearity at ff_hot (1.65 LSB2), which follows the high gain.
 - The specification's rows are for the extracted core. No layout of this timer exists yet.
-- `ra_temp` was run at tt only, and `ra_gain` was not run at 1.08 or 1.32 V.
+- `ra_temp` was run at tt only, and `ra_gain` was not run at 1.08 or 1.32 V. `mode_offset`, `held_residue` and the whole-circuit benches were not run on this cut.
 - The planted trim fault was rewritten for this timer (the same slip in the decode of segment 6) and applies to the tree, but its fault run was not made.
