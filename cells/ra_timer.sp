@@ -111,12 +111,4 @@ XMd7n3 d7b trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd
 XMd7p1 en7 trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMd7p2 en7 trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XMd7p3 en7 trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-
-* WIRE LOADS
-* 10 um of Metal2 on each replica output
-cw_fp fp vss 1f
-cw_fm fm vss 1f
-* 20 um from the latch inputs to the replica
-cw_inp inp vss 2f
-cw_inm inm vss 2f
 .ends

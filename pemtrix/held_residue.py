@@ -73,7 +73,7 @@ def _delay_done(ports, body, delay):
             raise codes.MeasurementError("the timer in ra_core does not drive done")
         body[timers[0]] = " ".join("done_timer" if field == "done" else field for field in fields)
     else:
-        # the drawn core's flat extraction: the timer's output stage is the devices gated by its done_b
+        # the drawn core's flat extraction: the timer's output stage is the devices gated by a net of the timer
         drivers = [index for index, line in enumerate(body) if _drives_done(line.split())]
         if len(drivers) < 2:
             raise codes.MeasurementError("no output stage of the timer drives done in the flat ra_core")
@@ -95,8 +95,8 @@ def _delay_done(ports, body, delay):
 
 
 def _drives_done(fields):
-    """A flat MOS line (name drain gate source bulk model ...) gated by the timer's done_b, with done at drain or source."""
-    return (len(fields) > 5 and fields[0][:1].lower() == "x" and fields[2].lower() == "xtimer_done_b"
+    """A flat MOS line (name drain gate source bulk model ...) gated by a net of the timer, with done at drain or source."""
+    return (len(fields) > 5 and fields[0][:1].lower() == "x" and fields[2].lower().startswith("xtimer_")
             and "done" in (fields[1], fields[3]))
 
 

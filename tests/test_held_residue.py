@@ -164,6 +164,6 @@ def test_delay_in_the_flat_core_moves_only_the_timer_output_stage():
 
 def test_delay_fails_on_a_flat_core_without_the_timer_output_stage():
     with pytest.raises(codes.MeasurementError):
-        delayed_netlist(FLAT.replace("xtimer_done_b", "xtimer_other"), 50e-12)
+        delayed_netlist(FLAT.replace("xtimer_done_b", "xsample_other"), 50e-12)
     with pytest.raises(codes.MeasurementError):
         delayed_netlist(FLAT.replace("X209 vss xtimer_done_b done vss", "X209 vss xtimer_done_b fired vss"), 50e-12)
