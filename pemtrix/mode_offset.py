@@ -34,8 +34,8 @@ LINEAR = 0.3  # V of held residue, inside the straight part of the law at tt
 
 # The search node integrates a current over a 1 ns window into 1 nF, so 1 A moves it by 1 V.
 WINDOW = 1e-9
-COMPARE_UPDATE = 10.9e-9  # after dec is read, before clk_ra falls
-AMPLIFY_UPDATE = 22.6e-9  # after amp falls, while the DACs still hold the residue
+COMPARE_UPDATE = ra_bench.COMPARE_READ + 0.1e-9  # after dec is read, before clk_ra falls
+AMPLIFY_UPDATE = ra_bench.AMP_FALL + 0.1e-9  # after amp falls, while the DACs still hold the residue
 
 
 def modes():
