@@ -40,34 +40,48 @@ BIAS = {
 }
 
 TIMER = {
-    "Mrstinv": ("nmos", "rst clk vss vss", 0.3, 0.13, 1),
-    "Mrstinvp": ("pmos", "rst clk vdd vdd", 0.6, 0.13, 1),
-    "Mrst": ("nmos", "x rst vss vss", 0.5, 0.13, 1),
-    "Ccp": ("cmim", "outp cm", 3.6, 3.6),
-    "Ccm": ("cmim", "outm cm", 3.6, 3.6),
-    "Mcmr": ("pmos", "cm clk lvl vdd", 0.3, 0.13, 1),
-    "Mlvd": ("pmos", "lvl lvl vdd vdd", 2, 0.39, 1),
-    "Mlvs": ("nmos", "lvl vdd vss vss", 0.15, 8, 1),
-    "Mb": ("pmos", "x cm vdd vdd", 2.4, 0.39, 1),
-    "Me1": ("pmos", "s1 en1 vdd vdd", 0.8, 0.13, 1),
-    "M1": ("pmos", "x cm s1 vdd", 0.15, 0.6, 1),
-    "Me2": ("pmos", "s2 en2 vdd vdd", 0.8, 0.13, 1),
-    "M2": ("pmos", "x cm s2 vdd", 0.15, 0.8, 1),
-    "Me3": ("pmos", "s3 en3 vdd vdd", 0.8, 0.13, 1),
-    "M3": ("pmos", "x cm s3 vdd", 0.15, 0.8, 1),
-    "Me4": ("pmos", "s4 en4 vdd vdd", 0.8, 0.13, 1),
-    "M4": ("pmos", "x cm s4 vdd", 0.15, 0.75, 1),
-    "Me5": ("pmos", "s5 en5 vdd vdd", 0.8, 0.13, 1),
-    "M5": ("pmos", "x cm s5 vdd", 0.15, 0.74, 1),
-    "Me6": ("pmos", "s6 en6 vdd vdd", 0.8, 0.13, 1),
-    "M6": ("pmos", "x cm s6 vdd", 0.15, 0.74, 1),
-    "Me7": ("pmos", "s7 en7 vdd vdd", 0.8, 0.13, 1),
-    "M7": ("pmos", "x cm s7 vdd", 0.15, 0.76, 1),
-    "Cx": ("cmim", "x vss", 8.5, 8.5),
-    "Mx1n": ("nmos", "done_b x vss vss", 0.15, 0.5, 1),
-    "Mx1p": ("pmos", "done_b x vdd vdd", 1, 0.13, 1),
-    "Mx2n": ("nmos", "done done_b vss vss", 0.6, 0.13, 1),
-    "Mx2p": ("pmos", "done done_b vdd vdd", 1.2, 0.13, 1),
+    "Mtail": ("nmos", "rsrc bias vss vss", 5, 0.25, 1),
+    "Mamp": ("nmos", "rmid amp rsrc vss", 4, 0.13, 1),
+    "Mclk": ("nmos", "rtail clk rmid vss", 4, 0.13, 1),
+    "Mipp": ("nmos", "sm inp rtail vss", 1, 0.2, 1),
+    "Mipm": ("nmos", "sm inm rtail vss", 1, 0.2, 1),
+    "Mimp": ("nmos", "sp inp rtail vss", 1, 0.2, 1),
+    "Mimm": ("nmos", "sp inm rtail vss", 1, 0.2, 1),
+    "Mnp": ("nmos", "fp fm sp vss", 0.5, 0.13, 1),
+    "Mnm": ("nmos", "fm fp sm vss", 0.5, 0.13, 1),
+    "Mpp": ("pmos", "fp fm head vdd", 1, 0.13, 1),
+    "Mpm": ("pmos", "fm fp head vdd", 1, 0.13, 1),
+    "Mhead": ("pmos", "head vss vdd vdd", 2, 0.13, 1),
+    "Mrop": ("pmos", "fp clk vdd vdd", 1, 0.13, 1),
+    "Mrom": ("pmos", "fm clk vdd vdd", 1, 0.13, 1),
+    "Mreq": ("pmos", "fp clk fm vdd", 1, 0.13, 1),
+    "Mrdp": ("pmos", "sp clk vdd vdd", 0.25, 0.13, 1),
+    "Mrdm": ("pmos", "sm clk vdd vdd", 0.25, 0.13, 1),
+    "Clp": ("cmim", "fp vss", 9.5, 9.5),
+    "Clm": ("cmim", "fm vss", 9.5, 9.5),
+    "Cfix": ("cmim", "fm vss", 4.1, 4.1),
+    "Ct1": ("cmim", "fm s1", 1.14, 1.14),
+    "Me1": ("pmos", "s1 en1 vdd vdd", 0.3, 0.13, 1),
+    "Ct2": ("cmim", "fm s2", 1.14, 1.14),
+    "Me2": ("pmos", "s2 en2 vdd vdd", 0.3, 0.13, 1),
+    "Ct3": ("cmim", "fm s3", 1.14, 1.14),
+    "Me3": ("pmos", "s3 en3 vdd vdd", 0.3, 0.13, 1),
+    "Ct4": ("cmim", "fm s4", 1.14, 1.14),
+    "Me4": ("pmos", "s4 en4 vdd vdd", 0.3, 0.13, 1),
+    "Ct5": ("cmim", "fm s5", 1.14, 1.14),
+    "Me5": ("pmos", "s5 en5 vdd vdd", 0.3, 0.13, 1),
+    "Ct6": ("cmim", "fm s6", 1.14, 1.14),
+    "Me6": ("pmos", "s6 en6 vdd vdd", 0.3, 0.13, 1),
+    "Ct7": ("cmim", "fm s7", 1.14, 1.14),
+    "Me7": ("pmos", "s7 en7 vdd vdd", 0.3, 0.13, 1),
+    "Mdetn": ("nmos", "split fp vss vss", 0.3, 0.13, 1),
+    "Mdetp": ("pmos", "split fp fm vdd", 1, 0.13, 1),
+    "Mtwinn": ("nmos", "twin fm vss vss", 0.3, 0.13, 1),
+    "Mtwinp": ("pmos", "twin fm fp vdd", 1, 0.13, 1),
+    "Mb1n": ("nmos", "split_b split vss vss", 0.3, 0.13, 1),
+    "Mb1p": ("pmos", "split_b split vdd vdd", 0.6, 0.13, 1),
+    "Mb2n": ("nmos", "done split_b vss vss", 0.6, 0.13, 1),
+    "Mb2p": ("pmos", "done split_b vdd vdd", 1.2, 0.13, 1),
     "Md1n1": ("nmos", "en1 trim0 vss vss", 0.3, 0.13, 1),
     "Md1n2": ("nmos", "en1 trim1 vss vss", 0.3, 0.13, 1),
     "Md1n3": ("nmos", "en1 trim2 vss vss", 0.3, 0.13, 1),
@@ -145,10 +159,10 @@ SAMPLE = {
     "Mqn2": ("nmos", "qn1 open_b vss vss", 0.3, 0.13, 1),
     "Mqp1": ("pmos", "open set_b vdd vdd", 0.3, 0.13, 1),
     "Mqp2": ("pmos", "open open_b vdd vdd", 0.3, 0.13, 1),
-    "Mbn1": ("nmos", "open_b amp bn1 vss", 0.9, 0.13, 1),
-    "Mbn2": ("nmos", "bn1 open vss vss", 0.9, 0.13, 1),
-    "Mbp1": ("pmos", "open_b amp vdd vdd", 0.9, 0.13, 1),
-    "Mbp2": ("pmos", "open_b open vdd vdd", 0.9, 0.13, 1),
+    "Mbn1": ("nmos", "open_b amp bn1 vss", 0.3, 0.13, 1),
+    "Mbn2": ("nmos", "bn1 open vss vss", 0.3, 0.13, 1),
+    "Mbp1": ("pmos", "open_b amp vdd vdd", 0.3, 0.13, 1),
+    "Mbp2": ("pmos", "open_b open vdd vdd", 0.3, 0.13, 1),
     "Mpn1": ("nmos", "pass amp_b vss vss", 0.6, 0.13, 1),
     "Mpn2": ("nmos", "pass open vss vss", 0.6, 0.13, 1),
     "Mpp1": ("pmos", "pp1 amp_b vdd vdd", 2.4, 0.13, 2),
@@ -301,6 +315,7 @@ class Row:
         self.caps = []
         self.mirror = []
         self.under = []
+        self.shadow = {}
         self.cell = gdstk.Cell(f"row{len(ROWS)}")
         self.pins = []
         self.x = 0.0
@@ -468,16 +483,17 @@ def scope(prefix, ports):
 
 
 # SUB-BLOCKS
-CENTRE = 16.5   # mirror line of the latch, the switches, the boost caps and the common-mode caps
+CENTRE = 16.5   # mirror line of the latch, the switches, the boost caps and the replica timer
 
 # nets that must see the same wiring as their partner
 MIRRORED = [("outp", "outm"), ("latch.dm", "latch.dp"), ("inp", "inm"), ("sample.gate_p", "sample.gate_m"),
             ("outp_a", "outm_a"), ("outp_b", "outm_b"), ("sample.boostp.bt", "sample.boostm.bt"),
             ("sample.boostp.bb", "sample.boostm.bb"), ("sample.boostp.gx", "sample.boostm.gx"),
-            ("sample.boostp.nd", "sample.boostm.nd")]
+            ("sample.boostp.nd", "sample.boostm.nd"), ("timer.fp", "timer.fm"), ("timer.sp", "timer.sm"),
+            ("timer.split", "timer.twin")]
 
 # risers of the matched nets, mirrored about the centre line
-PAIRED_RISERS = {"timer.cm": 0, "latch.tail": 0, "outp": -0.75, "outm": 0.75, "latch.dp": -1.5, "latch.dm": 1.5,
+PAIRED_RISERS = {"timer.rtail": 0, "timer.fp": -0.75, "timer.fm": 0.75, "latch.tail": 0, "outp": -0.75, "outm": 0.75, "latch.dp": -1.5, "latch.dm": 1.5,
                  "sample.gate_p": -1.5, "sample.gate_m": 1.5, "outp_b": -2.25, "outm_b": 2.25, "outp_a": -3.0, "outm_a": 3.0}
 
 
@@ -660,55 +676,87 @@ def draw_latch(tail_row, pair_row, load_row, caps):
     caps.cap(LATCH["Cbias"], nets)
 
 
-def draw_timer(row_n, segment_row, decode_row, caps):
-    nets = scope("timer", {"outp": "outp", "outm": "outm", "clk": "clk_ra", "trim0": "trim0", "trim1": "trim1",
-                           "trim2": "trim2", "done": "done", "vdd": "vdd", "vss": "vss"})
+def draw_timer(tail_row, row_n, row_p, load_caps, trim_caps, segment_row, decode_n, decode_p):
+    nets = scope("timer", {"inp": "inp", "inm": "inm", "clk": "clk_ra", "amp": "amp", "bias": "bias", "trim0": "trim0",
+                           "trim1": "trim1", "trim2": "trim2", "done": "done", "vdd": "vdd", "vss": "vss"})
 
-    # the common-mode caps mirrored on the latch's centre line, cm between their inner corners
-    def common_mode():
-        caps.cap(TIMER["Ccp"], nets, flip=True)
-        caps.cap(TIMER["Ccm"], nets)
-    caps.group(CENTRE, common_mode)
-    caps.order = ["timer.cm", ("outp", "outm"), "", ""]
-    caps.cap(TIMER["Cx"], nets, flip=True)
+    def tail():
+        tail_row.tap("vss")
+        for name in ("Mtail", "Mamp", "Mclk"):
+            tail_row.mos(TIMER[name], nets)
+        tail_row.tap("vss")
+    tail_row.group(CENTRE, tail)
 
-    # the reset of the timer node under it, the clock inverter at the far end beside the clock riser
+    # Replica pair mirrored on the latch's centre line, each input with one inner and one outer gate, the detector
+    # and its twin at the ends. The buffer sits outside the group on the left, where split leaves the detector.
     row_n.tap("vss")
-    for name in ("Md1n1", "Md1n2", "Md1n3", "Md2n1", "Md2n2", "Md3n1", "Md3n2", "Md3n3", "Md4n", "Md5n1", "Md5n2", "Md5n3",
-                 "Md6n1", "Md6n2", "Md7n1", "Md7n2", "Md7n3"):
-        row_n.mos(TIMER[name], nets)
-    row_n.tap("vss")
-    row_n.mos(TIMER["Mrst"], nets, swap=True)
-    row_n.mos(TIMER["Mx1n"], nets, swap=True)
-    for name in ("Mx2n", "Mlvs"):
-        row_n.mos(TIMER[name], nets)
-    row_n.tap("vss")
-    row_n.mos(TIMER["Mrstinv"], nets)
-    row_n.tap("vss")
+    row_n.mos(TIMER["Mb2n"], nets)
+    row_n.mos(TIMER["Mb1n"], nets)
 
-    # Every device gated by cm in one run, with cm on the only line below the pins, so that its straps are short
-    # and cross nothing. The timer node takes the top line with two spare lines under it.
-    segment_row.order = ["timer.x", "", ""]
-    segment_row.under = ["timer.cm"]
-    segment_row.tap("vdd")
-    segment_row.mos(TIMER["Mb"], nets)
+    def pair():
+        row_n.tap("vss")
+        for name in ("Mdetn", "Mnp", "Mimp", "Mimm"):
+            row_n.mos(TIMER[name], nets)
+        for name in ("Mipp", "Mipm", "Mnm", "Mtwinn"):
+            row_n.mos(TIMER[name], nets, flip=True)
+        row_n.tap("vss")
+    row_n.group(CENTRE, pair)
+    row_n.mirror = [("inp", "inm"), ("timer.sp", "timer.sm"), ("", ""), ("timer.fp", "timer.fm")]
+
+    # loads and resets mirrored about the equalizer, which is drawn in halves like the header
+    row_p.tap("vdd")
+    row_p.mos(TIMER["Mb2p"], nets)
+    row_p.mos(TIMER["Mb1p"], nets)
+
+    def load():
+        row_p.tap("vdd")
+        for name in ("Mdetp", "Mrdp", "Mrop", "Mpp"):
+            row_p.mos(TIMER[name], nets)
+        row_p.mos(TIMER["Mhead"], nets, share=2)
+        row_p.mos(TIMER["Mreq"], nets, share=2)
+        row_p.mos(TIMER["Mreq"], nets, flip=True, share=2, swap=True)
+        row_p.mos(TIMER["Mhead"], nets, flip=True, share=2)
+        for name in ("Mpm", "Mrom", "Mrdm", "Mtwinp"):
+            row_p.mos(TIMER[name], nets, flip=True)
+        row_p.tap("vdd")
+    row_p.group(CENTRE, load)
+    row_p.mirror = [("timer.fp", "timer.fm"), ("timer.sp", "timer.sm")]
+
+    # Load caps with their top plates inside, the imbalance beside the minus load. The plus output runs a line of
+    # the same length the other way, so both outputs carry the same wire.
+    def loads():
+        load_caps.cap(TIMER["Clp"], nets)
+        load_caps.cap(TIMER["Clm"], nets, flip=True)
+    load_caps.group(CENTRE, loads)
+    load_caps.cap(TIMER["Cfix"], nets, flip=True)
+    load_caps.order = [("timer.fp", "timer.fm")]
+    load_caps.mirror = [("timer.fp", "timer.fm")]
+
+    # Trim segments in one row, fm on the lowest line. The plus output takes a line of the same extent on the top
+    # level, two spare lines clear of the segment nodes. The row is placed so that the two output risers pass between
+    # the third and fourth segment, clear of their via stacks.
+    pitch = TIMER["Ct1"][2] + 1.2 + CAP_GAP
+    trim_caps.skip(CENTRE - 2.3 - 2 * pitch - 0.6)
     for index in range(1, 8):
-        segment_row.mos(TIMER[f"M{index}"], nets)
-    segment_row.mos(TIMER["Mcmr"], nets, swap=True)
-    segment_row.mos(TIMER["Mlvd"], nets)
-    segment_row.mos(TIMER["Mx1p"], nets, swap=True)
-    segment_row.mos(TIMER["Mx2p"], nets)
+        trim_caps.cap(TIMER[f"Ct{index}"], nets)
+    trim_caps.order = ["timer.fm", "", tuple(f"timer.s{index}" for index in range(1, 8)), "", "timer.fp"]
+    trim_caps.shadow = {"timer.fp": "timer.fm"}
+
     segment_row.tap("vdd")
     for index in range(1, 8):
         segment_row.mos(TIMER[f"Me{index}"], nets)
     segment_row.tap("vdd")
 
-    decode_row.tap("vdd")
+    decode_n.tap("vss")
+    for name in ("Md1n1", "Md1n2", "Md1n3", "Md2n1", "Md2n2", "Md3n1", "Md3n2", "Md3n3", "Md4n", "Md5n1", "Md5n2", "Md5n3",
+                 "Md6n1", "Md6n2", "Md7n1", "Md7n2", "Md7n3"):
+        decode_n.mos(TIMER[name], nets)
+    decode_n.tap("vss")
+    decode_p.tap("vdd")
     for name in ("Md1p1", "Md1p2", "Md1p3", "Md2p1", "Md2p2", "Md3p1", "Md3p2", "Md3p3", "Md4p", "Md5p1", "Md5p2", "Md5p3",
                  "Md6p1", "Md6p2", "Md7p1", "Md7p2", "Md7p3"):
-        decode_row.mos(TIMER[name], nets)
-    decode_row.mos(TIMER["Mrstinvp"], nets)
-    decode_row.tap("vdd")
+        decode_p.mos(TIMER[name], nets)
+    decode_p.tap("vdd")
 
 
 # WIRING
@@ -725,12 +773,15 @@ def wire(top):
     for index, row in enumerate(ROWS):
         for net, x, y in row.pins:
             members.setdefault(net, {}).setdefault(index, []).append(x)
-    partner = {a: b for a, b in MIRRORED} | {b: a for a, b in MIRRORED}
 
     # RISERS
     # fixed ones on the centre line first, then the other mirrored pairs, then the rest where they first appear
     risers = {net: CENTRE + offset for net, offset in PAIRED_RISERS.items() if len(members.get(net, {})) > 1}
-    taken = [(x, min(members[net]), max(members[net]), 1.0) for net, x in risers.items()]
+    partner = {a: b for a, b in MIRRORED} | {b: a for a, b in MIRRORED}
+
+    def rows_of(net):
+        return list(members[net]) + list(members.get(partner.get(net), {}))
+    taken = [(x, min(rows_of(net)), max(rows_of(net)), 1.0) for net, x in risers.items()]
     stacks = [(x, index) for index, row in enumerate(ROWS) if row.kind == "cap" for _, x, _ in row.pins]
     plates = [(left, right, index) for index, row in enumerate(ROWS) for left, right in row.caps]
 
@@ -786,9 +837,12 @@ def wire(top):
 
         spans = {net: extent(net, xs) for net, xs in found.items()}
         entries = []   # [net, sides, pins by side, span, fixed level]
-        if row.mirror:
+        mirror_row = row.mirror and row.kind != "cap"
+        if mirror_row:
             for level, (a, b) in enumerate(row.mirror):
                 both = [spans[net] for net in (a, b) if net in spans]
+                if not both:
+                    continue
                 left = min([one[0] for one in both] + [mirrored(one[1]) for one in both])
                 for net, side in ((a, "above"), (b, "under")):
                     if net in found:
@@ -811,12 +865,23 @@ def wire(top):
                 for net in names if isinstance(names, tuple) else (names,):
                     if net in found:
                         entries.append([net, {"above": found[net]}, spans[net], level])
+                    elif row.shadow.get(net) in spans:
+                        entries.append([net, {"above": []}, list(spans[row.shadow[net]]), level])
             for level, names in enumerate(row.under):
                 for net in names if isinstance(names, tuple) else (names,):
                     if net in found:
                         entries.append([net, {"under": found[net]}, spans[net], level])
             placed = {entry[0] for entry in entries}
             entries += [[net, {"above": xs}, spans[net], None] for net, xs in found.items() if net not in placed]
+
+            # In a cap row the two nets of a pair share one level, each on its own side of the centre line and over
+            # the mirror image of its partner's extent.
+            by_net = {entry[0]: entry for entry in entries}
+            for a, b in row.mirror:
+                span_a, span_b = by_net[a][2], by_net[b][2]
+                left, right = min(span_a[0], mirrored(span_b[1])), max(span_a[1], mirrored(span_b[0]))
+                span_a[:] = [left, right]
+                span_b[:] = [mirrored(right), mirrored(left)]
 
         # a line that crosses one riser of a mirrored pair is drawn across the other as well
         passing = [(risers[a], risers[b]) for a, b in MIRRORED
@@ -833,9 +898,9 @@ def wire(top):
 
         # fixed levels first, then packing, lines of split nets on the same level on both sides
         fixed = [entry for entry in entries if entry[3] is not None]
-        base = max([entry[3] + 1 for entry in fixed] + [0 if row.mirror else len(row.order)])
+        base = max([entry[3] + 1 for entry in fixed] + [0 if mirror_row else len(row.order)])
         matched = [entry[2] for entry in fixed if entry[0] in partner]
-        reserve = (min(one[0] for one in matched) - 0.5, max(one[1] for one in matched) + 0.5) if matched and row.mirror else None
+        reserve = (min(one[0] for one in matched) - 0.5, max(one[1] for one in matched) + 0.5) if matched and mirror_row else None
         ends = {"above": [], "under": []}
         for entry in fixed:
             for side in entry[1]:
@@ -945,17 +1010,19 @@ def label(top, tracks, risers):
 
 def main(path):
     global LIBRARY
-    tallest = max(spec[3] for spec in (TIMER["Ccp"], TIMER["Cx"], LATCH["Cbias"], BIAS["Cdet"]))
+    tallest = max(spec[3] for spec in (TIMER["Clp"], TIMER["Cfix"], LATCH["Cbias"], BIAS["Cdet"]))
     rows = {name: Row(kind, top) for name, kind, top in (
         ("boost_caps", "cap", BOOST["Cb"][3]), ("sample_n", "n", 0), ("sample_p", "p", 0), ("switch", "n", 0), ("boost", "p", 0),
-        ("decision_p", "p", 0), ("decision_n", "n", 0), ("tail", "n", 0), ("pair", "n", 0), ("load", "p", 0), ("caps", "cap", tallest), ("segment", "p", 0), ("timer_n", "n", 0),
-        ("decode", "p", 0))}
+        ("decision_p", "p", 0), ("decision_n", "n", 0), ("tail", "n", 0), ("pair", "n", 0), ("load", "p", 0),
+        ("replica_tail", "n", 0), ("replica_n", "n", 0), ("replica_p", "p", 0), ("caps", "cap", tallest),
+        ("trim_caps", "cap", TIMER["Ct1"][3]), ("segment", "p", 0), ("timer_n", "n", 0), ("decode", "p", 0))}
     specs = [spec for table in (LATCH, BIAS, TIMER, SAMPLE, BOOST, DECISION) for spec in table.values()] + [LATCH_DUMMY]
-    halves = [spec for spec in specs if spec[0] != "cmim" and spec[4] % 2 == 0] + [SAMPLE["Meqa"], SAMPLE["Meqb"]]
+    halves = [spec for spec in specs if spec[0] != "cmim" and spec[4] % 2 == 0] + [SAMPLE["Meqa"], SAMPLE["Meqb"], TIMER["Mhead"], TIMER["Mreq"]]
     LIBRARY = Library([pcell(spec) for spec in specs] + [pcell(spec, 2) for spec in halves])
 
     draw_sample(rows["switch"], rows["boost"], rows["sample_n"], rows["sample_p"], rows["boost_caps"])
-    draw_timer(rows["timer_n"], rows["segment"], rows["decode"], rows["caps"])
+    draw_timer(rows["replica_tail"], rows["replica_n"], rows["replica_p"], rows["caps"], rows["trim_caps"], rows["segment"],
+               rows["timer_n"], rows["decode"])
     draw_latch(rows["tail"], rows["pair"], rows["load"], rows["caps"])
     draw_decision(rows["decision_n"], rows["decision_p"])
     draw_bias(rows["tail"], rows["segment"], rows["decode"], rows["caps"])
