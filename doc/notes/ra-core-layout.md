@@ -123,7 +123,7 @@ The planted fault `tests/faults/ra_core_timer_line.patch` moves `fp` in the trim
 
 ## Open items
 
-- The replica outputs carry 25 fF and 30 fF of wire, which puts the extracted gain at tt at 48.6. Either the replica loads `XClp` and `XClm` in the schematic must be reduced by the wiring they carry (about 17 fF of MIM each, near 9.0 um square), or the risers of `fp` and `fm`, which run 32 um from the pair row to the trim row, must be shortened.
+- The replica outputs carry 25 fF and 30 fF of wire, which puts the extracted gain at tt at 48.6. Either the replica loads `XClp` and `XClm` in the schematic must be reduced by roughly the wire they carry (25 fF to 30 fF each, near 8.6 um square), or the risers of `fp` and `fm`, which run 32 um from the pair row to the trim row, must be shortened.
 - `fm` carries 5.2 fF more than `fp`, from the stacks of `XCfix` and the trim caps.
 - The decision latch needs tracks of a few microns, with spare tracks between `qp` and `qm`, before `t_valid_compare` comes within 10% of the schematic.
 - `outp` to `outm` rose to 4.6 fF, because the two outputs now run parallel 1 um apart on either side of the pins in the pair and load rows. Moving `dp` and `dm` to the innermost tracks there would trade it for coupling between `dp` and `dm`.
