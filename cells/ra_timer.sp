@@ -30,10 +30,9 @@ XMrdp sp clk vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.
 XMrdm sm clk vdd vdd sg13_lv_pmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u
 
 * REPLICA LOAD
-* about 120 fF a side, which with the drawn wiring on fp and fm is a quarter of the latch output with
-* both DACs
-XClp fp vss cap_cmim w=8.6u l=8.6u
-XClm fm vss cap_cmim w=8.6u l=8.6u
+* a quarter of the latch output with both DACs, about 150 fF a side
+XClp fp vss cap_cmim w=9.5u l=9.5u
+XClm fm vss cap_cmim w=9.5u l=9.5u
 
 * IMBALANCE
 * Extra load on fm, so fp always falls first. The replica decides when its imbalance has grown to

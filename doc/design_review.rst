@@ -131,7 +131,7 @@ The first landed design (whole converter at typical, schematic) was reviewed by 
    * - 13
      - The residue amplifier held a comparator's output: -327 mV for a residue of +1.5 mV at tt, gain about 220 near zero. The 1.7 kohm stage-2 switches let the latch's own nodes saturate before the DACs followed, and the dynamic-OR timer fired at the same swing for every residue.
      - fatal
-     - Boosted NMOS stage-2 switches whose gates track the latch outputs about 1 V above them, and a timer that senses the outputs' common mode through a capacitive average. At tt the law is a line (0.93 LSB2 over plus or minus 0.5 LSB1). The timer delay does not yet track the regeneration speed over corners, so ss_cold and ff_hot still miss.
+     - Boosted NMOS stage-2 switches whose gates track the latch outputs about 1 V above them. The timer is now a quarter-size replica of the latch with a trimmed capacitive imbalance, which decides when the latch has reached its gain and so follows the regeneration speed: on the schematic the untrimmed gain spans 17.5 to 41.6 over the corners, against 8.9 to 80.7 for the earlier timer that sensed the outputs' common mode (note on the replica timer). At tt the law is a line. ss_cold and ff_hot still miss, because a capacitive imbalance is a current and not a voltage, and the stop path is gate delay.
      - ``ra_gain`` prints the held residue on 13 points from -0.75 to +0.75 LSB1 (``held_mv_*``). Project rows residue_linearity and residue_monotonic hold it at every corner; the corners that miss stand in ``signoff/pending``.
    * - 14
      - ``pre_b = NAND(amp, !clk_ra)`` turned the DAC equalizers on after the hold, because ``clk_ra`` falls while ``amp`` is still high, and cleared the held residue before stage 2 read it. This was the stuck stage-2 result.
@@ -166,7 +166,7 @@ The first landed design (whole converter at typical, schematic) was reviewed by 
    * - 20
      - A conversion cost 170 s of CPU against 30 s, and the sign-off took 69 minutes on eight cores.
      - serious for CI
-     - Not met. The cost is device evaluation (the note on the cost of a whole-circuit conversion). The sequencer went from 1686 to 1274 MOS, each run ends at the clock edge after its conversion, the trim and the DC result share conversions, and each conversion runs alone so that a repeat costs one conversion. A conversion now costs about 150 s. Looser tolerances were tried and refused, because reltol 3e-4 moved codes by up to 3 LSB. The last sign-off run took 104 minutes on eight cores and 12.4 CPU-hours, against 90 minutes and 3.5 CPU-hours.
+     - Not met. The cost is device evaluation (the note on the cost of a whole-circuit conversion). The sequencer went from 1686 to 1274 MOS, each run ends at the clock edge after its conversion, the trim and the DC result share conversions, and each conversion runs alone so that a repeat costs one conversion. A conversion now costs about 150 s, and about 120 s since the whole-circuit runs integrate by the trapezoidal rule with steps of at most 0.2 ns, which kept codes within 1 to 2 LSB of gear's on ten decks and stopped none of six (note on the cost of a whole-circuit conversion). Looser tolerances were tried and refused, because reltol 3e-4 moved codes by up to 3 LSB. The last sign-off run took 104 minutes on eight cores and 12.4 CPU-hours, against 90 minutes and 3.5 CPU-hours.
      - The README's table of runs, conversions and CPU per bench, and CI's wall time.
    * - 21
      - The locked goal on the untrimmed gain named a bench figure that a run of kind models does not offer to goals.

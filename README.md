@@ -16,7 +16,9 @@ Every device is an sg13_lv MOS or a cap_cmim. The blocks, their ports and the ha
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet). Unless a row says otherwise they come from one sign-off run, `.ci/run` on a clean clone of this tree, at the corners of the specification (tt 1.2 V 27 C, ss_cold 1.08 V 0 C, ff_hot 1.32 V 70 C). The run leaves its full table in `build/signoff/pemtrix/spec/table.md`.
+The table below is the last full sign-off run, on the schematic, before two changes. The timer is now a quarter-size replica of the latch with a trimmed capacitive imbalance, and the core is drawn. On the schematic the replica timer gives a trimmed gain of 31.76 at tt, 20.21 at ss_cold and 39.67 at ff_hot (untrimmed 29.24, 17.46 and 41.55), meets the 0 C and 70 C rows at tt (31.96 and 29.79), and the slow ramp's worst error is 1.7 LSB (`signoff sim` runs of `ra_gain`, `ra_temp` and `adc_ramp`, note on the replica timer). The drawn core passes DRC and LVS in `signoff/ra_core.toml`, but the converter's benches still simulate the schematic, because the extracted core does not raise `valid` after the hold at ss_cold (note on the drawn core against its schematic). The drawn core is shown in `doc/ra_core_layout.png` (written by `make layout`).
+
+All figures in the table come from the schematic. Unless a row says otherwise they come from one sign-off run, `.ci/run` on a clean clone of this tree, at the corners of the specification (tt 1.2 V 27 C, ss_cold 1.08 V 0 C, ff_hot 1.32 V 70 C). The run leaves its full table in `build/signoff/pemtrix/spec/table.md`.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
@@ -50,7 +52,7 @@ Other figures:
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the development and CI machines. `signoff run signoff/ra_core.toml` checks the drawn residue amplifier core (DRC with the kit's KLayout deck, LVS with netgen, extraction with Magic, and one row on the core alone), and `signoff run signoff/pemtrix.toml` judges the whole design against the specification's rows on the extracted core. Only a last line of SIGNOFF PASS is signed off. Every row, cell and fault that is not met or not built yet stands in `signoff/pending`, with its measured figure and reason, and `make test` prints that list.
+The project needs the `signoff` command, which is installed on the development and CI machines. `signoff run signoff/ra_core.toml` checks the drawn residue amplifier core (DRC with the kit's KLayout deck, LVS with netgen, extraction with Magic, and one row on the core alone), and `signoff run signoff/pemtrix.toml` judges the whole design against the specification's rows. Only a last line of SIGNOFF PASS is signed off. Every row, cell and fault that is not met or not built yet stands in `signoff/pending`, with its measured figure and reason, and `make test` prints that list.
 
 ## Use
 
@@ -79,7 +81,7 @@ Other targets are `make layout` (draws `ra_core` into `build/layout/ra_core.gds`
 
 ## Run times
 
-The last sign-off run (`.ci/run` on a clean clone, eight cores) took 104 minutes of wall time, 94 of them in the sign-off's spec check and 9 in its planted faults. The machine's busy CPU time over the run was 12.4 hours, against the 3.5 CPU-hours that CI aims at, so such a run cannot finish within CI's 120 minutes on a machine of two cores. The whole-circuit conversions take nearly all of it. Each is a run of its own, and costs about 150 s of CPU on a lightly loaded machine (the note on the cost of a whole-circuit conversion).
+The last sign-off run (`.ci/run` on a clean clone, eight cores) took 104 minutes of wall time, 94 of them in the sign-off's spec check and 9 in its planted faults. The machine's busy CPU time over the run was 12.4 hours, against the 3.5 CPU-hours that CI aims at, so such a run cannot finish within CI's 120 minutes on a machine of two cores. The whole-circuit conversions take nearly all of it. Each is a run of its own, and cost about 150 s of CPU on a lightly loaded machine in that run. The runs now integrate by the trapezoidal rule, which takes 16 to 22% fewer iterations (the note on the cost of a whole-circuit conversion); no full run has been made with it yet.
 
 The CPU of each bench below is its share of the run's busy CPU time, split by the ngspice time that its logs report. That time counts wall time under load, so the split is an estimate.
 
