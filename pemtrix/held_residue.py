@@ -137,13 +137,7 @@ def residue_after_stage1(vin, stage1):
 
 def deviation_pct(in_circuit, block):
     """Largest distance of the held residues in the converter from the block bench's, in percent of the latter."""
-    in_circuit, block = np.asarray(in_circuit, float), np.asarray(block, float)
-    if in_circuit.shape != block.shape or len(block) == 0 or not np.all(np.isfinite(in_circuit)) \
-            or not np.all(np.isfinite(block)):
-        raise codes.MeasurementError("held residues missing or not finite")
-    if np.any(np.abs(block) < 1e-3):
-        raise codes.MeasurementError("a block-bench residue is under 1 mV, too small to compare against")
-    return float(np.max(np.abs(in_circuit / block - 1)) * 100)
+    return float(np.max(np.abs(change_pct(in_circuit, block))))
 
 
 def main():
