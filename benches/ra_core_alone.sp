@@ -40,7 +40,7 @@ vtrim0 trim0 0 0
 
 * CORE AND ITS LOAD
 xcore inp inm clk_ra amp trim0 trim1 trim2 outp_a outm_a outp_b outm_b dec valid done vdd 0 ra_core
-* the 62 units of one stage-2 DAC half and its comparator gates
+* about the 62 units of one stage-2 DAC half and its comparator gates
 cload_pa outp_a 0 0.28p
 cload_ma outm_a 0 0.28p
 cload_pb outp_b 0 0.28p
@@ -59,7 +59,8 @@ cload_mb outm_b 0 0.28p
 .meas tran bias_mv find par('1000*v(xcore.bias)') at=24.9n
 
 * AMPLIFICATION
-* gain is the slope of the held residue over plus and minus 0.5 LSB1 of input residue
+* gain is the least-squares slope through plus, zero and minus 0.5 LSB1 of input residue, which for
+* these three points is the slope between the outer two
 .meas tran held_p_mv find par('1000*(v(outp_a)-v(outm_a))') at=54.5n
 .meas tran held_m_mv find par('1000*(v(outp_a)-v(outm_a))') at=72n
 .meas tran held_0_mv find par('1000*(v(outp_a)-v(outm_a))') at=90n
