@@ -173,3 +173,88 @@ The first landed design (whole converter at typical, schematic) was reviewed by 
      - minor
      - The lock carries it as the stretch row residue_gain_untrimmed.
      - The sign-off table prints it at every corner.
+
+Second review of the landed design
+----------------------------------
+
+The design after the replica timer and the first drawing of ``ra_core`` was reviewed by reading the cells, the layout script, the notes and the pending list, and by runs of that tree. A second reader then went through the changed plan by hand. Rows 22 to 30 come from the first part and rows 31 to 35 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - ``ra_gain`` at tt with six mismatch samples gave untrimmed gains from 18.4 to 27.2 against 32.29 nominal, and in one sample ``done`` never rose. The quarter-size replica has about 30 mV of offset sigma against an imbalance of about 25 mV.
+     - fatal
+     - Open. The plan now cancels the replica's offset as an amplifier to about 0.5 mV sigma by a power-up null, builds both tails as one common-centroid array, and bounds the stop of a die whose replica never decides.
+     - The lock's ``residue_gain_trimmed`` runs three samples at every corner, each trimmed on its own (in ``signoff/pending``). A replica bench over 30 samples is still to be written.
+   * - 23
+     - The untrimmed gain spreads 2.5 to 1 over the corners (18.59 at ss_cold, 46.03 at ff_hot), while the trim covers 1.17 to 1.28. A capacitive imbalance is a current ratio whose input-referred value follows 1/(gm/ID).
+     - fatal
+     - Open. The plan moves the imbalance to a voltage at the replica's gates, copies the whole path at a quarter scale, takes the detection level as a ratio of the replica's outputs and trims that level in geometric steps of at least 1.44 over the code range.
+     - ``ra_gain`` at every corner, with ``trim_steps_even`` and the untrimmed stretch row.
+   * - 24
+     - The extracted core gave a gain of 48.63 at the middle code at tt against 25.53 on the schematic, because the replica's outputs carry full-size wires (25.1 and 30.3 fF, 4.0 fF between them).
+     - serious
+     - Open until the timer is rebuilt. The core is to be drawn again with the replica's loads and trim capacitors in its own rows, a vss line between its outputs and dummy via stacks.
+     - ``core_gain`` in ``signoff/ra_core.toml`` (pending) and a comparison of the extracted core against its schematic, still to be written.
+   * - 25
+     - Away from the two residues that ``held_residue`` checks, the converter held 15.5% above and 20.2% below the block bench.
+     - serious
+     - Open. The cause is still to be found among the DAC load and precharge, stage-2 kickback, the hold instant and the reference network. The trim of ``adc_dc`` stays a trim by conversions, so the DC rows do not rest on the block bench's gain.
+     - ``held_residue_check`` (pending); six or more residues are still to be added.
+   * - 26
+     - The mode offset is -24.6 and +22.3 mV at mean minus and plus 3 sigma against 2 mV, set by the cross-coupled NMOS pair, which is drawn back to back without dummies.
+     - serious
+     - Open. The pair is to be kept from conducting during integration, made larger and drawn common-centroid with dummies.
+     - ``mode_offset`` over 30 samples (pending).
+   * - 27
+     - The layout script has grown a general placer and router, two matched rows are mirrored about 15.825 um rather than the 16.5 um centre line, and the sizes are a second copy of ``cells/``.
+     - serious
+     - Open. A short script that reads the sizes from the cell netlists and places rows by hand will replace it.
+     - DRC and LVS in ``signoff/ra_core.toml``.
+   * - 28
+     - The planted layout fault cannot be caught, because ``core_gain`` fails without it.
+     - serious
+     - Open, with finding 24. The row is to compare the extracted core's gain and ``t_done`` with the schematic's.
+     - The fault's pending row in ``signoff/pending``.
+   * - 29
+     - Pending figures and the README named an earlier tree's runs.
+     - serious
+     - Every figure in ``signoff/pending`` and the README now names the run of the tree it lands with.
+     - The README's results table and the pending rows, from the last ``.ci/run``.
+   * - 30
+     - The sign-off took 12.4 CPU-hours and 104 minutes on eight cores, so CI could neither grow nor run on two cores.
+     - fatal for landing
+     - In part. Each single-conversion run now ends 1.5 ns after its ``drdy`` instead of at the next clock edge, which took 14% off a conversion at tt (153 to 131 s). The mixed view of the sequencer is built and checked, but a conversion in it cost more than at transistor level (note on the gate-level sequencer), so the benches keep the transistor view.
+     - The README's table of CPU per bench, and the busy CPU and wall time of the last ``.ci/run``.
+   * - 31
+     - A null fired beside the comparator decisions cancels the replica's comparator offset, not its offset as an amplifier, which differs by about 7.7 mV sigma.
+     - fatal
+     - Open, with finding 22. The null is to fire the replica in its amplifying configuration with the imbalance switched out, on its own long clock, or to balance the trip times at plus and minus the imbalance.
+     - The replica bench's remaining offset after the null, still to be written.
+   * - 32
+     - A charge pump needs about 38 decisions to null a die at minus 3 sigma, and a power-up search ends on the replica's noise, so a trim found once would not hold after the next power-up.
+     - serious
+     - Open, with finding 22. A power-up search within five conversions with an averaged last step, the trim acting on the detection level, and at least 30 mV of imbalance at code 0.
+     - The replica bench from a supply ramp, still to be written.
+   * - 33
+     - The decision latches keep their zero side clear only if ``dec_ra`` rises within 49 ps of ``valid_ra`` at the fast Liberty, while the gate-level view's delays are -34% to +52% off.
+     - serious
+     - The mixed view keeps every strobe gate, token, mark and decision latch, the clear, every cell on an analog net and the cones that drive the DAC controls and ``drdy`` at transistor level. Only the code arithmetic and its output latches (46 cells, 416 MOS) run in Icarus.
+     - ``logic_margin``: the logic bench at the slow and fast Liberty with that part's delays scaled by 0.66 and by 1.52 and its zero arcs filled (logic_margin_failures).
+   * - 34
+     - A row demanding equal codes from both views fails on numerics at tt, because the time grid alone moved codes by 1 LSB.
+     - serious
+     - The views are compared on equal stage-1 bits, D2 within 1 LSB2 and the held residue within 1%, on inputs at least 0.2 LSB1 from a stage-1 transition.
+     - ``logic_views_agree`` in ``held_residue`` at tt.
+   * - 35
+     - At 30 s and 150 s a conversion the locked rows alone need 4.8 to 5.1 CPU-hours before the model, the replica bench and the flow.
+     - serious
+     - One conversion was measured in each view with ``rusage all`` before the budget was set (note on the gate-level sequencer). The budget is not met: see finding 30.
+     - The README's busy CPU and wall time of the last ``.ci/run``.

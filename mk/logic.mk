@@ -5,13 +5,19 @@ STDCELL_FAST := $(STDCELL)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 SEQUENCER_NETLISTS := build/rtl/sequencer.sp build/rtl/sequencer_mos.txt build/rtl/sequencer_synth.v \
                       build/rtl/sequencer_typ.sdf build/rtl/sequencer_slow.sdf build/rtl/sequencer_fast.sdf
 
-.PHONY: rtl logic_bench logic_spice logic_timing
+SEQUENCER_MIXED := build/rtl/sequencer_mixed.sp build/rtl/sequencer_logic.v build/rtl/sequencer_mixed_mos.txt \
+                   build/rtl/sequencer_logic_typ.sdf build/rtl/sequencer_logic_slow.sdf build/rtl/sequencer_logic_fast.sdf \
+                   build/rtl/sequencer_logic_typ.vvp build/rtl/sequencer_logic_slow.vvp build/rtl/sequencer_logic_fast.vvp
+
+.PHONY: rtl logic_bench logic_margin logic_spice logic_timing
 
 # SEQUENCER NETLISTS
-rtl: $(SEQUENCER_NETLISTS)
+rtl: $(SEQUENCER_NETLISTS) $(SEQUENCER_MIXED)
 	@awk '/sg13g2_dfrbpq/ { flops += $$1 } /[0-9] +cells$$/ { cells = $$1 } \
 	     END { print "sequencer: " cells " cells, " flops " flip-flops" }' build/rtl/sequencer_stat.txt
 	@echo "sequencer: $$(cat build/rtl/sequencer_mos.txt) MOS in build/rtl/sequencer.sp"
+	@echo "sequencer, mixed view: $$(cat build/rtl/sequencer_mixed_mos.txt) MOS in build/rtl/sequencer_mixed.sp," \
+	      "$$(grep -c '^    sg13g2_' build/rtl/sequencer_logic.v) cells in Icarus"
 
 build/rtl/sequencer.json build/rtl/sequencer_synth.v &: rtl/sequencer.sv rtl/set_latch.sv scripts/synth_sequencer.tcl $(STDCELL_TYPICAL)
 	@mkdir -p build/rtl
@@ -22,6 +28,26 @@ build/rtl/sequencer.json build/rtl/sequencer_synth.v &: rtl/sequencer.sv rtl/set
 
 build/rtl/sequencer.sp build/rtl/sequencer_mos.txt &: build/rtl/sequencer.json scripts/netlist_spice.py $(STDCELL)/spice/sg13g2_stdcell.spice
 	@$(PYTHON) scripts/netlist_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice build/rtl/sequencer.sp --count build/rtl/sequencer_mos.txt
+
+# MIXED VIEW
+# The same synthesis, with the cells off the analog nets and races in Icarus
+build/rtl/sequencer_mixed.sp build/rtl/sequencer_logic.v build/rtl/sequencer_mixed_mos.txt &: build/rtl/sequencer.json \
+        scripts/netlist_spice.py $(STDCELL)/spice/sg13g2_stdcell.spice $(STDCELL_TYPICAL)
+	@$(PYTHON) scripts/netlist_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice build/rtl/sequencer_mixed.sp \
+	    --mixed build/rtl/sequencer_logic.v --liberty $(STDCELL_TYPICAL) --count build/rtl/sequencer_mixed_mos.txt
+
+# The kit's cells round every delay to 10 ps
+build/rtl/sg13g2_stdcell_1ps.v: $(STDCELL)/verilog/sg13g2_stdcell.v
+	@sed 's|`timescale 1ns/10ps|`timescale 1ns/1ps|' $< > $@
+	@! grep -q '10ps' $@ || { echo "rtl: $@ still has a 10 ps timescale" >&2; rm -f $@; exit 1; }
+
+build/rtl/sequencer_logic_%.sdf: build/rtl/sequencer_%.sdf build/rtl/sequencer_logic.v scripts/sdf_edit.py
+	@$(PYTHON) scripts/sdf_edit.py $< $@ --instances build/rtl/sequencer_logic.v --fill-zero
+
+build/rtl/sequencer_logic_%.vvp: build/rtl/sequencer_logic_%.sdf build/rtl/sequencer_logic.v build/rtl/sg13g2_stdcell_1ps.v
+	@iverilog -gspecify -s sequencer_logic -DSDF_FILE=\"$(abspath $<)\" -o $@ build/rtl/sequencer_logic.v \
+	    build/rtl/sg13g2_stdcell_1ps.v $(STDCELL)/verilog/sg13g2_udp.v > build/rtl/logic_$*.log 2>&1 \
+	    || { grep -iv "warning\|sorry" build/rtl/logic_$*.log >&2; echo "rtl: Icarus could not compile $@" >&2; exit 1; }
 
 # SDF FOR THE GATE-LEVEL BENCH
 build/rtl/sequencer_typ.sdf: SDF_LIBERTY := $(STDCELL_TYPICAL)
@@ -39,6 +65,10 @@ build/rtl/sequencer_%.sdf: build/rtl/sequencer_synth.v tests/logic/sdf_sequencer
 # LOGIC BENCH
 logic_bench: $(SEQUENCER_NETLISTS)
 	@tests/logic/run_bench.sh
+
+# MARGIN OF THE GATE-LEVEL VIEW
+logic_margin: $(SEQUENCER_NETLISTS) build/rtl/sequencer_logic.v
+	@tests/logic/run_bench.sh margin
 
 # LATCH TIMING
 # Each corner with the valid pulse that async_clock gives there

@@ -14,7 +14,8 @@ from .ngspice import SimulationError, run, run_folder, signoff_files
 STDCELLS = "{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # The converter's own level is included from the tree, since a listed parent would hide the drawn core below it
-TOP = Path(__file__).resolve().parent.parent / "cells" / "pemtrix_adc.sp"
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "pemtrix_adc.sp"
 SOURCE_OHMS = 50
 # capacitance of a pad with its ESD on each bench pin, a lumped stand-in
 PAD_FARADS = 100e-15
@@ -48,6 +49,13 @@ RETRY_OPTIONS = (
     "klu cshunt=1e-16 method=gear pivrel=1e-2",
     "klu cshunt=1e-16 method=gear maxord=1",
 )
+# SEQUENCER VIEWS
+# The mixed view runs the sequencer's code arithmetic and output capture in Icarus with the SDF of the
+# Liberty nearest the corner's process and supply (note on the gate-level sequencer).
+TRANSISTOR, MIXED = "transistor", "mixed"
+LIBERTY_OF_PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}
+LOGIC = ROOT / "build" / "rtl" / "sequencer_logic_{liberty}.vvp"
+
 PORTS = ("vinp vinn vref clk rst_n trim0 trim1 trim2 " + " ".join(f"dout{bit}" for bit in range(10))
          + " drdy vdd vddd vss")
 
@@ -59,14 +67,44 @@ class Corner:
     vicm: float
     temp: float
     name: str
+    process: str = "tt"
+    seed: str = ""
 
     @classmethod
     def from_environment(cls):
         try:
             return cls(float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_VICM"]),
-                       float(os.environ["SIGNOFF_TEMP"]), os.environ.get("SIGNOFF_CORNER", "?"))
+                       float(os.environ["SIGNOFF_TEMP"]), os.environ.get("SIGNOFF_CORNER", "?"),
+                       os.environ["SIGNOFF_PROCESS"], os.environ.get("SIGNOFF_SEED", ""))
         except (KeyError, ValueError) as error:
             raise SimulationError(f"corner not given by signoff: {error}") from None
+
+
+def top_level(view):
+    """Deck lines of the converter's top level with the sequencer in the given view."""
+    if view == TRANSISTOR:
+        return [f'.include "{TOP}"']
+    if view != MIXED:
+        raise SimulationError(f"no sequencer view {view!r}")
+    text = TOP.read_text()
+    swapped = re.sub(r"(?m)^(\+.* vddd vss )sequencer$", r"\1sequencer_mixed", text)
+    if swapped.count("sequencer_mixed") != 1:
+        raise SimulationError(f"{TOP} has no single sequencer instance to swap")
+    return ["* TOP LEVEL, MIXED SEQUENCER", swapped.strip()]
+
+
+def logic_model(corner):
+    """The d_cosim model of the mixed view's Icarus part, compiled with the corner's SDF."""
+    liberty = LIBERTY_OF_PROCESS.get(corner.process)
+    if liberty is None:
+        raise SimulationError(f"no Liberty for process {corner.process!r}")
+    path = Path(str(LOGIC).format(liberty=liberty))
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing; run make rtl")
+    # delay is added to every output of d_cosim and is 1 ns unless set
+    return f'.model sequencer_logic d_cosim simulation="ivlng" sim_args=["{path}"] delay=1e-12'
+
+
 
 
 @dataclasses.dataclass
@@ -129,11 +167,12 @@ def pwl(points, scale=1.0, offset=0.0):
 
 
 def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_from=0, options=OPTIONS, probes=(),
-         netlist=None):
+         netlist=None, view=TRANSISTOR, whole_period=False):
     """A deck of len(vin) conversions, from every supply ramped up from zero (startup seconds) with uic.
 
     The bootstrapped and floating nodes of the converter have no operating point, so no run starts from one.
-    netlist replaces the cell netlist that signoff hands the bench, for a bench's own edited copy.
+    netlist replaces the cell netlist that signoff hands the bench, for a bench's own edited copy. The run
+    ends shortly after the last conversion's drdy, or with whole_period after the clock edge that follows it.
     """
     header, signoff_netlist = signoff_files()
     netlist = netlist or signoff_netlist
@@ -157,7 +196,8 @@ def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_fro
         "pemtrix conversions",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{TOP}"',
+        *top_level(view),
+        *([logic_model(corner)] if view == MIXED else []),
         f'.include "{STDCELLS.format(root=root)}"',
         "",
         "* SUPPLIES",
@@ -192,7 +232,7 @@ def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_fro
         + STAGE1_NODES + "".join(f" v({probe})" for probe in probes),
         f".tran 0.2n {stop:.6e} 0 {MAX_STEP:.3g} uic",
         ".control",
-        "run",
+        *finish(timing, count, corner.vdd, stop, whole_period),
         "wrdata waves.txt v(drdy) " + " ".join(f"v(dout{bit})" for bit in range(10))
         + " v(clk) i(vsup) i(vlogic) i(vref_src) " + STAGE1_NODES + "".join(f" v({probe})" for probe in probes),
         "rusage all",
@@ -200,6 +240,35 @@ def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_fro
         ".end",
     ]
     return "\n".join(lines) + "\n", stop
+
+
+# Dout is read this long after drdy, and a run without the whole period ends a little later
+AFTER_DRDY = 1.5e-9
+
+
+def finish(timing, count, vdd, stop, whole_period):
+    """Control lines that run the transient, to its end or to just after the last conversion's drdy.
+
+    The idle rest of the period holds a quarter of a conversion's time points. A resume after the run has
+    ended quits the control block, so each one is guarded.
+    """
+    if whole_period:
+        return ["run"]
+    return [
+        f"stop when time > {timing.sampling(count - 1):.6e}",
+        "run",
+        "delete all",
+        f"stop when v(drdy) > {0.9 * vdd:.4g}",
+        f"if time[length(time) - 1] < {stop * 0.999:.6e}",
+        "  resume",
+        "end",
+        f"if time[length(time) - 1] < {stop * 0.999:.6e}",
+        f"  let run_end = time[length(time) - 1] + {AFTER_DRDY:.3e}",
+        "  delete all",
+        "  stop when time > $&run_end",
+        "  resume",
+        "end",
+    ]
 
 
 STAGE1_NODES = " ".join(f"v(xadc.{name})" for name in codes.STAGE1_WEIGHTS)
@@ -230,7 +299,7 @@ def stopped_on_timestep(path):
 
 
 def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False, startup=None, warmup=0, probes=(),
-            netlist=None):
+            netlist=None, view=TRANSISTOR, whole_period=False):
     """Run len(vin) conversions and read their codes, after warmup conversions of the first input that are not read.
 
     Each node in probes is saved as well, and its waveform is in the result's waves under its name.
@@ -243,7 +312,7 @@ def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False,
     seconds = 0.0
     for retries, options in enumerate((OPTIONS, *RETRY_OPTIONS)):
         text, stop = deck(corner, played, trim, timing, ramp, startup, ramp_from=warmup, options=options, probes=probes,
-                          netlist=netlist)
+                          netlist=netlist, view=view, whole_period=whole_period)
         try:
             log = run(text, folder, "conversions", minutes=60)
         except SimulationError:
@@ -255,8 +324,12 @@ def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False,
         seconds += run_seconds(log)
         break
     table = codes.read_table(folder / "waves.txt", WAVES + list(probes))
-    if table["time"][-1] < stop * 0.999:
-        raise SimulationError(f"{name}: the run ended at {table['time'][-1]:.3e} s, before {stop:.3e} s")
+    ended = table["time"][-1]
+    if ended < stop * 0.999:
+        ready = codes.edges(table["time"], table["drdy"], corner.vdd / 2)
+        last = timing.sampling(warmup + len(vin) - 1)
+        if whole_period or not np.any((ready > last) & (ready < ended - AFTER_DRDY * 0.9)):
+            raise SimulationError(f"{name}: the run ended at {ended:.3e} s, before {stop:.3e} s and not after a drdy")
     indices = range(warmup, len(played))
     found, strobes = codes.read_codes(table, corner.vdd, [timing.window(index) for index in indices])
     edges = [timing.sampling(index) for index in indices]
@@ -270,10 +343,11 @@ def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False,
     return Result(sampled, found, strobes, stage1, edges, table, seconds, retries)
 
 
-def convert_parts(corner, parts, trim, timing=None, folder=None, name="adc", ramp=False, probes=(), netlist=None):
+def convert_parts(corner, parts, trim, timing=None, folder=None, name="adc", ramp=False, probes=(), netlist=None,
+                  view=TRANSISTOR, whole_period=False):
     """Several independent runs, one ngspice process each, at most WORKERS at a time."""
     with ThreadPoolExecutor(min(len(parts), WORKERS)) as pool:
         futures = [pool.submit(convert, corner, part, trim, timing, folder, f"{name}{index}", ramp, probes=probes,
-                               netlist=netlist)
+                               netlist=netlist, view=view, whole_period=whole_period)
                    for index, part in enumerate(parts)]
         return [future.result() for future in futures]

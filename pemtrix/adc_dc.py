@@ -1,4 +1,4 @@
-"""Trim by conversions of the eight DC inputs, then their linearity, worst error and power."""
+"""Trim by conversions of the eight DC inputs and their linearity and worst error, or the power at typical."""
 
 
 import math
@@ -11,8 +11,7 @@ from .trim import walk
 # Residues spread over both signs and the stage-2 quarters; the second and fifth lie within 0.05 LSB1 of a transition
 DC_INPUTS_LSB1 = (-27.93, -19.04, -10.62, -3.19, 2.03, 9.71, 17.44, 26.88)
 
-# Each input is converted in a run of its own, and power is taken over that conversion's period,
-# which starts after the supplies and the bias have settled
+# Each input is converted in a run of its own
 
 # The trim tries codes on four inputs whose residues stay spread under a latch offset of 0.3 LSB1, and converts
 # the other four only at the code it keeps
@@ -21,6 +20,15 @@ TRIM_INPUTS = (0, 2, 4, 5)
 UNTRIMMED = 4
 TRIM_STEP = 0.04  # designed gain step a code
 TRIM_RUNS = 2
+
+# The walk starts where the block bench's trim lands at each corner, so a walk that confirms its first
+# code converts the other inputs at once and needs no second set of trim conversions
+START_CODE = {"tt": 4, "ss_cold": 0, "ff_hot": 7}
+
+# POWER
+# The nominal typical run serves the power row alone, which reads a whole period of each conversion and
+# all of the logic's current, so it converts four inputs at the middle code and no trim
+POWER_INPUTS = (0, 2, 5, 7)
 
 # A code whose stage-2 parts hardly follow the residue gives no slope to walk on. The walk then stops at
 # the code it has, and the linearity printed is that of the untrimmed converter.
@@ -59,13 +67,14 @@ class Trim:
         return self.gains[code]
 
     def run(self):
+        start = START_CODE.get(self.corner.name, UNTRIMMED)
         try:
-            code, _ = walk(self.measure, 32.0, start=UNTRIMMED, step=TRIM_STEP, limit=TRIM_RUNS)
+            code, _ = walk(self.measure, 32.0, start=start, step=TRIM_STEP, limit=TRIM_RUNS)
         except NoGain:
             self.stopped = True
             valid = {code: gain for code, gain in self.gains.items() if gain >= NO_GAIN}
             if not valid:
-                return UNTRIMMED
+                return start
             return min(valid, key=lambda code: abs(math.log(valid[code] / 32.0)))
         return code
 
@@ -78,14 +87,10 @@ class Trim:
         return [done[index] for index in range(len(self.vin))]
 
 
-def main():
-    corner = Corner.from_environment()
-    timing = Timing()
-    trim = Trim(corner, timing)
-    code = trim.run()
-    results = trim.all_inputs(code)
-    found = [value for result in results for value in result.codes]
-    sampled = [value for result in results for value in result.vin]
+def power_run(corner, timing):
+    """Power over whole periods of conversions at the middle code, with the sequencer at transistor level."""
+    vin = [DC_INPUTS_LSB1[index] * codes.LSB1 for index in POWER_INPUTS]
+    results = convert_parts(corner, [[value] for value in vin], UNTRIMMED, timing, name="power", whole_period=True)
     power = {"i_logic": [], "i_vdd": [], "i_vref": []}
     for result in results:
         waves = result.waves
@@ -94,13 +99,37 @@ def main():
             volts = corner.vref if name == "i_vref" else corner.vdd
             power[name].append(codes.average_power(waves["time"], waves[name], volts, start, stop))
     logic, analog, reference = (sum(power[name]) / len(power[name]) for name in ("i_logic", "i_vdd", "i_vref"))
+    found = [value for result in results for value in result.codes]
+    if None in found:
+        raise SimulationError("a conversion of the power run gave no code")
     figures = {
-        "inl_lsb": codes.line_distance(found, sampled),
-        "worst_error_lsb": codes.worst_error(found, sampled),
         "power_uw": (logic + analog + reference) * 1e6,
         "power_logic_uw": logic * 1e6,
         "power_analog_uw": analog * 1e6,
         "power_vref_uw": reference * 1e6,
+        "power_trim_code": UNTRIMMED,
+        "power_worst_error_lsb": codes.worst_error(found, vin),
+        "run_seconds": sum(result.run_seconds for result in results),
+        "retried_runs": sum(result.retries > 0 for result in results),
+        "stopped_runs": sum(result.retries for result in results),
+    }
+    return figures | {f"power_code{index}": value for index, value in zip(POWER_INPUTS, found)}
+
+
+def main():
+    corner = Corner.from_environment()
+    timing = Timing()
+    if corner.name == "tt" and not corner.seed:
+        report(codes.check_finite(power_run(corner, timing)))
+        return
+    trim = Trim(corner, timing)
+    code = trim.run()
+    results = trim.all_inputs(code)
+    found = [value for result in results for value in result.codes]
+    sampled = [value for result in results for value in result.vin]
+    figures = {
+        "inl_lsb": codes.line_distance(found, sampled),
+        "worst_error_lsb": codes.worst_error(found, sampled),
         "trim_code": code,
         "gain_from_codes": trim.gains[code],
         "trim_runs": len(trim.gains),

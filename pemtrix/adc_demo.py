@@ -1,4 +1,4 @@
-"""A few DC conversions at one corner, printing the codes."""
+"""A few DC conversions at one corner, printing each code beside its ideal value."""
 
 
 from . import codes
@@ -11,10 +11,14 @@ INPUTS_V = (-0.6, 0.0123, 0.45)
 def main():
     corner = Corner.from_environment()
     result = convert(corner, INPUTS_V, 4, name="demo")
-    for vin, code in zip(result.vin, result.codes):
-        ideal = codes.ideal_code(vin)
-        print(f"input {vin:+.4f} V: code {code}, ideal {ideal:.1f}")
-    report({"worst_error_lsb": codes.worst_error(result.codes, result.vin), "run_seconds": result.run_seconds})
+    figures = {}
+    for index, (vin, code) in enumerate(zip(result.vin, result.codes)):
+        figures[f"input{index}_mv"] = vin * 1e3
+        figures[f"code{index}"] = code
+        figures[f"ideal{index}"] = float(codes.ideal_code(vin))
+    figures["worst_error_lsb"] = codes.worst_error(result.codes, result.vin)
+    figures["run_seconds"] = result.run_seconds
+    report(codes.check_finite(figures))
 
 
 if __name__ == "__main__":

@@ -5,19 +5,15 @@ import sys
 
 import numpy as np
 
-from . import codes, ra_bench
-from .adc import Corner, Timing, convert_parts
+from . import codes, ra_bench, views
+from .adc import MIXED, Corner, Timing, convert_parts
 from .ngspice import SimulationError, report, run_bench, run_folder, signoff_files
 
 # Inputs in LSB1 that leave about +0.3 and -0.3 LSB1 after stage 1, so that the held residue is
 # near a third of its span and a gain error shows in it
 INPUTS_LSB1 = (3.8, -6.8)
 TRIM = 4
-PROBES = ("xadc.outp_a", "xadc.outm_a", "xadc.xcore.closed", "xadc.done")
-
-# The held residue is read just after the stage-2 switches open, before the sequencer moves DAC a to
-# its first threshold
-READ_DELAY = 100e-12
+PROBES = ("xadc.outp_a", "xadc.outm_a", "xadc.xcore.closed", "xadc.done", *views.LATCH_PROBES)
 
 # HOLD INSTANT
 # The same inputs are converted again on a copy of the netlist in which done reaches s2_sample and
@@ -28,16 +24,6 @@ READ_DELAY = 100e-12
 DELAY = 50e-12
 TIMER_LOAD = 16e-15
 LINE_OHMS = 50
-
-
-def held_at_stage2(waves, vdd, after):
-    """Held differential on DAC a just after the stage-2 switches open at the end of the amplification."""
-    falls = codes.edges(waves["time"], waves["xadc.xcore.closed"], vdd / 2, rising=False)
-    falls = falls[falls > after]
-    if len(falls) == 0:
-        raise codes.MeasurementError("the stage-2 switches never opened")
-    when = falls[0] + READ_DELAY
-    return codes.value_at(waves["time"], waves["xadc.outp_a"], when) - codes.value_at(waves["time"], waves["xadc.outm_a"], when)
 
 
 def delayed_netlist(text, delay):
@@ -152,7 +138,7 @@ def main():
         if result.codes[0] is None:
             raise SimulationError(f"no code for the input of {value * 1e3:.2f} mV")
         residues.append(residue_after_stage1(value, result.stage1[0]))
-        in_circuit.append(held_at_stage2(result.waves, corner.vdd, result.sampling[0]))
+        in_circuit.append(views.held_residue(result.waves, corner.vdd, result.sampling[0]))
 
     # same inputs with done 50 ps late, after the plain runs so that at most two run at once
     _, netlist = signoff_files()
@@ -167,10 +153,15 @@ def main():
         if result.stage1[0] != plain.stage1[0]:
             raise SimulationError(f"stage 1 summed to {result.stage1[0]} with done delayed and to {plain.stage1[0]} "
                                   f"without, for the input of {value * 1e3:.2f} mV")
-        held_delayed.append(held_at_stage2(result.waves, corner.vdd, result.sampling[0]))
+        held_delayed.append(views.held_residue(result.waves, corner.vdd, result.sampling[0]))
         done_shift.append(done_before_open(result.waves, corner.vdd, result.sampling[0])
                           - done_before_open(plain.waves, corner.vdd, plain.sampling[0]))
     change = change_pct(held_delayed, in_circuit)
+
+    # the same inputs with the sequencer's mixed view, against the plain runs
+    mixed = convert_parts(corner, [[value] for value in vin], TRIM, timing, name="held_mixed", probes=PROBES, view=MIXED)
+    compared = views.summary([(views.conversion(a, corner.vdd), views.conversion(b, corner.vdd))
+                              for a, b in zip(mixed, results)])
 
     bench = ra_bench.corner()
     block = [c["held"] for c in ra_bench.run(TRIM, residues, "block", bench["vdd"], bench["vref"], bench["vicm"],
@@ -193,6 +184,9 @@ def main():
     # a repeated run took other numerics, which can move the held residue by more than the delay does
     figures["retried_runs_delay50"] = sum(result.retries > 0 for result in delayed)
     figures["stopped_runs_delay50"] = sum(result.retries for result in delayed)
+    figures |= compared
+    figures["run_seconds_mixed"] = sum(result.run_seconds for result in mixed)
+    figures["run_seconds_transistor"] = sum(result.run_seconds for result in results)
     report(codes.check_finite(figures))
 
 

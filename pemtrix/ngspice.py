@@ -11,7 +11,12 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 FATAL = re.compile(r"(?i)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                    r"no such vector|unable to open|undefined parameter|too (few|many) parameters|"
-                   r"could not find a valid modelname|unknown subckt|unknown model")
+                   r"could not find a valid modelname|unknown subckt|unknown model|"
+                   r"mismatched xspice/co-simulator|sdf error")
+# d_cosim prints this where ngspice rejects a step after Icarus has run past it; Icarus cannot go back, so
+# an input seen there counts at the later time. The mixed view's comparison with the transistor view
+# covers it.
+SHIM_REVERSAL = re.compile(r"Error: time reversal \([^)]*\) in Icarus Shim VPI!")
 FAILED_MEASURE = re.compile(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)")
 
 
@@ -50,7 +55,7 @@ def run(deck, folder, name, minutes=20):
     (folder / f"{name}.log").write_text(text)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {folder / name}.log")
-    bad = [line.strip() for line in text.splitlines() if FATAL.search(line)]
+    bad = [line.strip() for line in text.splitlines() if FATAL.search(SHIM_REVERSAL.sub("", line))]
     if bad:
         raise SimulationError(f"{name}: {bad[0]}")
     failed = [a or b for a, b in FAILED_MEASURE.findall(text)]

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from pemtrix import codes
-from pemtrix.held_residue import (change_pct, delayed_netlist, deviation_pct, done_before_open, held_at_stage2,
-                                  residue_after_stage1)
+from pemtrix.held_residue import change_pct, delayed_netlist, deviation_pct, done_before_open, residue_after_stage1
+from pemtrix.views import held_residue as held_at_stage2
 
 
 def waves(held, start=80e-9, done_at=77e-9):

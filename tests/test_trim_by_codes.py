@@ -151,11 +151,12 @@ class FakeResult:
         self.vin, self.codes, self.stage1 = [vin], [code], [stage1]
 
 
-def fake_trim(gain_of_code):
+def fake_trim(gain_of_code, corner_name="tt"):
     """A Trim whose conversions come from the model converter above, with the gain that each code has."""
+    from pemtrix.adc import Corner
     from pemtrix.adc_dc import Trim
 
-    bench = Trim(corner=None, timing=None)
+    bench = Trim(corner=Corner(1.2, 0.9, 0.45, 27, corner_name), timing=None)
 
     def convert(code, indices, tag):
         inputs = [DC_INPUTS_LSB1[index] for index in indices]
@@ -186,3 +187,9 @@ def test_trim_walks_when_every_code_has_a_gain():
     bench = fake_trim(lambda code: 36.0 * (1 - TRIM_STEP) ** (code - 4))
     code = bench.run()
     assert not bench.stopped and code > 4
+
+
+def test_trim_confirming_its_start_code_converts_one_set():
+    bench = fake_trim(lambda code: 24.0 * (1 - TRIM_STEP) ** code, corner_name="ss_cold")
+    assert bench.run() == 0
+    assert list(bench.gains) == [0]
