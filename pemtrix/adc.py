@@ -249,26 +249,23 @@ AFTER_DRDY = 1.5e-9
 def finish(timing, count, vdd, stop, whole_period):
     """Control lines that run the transient, to its end or to just after the last conversion's drdy.
 
-    The idle rest of the period holds a quarter of a conversion's time points. A resume after the run has
-    ended quits the control block, so each one is guarded.
+    The idle rest of the period holds a quarter of a conversion's time points. drdy of the conversion
+    before falls just after the last sampling edge, so the run waits for it to fall before it watches for
+    the rise. A resume after the run has ended quits the control block, so each one is guarded.
     """
     if whole_period:
         return ["run"]
-    return [
-        f"stop when time > {timing.sampling(count - 1):.6e}",
-        "run",
-        "delete all",
-        f"stop when v(drdy) > {0.9 * vdd:.4g}",
-        f"if time[length(time) - 1] < {stop * 0.999:.6e}",
-        "  resume",
-        "end",
-        f"if time[length(time) - 1] < {stop * 0.999:.6e}",
-        f"  let run_end = time[length(time) - 1] + {AFTER_DRDY:.3e}",
-        "  delete all",
-        "  stop when time > $&run_end",
-        "  resume",
-        "end",
-    ]
+    lines = [f"stop when time > {timing.sampling(count - 1):.6e}", "run"]
+    for condition in (f"v(drdy) < {0.1 * vdd:.4g}", f"v(drdy) > {0.9 * vdd:.4g}", "time > $&run_end"):
+        lines += [
+            f"if time[length(time) - 1] < {stop * 0.999:.6e}",
+            f"  let run_end = time[length(time) - 1] + {AFTER_DRDY:.3e}",
+            "  delete all",
+            f"  stop when {condition}",
+            "  resume",
+            "end",
+        ]
+    return lines
 
 
 STAGE1_NODES = " ".join(f"v(xadc.{name})" for name in codes.STAGE1_WEIGHTS)

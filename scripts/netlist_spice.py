@@ -196,6 +196,9 @@ def split_cells(module):
     """Instances kept at transistor level, and instances that run in Icarus."""
     ports = scalar_ports(module)
     cells = module.get("cells", {})
+    missing = [name for name in ANALOG_INPUTS if name not in ports]
+    if missing:
+        raise NetlistError(f"no port {', '.join(missing)} for the analog inputs")
     received = {ports[name] for name in ANALOG_INPUTS}
     driver = {bit: instance for instance, cell in cells.items()
               for _, direction, bit in cell_pins(instance, cell) if direction == "output"}

@@ -154,3 +154,70 @@ def test_mos_count_of_an_unknown_cell_fails():
     counts = netlist_spice.read_mos_counts(LIBRARY)
     with pytest.raises(netlist_spice.NetlistError, match="sg13g2_xor2_1"):
         netlist_spice.count_mos("X1 a b c vdd vss sg13g2_xor2_1\n", counts)
+
+
+# MIXED VIEW
+MIXED_LIBRARY = """\
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_nor2_1 Y A B VDD VSS
+.ends
+"""
+ANALOG_IN = ["clk", "valid_ra", "dec_ra", "done", "valid_s2", "dec_a", "dec_b", "dec_i"]
+MIXED_PORTS = ANALOG_IN + ["rst_n", "en_ra", "dout0", "vdd", "vss"]
+
+
+def mixed_module():
+    """A decision latch gate on dec_ra, a cone of two inverters to en_ra, and two inverters to dout0."""
+    ports = {name: {"direction": "input", "bits": [10 + index]} for index, name in enumerate(ANALOG_IN)}
+    ports |= {"rst_n": {"direction": "input", "bits": [30]}, "en_ra": {"direction": "output", "bits": [31]},
+              "dout0": {"direction": "output", "bits": [32]}}
+
+    def inv(a, y):
+        return {"type": "sg13g2_inv_1", "port_directions": {"A": "input", "Y": "output"},
+                "connections": {"A": [a], "Y": [y]}}
+
+    cells = {
+        "g_decision0_pair_one_latch_set_gate": {
+            "type": "sg13g2_nor2_1", "port_directions": {"A": "input", "B": "input", "Y": "output"},
+            "connections": {"A": [12], "B": [30], "Y": [40]}},
+        "u1": inv(40, 41), "u2": inv(41, 31), "u3": inv(40, 42), "u4": inv(42, 32),
+    }
+    return {"modules": {"sequencer": {"ports": ports, "cells": cells,
+                                      "netnames": {"decided": {"hide_name": 0, "bits": [40]}}}}}
+
+
+def test_mixed_view_keeps_latches_and_analog_cones_at_transistor_level():
+    module = mixed_module()["modules"]["sequencer"]
+    transistor, logic = netlist_spice.split_cells(module)
+    assert transistor == {"g_decision0_pair_one_latch_set_gate", "u1", "u2"}
+    assert logic == {"u3", "u4"}
+
+
+def test_mixed_view_bridges_the_crossing_nets_with_their_loads():
+    loads = {("sg13g2_inv_1", "A"): 2e-15, ("sg13g2_nor2_1", "A"): 3e-15, ("sg13g2_nor2_1", "B"): 3e-15}
+    spice, verilog, _ = netlist_spice.mixed_view(mixed_module(), netlist_spice.read_pin_orders(MIXED_LIBRARY), loads,
+                                                 "sequencer", MIXED_PORTS)
+    assert "abridge_in [decided] [decided_logic]" in spice
+    assert "alogic [decided_logic] [dout0_logic] sequencer_logic" in spice
+    assert "abridge_out [dout0_logic] [dout0]" in spice
+    assert "cin_decided decided vss 2e-15" in spice
+    assert [line.split()[0] for line in spice.splitlines() if line.startswith("X")] == \
+        ["Xg_decision0_pair_one_latch_set_gate", "Xu1", "Xu2"]
+    assert "input wire decided" in verilog and "output wire dout0" in verilog
+    assert "sg13g2_inv_1 u3 (.A(decided), .Y(n42));" in verilog
+    assert "$sdf_annotate" in verilog
+
+
+def test_mixed_view_needs_pin_directions():
+    design = mixed_module()
+    del design["modules"]["sequencer"]["cells"]["u3"]["port_directions"]
+    with pytest.raises(netlist_spice.NetlistError):
+        netlist_spice.split_cells(design["modules"]["sequencer"])
+
+
+def test_read_pin_loads_reads_input_capacitance_in_farads():
+    text = "cell (sg13g2_inv_1) {\n pin (A) {\n  direction : input;\n  capacitance : 0.0025;\n }\n}\n"
+    assert netlist_spice.read_pin_loads(text) == {("sg13g2_inv_1", "A"): pytest.approx(2.5e-15)}
+    with pytest.raises(netlist_spice.NetlistError):
+        netlist_spice.read_pin_loads("cell (x) { }")
