@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -92,8 +93,13 @@ def report(figures):
 
 
 def run_bench(name, main):
-    """Run a bench's main, turning a failed simulation or measurement into a non-zero exit."""
+    """Run a bench's main, turning a failed simulation or measurement into a non-zero exit.
+
+    The bench then prints the CPU time of the simulations that it ran, for the table of run times.
+    """
     try:
         main()
     except (SimulationError, ValueError) as error:
         sys.exit(f"{name}: {error}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report({"cpu_seconds": used.ru_utime + used.ru_stime})

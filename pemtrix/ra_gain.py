@@ -1,6 +1,5 @@
 """Residue gain of ra_core: trim search at the corner's temperature, gain at every code, linearity."""
 
-import sys
 
 from pemtrix import ngspice, ra_bench, residue, trim
 
@@ -72,13 +71,8 @@ def figures(corner):
 
 
 def main():
-    try:
-        ngspice.report(figures(ra_bench.corner()))
-    except (ngspice.SimulationError, ValueError) as error:
-        print(f"ra_gain: {error}", file=sys.stderr)
-        return 1
-    return 0
+    ngspice.report(figures(ra_bench.corner()))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    ngspice.run_bench("ra_gain", main)

@@ -1,6 +1,5 @@
 """Residue gain at 0 and 70 C with the trim code found at 27 C."""
 
-import sys
 
 from pemtrix import ngspice, ra_bench, residue, trim
 from pemtrix.ra_gain import CODE_POINTS, LSB1, measure_codes
@@ -25,13 +24,8 @@ def figures(corner):
 
 
 def main():
-    try:
-        ngspice.report(figures(ra_bench.corner()))
-    except (ngspice.SimulationError, ValueError) as error:
-        print(f"ra_temp: {error}", file=sys.stderr)
-        return 1
-    return 0
+    ngspice.report(figures(ra_bench.corner()))
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    ngspice.run_bench("ra_temp", main)
