@@ -231,7 +231,7 @@ The design after the replica timer and the first drawing of ``ra_core`` was revi
    * - 30
      - The sign-off took 12.4 CPU-hours and 104 minutes on eight cores, so CI could neither grow nor run on two cores.
      - fatal for landing
-     - In part. Each single-conversion run now ends 1.5 ns after its ``drdy`` instead of at the next clock edge, which took 14% off a conversion at tt (153 to 131 s). The mixed view of the sequencer is built and checked, but a conversion in it cost more than at transistor level (note on the gate-level sequencer), so the benches keep the transistor view.
+     - In part. Each single-conversion run now ends 1.5 ns after its ``drdy`` instead of at the next clock edge, which took 14% off a conversion at tt (153 to 131 s). The mixed view of the sequencer is built and checked, but a conversion in it cost more than at transistor level (note on the gate-level sequencer), so the benches keep the transistor view. The nominal typical run of ``adc_dc`` serves the power row alone with four conversions. The sign-off run of commit 0aa4e25 still took 10.25 CPU-hours and 83.4 minutes on eight cores, against 5 CPU-hours and 45 minutes.
      - The README's table of CPU per bench, and the busy CPU and wall time of the last ``.ci/run``.
    * - 31
      - A null fired beside the comparator decisions cancels the replica's comparator offset, not its offset as an amplifier, which differs by about 7.7 mV sigma.

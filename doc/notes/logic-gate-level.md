@@ -27,6 +27,8 @@ An iteration costs 9.5 ms in the mixed view against 12.5 ms at transistor level,
 
 Ending each single-conversion run 1.5 ns after its `drdy`, rather than after the next clock edge, drops the idle tail of the period and takes 14% off a conversion. Every whole-circuit bench now does so, except the power run of `adc_dc`, which reads whole periods.
 
+In the sign-off run of commit 0aa4e25, `held_residue` repeated the comparison: its two transistor-level conversions took 9,303 and 9,405 iterations and its two mixed-view conversions 16,427 and 16,522. Their elapsed times ran under different loads of the machine and do not compare.
+
 ## In the benches
 
 `held_residue` converts its two inputs in both views at tt and compares what a wrong view would change: the stage-1 bits, D2 from the stage-2 decision latches (within 1 LSB2) and the held residue on DAC a (within 1%), as `logic_views_agree`. Both inputs leave about 0.3 LSB1 of residue, 0.2 LSB1 from a stage-1 transition. The comparison at one mismatch sample of ss_cold and ff_hot is not run, since no bench there uses the mixed view.

@@ -68,3 +68,9 @@ We ran ten decks of `adc_dc` from the latest sign-off run again with plain ngspi
 | ff_hot sample 3, code 4, input 2 | 359 (13,357) | | stopped at 62 ns | 357 (10,895) |
 
 Trapezoidal integration takes 16 to 22% fewer iterations than gear. With steps of up to 2 ns, three of ten decks stopped at the first trip of async_clock after the long steps of the acquisition; with steps of at most 0.2 ns none of the six decks stopped. Its codes lie within 1 LSB of gear's at tt and ss_cold and within 2 LSB at ff_hot, where gear's own trtol moves the code by 2 LSB. The benches now use trapezoidal integration with steps of at most 0.2 ns, and fall back to gear for a run that stops.
+
+## Runs that end after drdy
+
+A single conversion's run now stops 1.5 ns after its `drdy`, after first waiting for the previous `drdy` to fall, instead of 2 ns after the next clock edge. The idle tail held a quarter of the time points, at the 0.2 ns step limit, and dropping it took a conversion at tt from 153.5 to 131.4 s of CPU (note on the gate-level sequencer). Only the power run of `adc_dc` still reads whole periods. The mixed view of the sequencer, with its code arithmetic in Icarus, cost about 35% more than the transistor-level sequencer, so it saves nothing here.
+
+The sign-off run of commit 0aa4e25 (`.ci/run` on a clean clone, eight cores, schematic) took 83.4 minutes and 10.25 CPU-hours of busy machine time. `adc_dc` used 216 CPU-minutes over 100 conversions, about 130 s each, and `ra_gain`, now with three mismatch samples at every corner, 137 minutes with its planted fault. The split by bench is in the README.
