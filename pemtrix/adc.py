@@ -105,8 +105,6 @@ def logic_model(corner):
     return f'.model sequencer_logic d_cosim simulation="ivlng" sim_args=["{path}"] delay=1e-12'
 
 
-
-
 @dataclasses.dataclass
 class Timing:
     period: float = 200e-9
