@@ -22,8 +22,11 @@ We ran one conversion at tt (12.3 mV, code 518, schematic, one ngspice thread, t
 | The same, Icarus without SDF | 178.7 s | 16,387 | 3,235 | 1,314 |
 | The same, bridge thresholds at 0.3 and 0.7 VDD | 166.1 s | 16,399 | 3,236 | 1,317 |
 | The same, bridge input loads set to zero | 171.5 s | 16,414 | 3,237 | 1,320 |
+| Transistor part of the mixed view alone, no bridge and no Icarus (dout left open) | 90.1 s | 9,167 | 1,635 | |
+| The same with the output bridges only, driven by constant digital sources | 157.1 s | 16,340 | 3,220 | |
+| The same with the input bridges and Icarus only, no output bridge | 144.2 s | 16,354 | 3,223 | |
 
-An iteration costs 9.5 ms in the mixed view against 12.5 ms at transistor level, as the device count predicts. The mixed view, however, takes twice the time points. In the 55 ns of the conversion the median step falls from 26 ps to 10.6 ps, while the idle parts of the period, where the 0.2 ns step limit rules, keep 5 points a nanosecond in both views. The doubling does not come from the SDF delays (none in the sixth run), from a bridge toggling near its threshold (seventh run) or from the bridges' default 1 pF input load (eighth run). So a conversion in the mixed view costs about 35% more CPU than at transistor level, and every converter bench keeps the transistor-level sequencer.
+An iteration costs 9.5 ms in the mixed view against 12.5 ms at transistor level, as the device count predicts. The mixed view, however, takes twice the time points. In the 55 ns of the conversion the median step falls from 26 ps to 10.6 ps, while the idle parts of the period, where the 0.2 ns step limit rules, keep 5 points a nanosecond in both views. The doubling does not come from the SDF delays (none in the sixth run), from a bridge toggling near its threshold (seventh run) or from the bridges' default 1 pF input load (eighth run). The last three runs show that any event-driven element in the circuit doubles the points, even a set of output bridges whose digital side never changes, and that the transistor part alone converts in 90 s. So a conversion in the mixed view costs about 35% more CPU than at transistor level, and every converter bench keeps the transistor-level sequencer. A view that avoided ngspice's event-driven elements would save about a third of a conversion.
 
 Ending each single-conversion run 1.5 ns after its `drdy`, rather than after the next clock edge, drops the idle tail of the period and takes 14% off a conversion. Every whole-circuit bench now does so, except the power run of `adc_dc`, which reads whole periods.
 
