@@ -57,7 +57,7 @@ figures() {
 }
 
 # MARGIN
-# The part of the sequencer that the converter's benches run in Icarus has delays from Liberty at other
+# The part of the sequencer that the mixed view runs in Icarus has delays from Liberty at other
 # temperatures, zero arcs on latch feedback inputs and a coarse time grid. With every delay of that part
 # scaled by 0.66 and by 1.52, and each of its zero arcs given its cell's largest delay, the bench must
 # still pass at the slow and fast Liberty.
