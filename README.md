@@ -66,6 +66,8 @@ Two commands do all the set-up on a fresh machine with the kit and the tools:
 | `make` | Synthesises the sequencer, writes both of its netlists, and converts three DC inputs at tt, printing each code beside its ideal value |
 | `make test` | Runs pytest, draws the core, then `signoff run` on `signoff/ra_core.toml` and `signoff/pemtrix.toml`, and prints `signoff/pending` |
 
+On the schematic at tt, `make` on this tree printed codes 169, 518 and 769 for -600, 12.3 and 450 mV, against ideal codes of 170.2, 518.5 and 767.5 (`adc_demo`, 6 minutes on one core).
+
 Other targets are `make layout` (draws `ra_core` into `build/layout/ra_core.gds` and renders `doc/ra_core_layout.png`), `make tables` (gm/ID and gate-delay tables in `build/tables`), `make rtl`, `make logic_bench`, `make logic_margin` (the logic bench with the Icarus part's delays scaled) and `make lock` (copies the locked rows). While designing, one bench runs at one corner with `signoff sim signoff/pemtrix.toml BENCH --corner tt`.
 
 ## Files
