@@ -1,4 +1,5 @@
-"""Held residue inside whole conversions at tt against ra_core's own bench at the same residue and trim code."""
+"""Held residue inside whole conversions at tt against ra_core's own bench at the same residue and trim code, and the
+same conversions with the mixed view of the sequencer."""
 
 import re
 import sys

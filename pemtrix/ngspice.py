@@ -56,13 +56,18 @@ def run(deck, folder, name, minutes=20):
     (folder / f"{name}.log").write_text(text)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {folder / name}.log")
-    bad = [line.strip() for line in text.splitlines() if FATAL.search(SHIM_REVERSAL.sub("", line))]
+    bad = fatal_lines(text)
     if bad:
         raise SimulationError(f"{name}: {bad[0]}")
     failed = [a or b for a, b in FAILED_MEASURE.findall(text)]
     if failed:
         raise SimulationError(f"{name}: measure {failed[0]} failed")
     return text
+
+
+def fatal_lines(text):
+    """Lines of a log that void a run."""
+    return [line.strip() for line in text.splitlines() if FATAL.search(SHIM_REVERSAL.sub("", line))]
 
 
 def values(text):

@@ -29,6 +29,19 @@ def test_run_fails_on_an_error_in_the_log(tmp_path):
         ngspice.run(deck, tmp_path, "broken")
 
 
+def test_the_icarus_shim_time_reversal_alone_voids_no_run():
+    reversal = "Error: time reversal (1.1e-10->1.05e-10) in Icarus Shim VPI!"
+    assert ngspice.fatal_lines(f"Reference value :  1.2e-10{reversal}\n{reversal}\nout = 1\n") == []
+
+
+@pytest.mark.parametrize("line", ["Instance: a.xdut.alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 20/0.",
+                                  "SDF ERROR: sequencer_logic_typ.sdf:607: Invalid/malformed COND",
+                                  "Error: time reversal (1e-10->9e-11) in Icarus Shim VPI! Error: singular matrix",
+                                  "/build/rtl/sequencer_logic_typ.vvp: Unable to open input file."])
+def test_a_broken_co_simulation_voids_the_run(line):
+    assert ngspice.fatal_lines(f"out = 1\n{line}\n") == [line.strip()]
+
+
 def test_run_returns_the_printed_values(tmp_path):
     deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.op\n.control\nrun\nlet half = v(b)\necho out = $&half\n.endc\n.end\n"
     assert ngspice.values(ngspice.run(deck, tmp_path, "divider"))["out"] == pytest.approx(0.75)
