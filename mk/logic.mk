@@ -1,3 +1,4 @@
+FLOW_HOME ?= /opt/orfs/flow
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_TYPICAL := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SLOW := $(STDCELL)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
@@ -9,7 +10,7 @@ SEQUENCER_MIXED := build/rtl/sequencer_mixed.sp build/rtl/sequencer_logic.v buil
                    build/rtl/sequencer_logic_typ.sdf build/rtl/sequencer_logic_slow.sdf build/rtl/sequencer_logic_fast.sdf \
                    build/rtl/sequencer_logic_typ.vvp build/rtl/sequencer_logic_slow.vvp build/rtl/sequencer_logic_fast.vvp
 
-.PHONY: rtl logic_bench logic_margin logic_spice logic_timing
+.PHONY: rtl logic_bench logic_margin logic_spice logic_timing logic_flow
 
 # SEQUENCER NETLISTS
 rtl: $(SEQUENCER_NETLISTS) $(SEQUENCER_MIXED)
@@ -90,3 +91,30 @@ logic_spice: build/rtl/sequencer.sp
 	    || { tail -20 smoke.log >&2; exit 1; }
 	@! grep -iE "^error|failed|timestep too small" build/logic/smoke.log >&2
 	@grep -E "^[a-z_0-9]+_ps = |^(code|en_ra_abort) = |^Total analysis" build/logic/smoke.log
+
+# LOGIC FLOW
+# ORFS places and routes the synthesised netlist; each corner is then timed alone on the final layout
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/sequencer/base
+FLOW_LOGS := build/flow/logs/ihp-sg13g2/sequencer/base
+
+logic_flow: build/rtl/sequencer_synth.v flow/config.mk flow/sequencer.sdc flow/flow.tcl
+	@rm -rf build/flow && mkdir -p build/flow
+	@/usr/bin/time -f "%U %S" -o build/flow/cpu.txt $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
+	    WORK_HOME=$(abspath build/flow) PROJECT_ROOT=$(CURDIR) finish > build/flow/flow.log 2>&1 \
+	    || { tail -20 build/flow/flow.log >&2; echo "logic_flow: the flow failed" >&2; exit 1; }
+	@for run in "slow $(STDCELL_SLOW)" "fast $(STDCELL_FAST)"; do \
+	    set -- $$run; \
+	    TIMING_CORNER=$$1 TIMING_LIBERTY=$$2 FLOW_RESULTS=$(FLOW_RESULTS) SEQUENCER_SDC=flow/sequencer.sdc \
+	        sta -no_init -exit flow/flow.tcl > build/flow/timing_$$1.log 2>&1 && ! grep -q "^Error" build/flow/timing_$$1.log \
+	        || { tail -3 build/flow/timing_$$1.log >&2; echo "logic_flow: the $$1 timing failed" >&2; exit 1; }; \
+	done
+	@{ grep -o '"detailedroute__route__drc_errors": *[0-9]*' $(FLOW_LOGS)/5_2_route.json | awk '{ print "route_violations = " $$2 }'; \
+	   for corner in slow fast; do \
+	       awk -v corner=$$corner '/^(setup|hold)_slack = -?[0-9.]+$$/ { print $$1 "_" corner "_ns = " $$3 }' build/flow/timing_$$corner.log; \
+	   done; \
+	   grep -o '"finish__design__instance__count__stdcell": *[0-9]*' $(FLOW_LOGS)/6_report.json | awk '{ print "cells = " $$2 }'; \
+	   grep -o '"finish__design__instance__area__stdcell": *[0-9.]*' $(FLOW_LOGS)/6_report.json | awk '{ print "area_um2 = " $$2 }'; \
+	   awk 'NF == 2 { print "cpu_seconds = " $$1 + $$2 }' build/flow/cpu.txt; } > build/flow/figures.txt
+	@[ $$(grep -c " = " build/flow/figures.txt) -eq 8 ] \
+	    || { cat build/flow/figures.txt >&2; echo "logic_flow: a figure is missing from the flow's reports" >&2; exit 1; }
+	@cat build/flow/figures.txt
