@@ -55,6 +55,10 @@ RETRY_OPTIONS = (
 TRANSISTOR, MIXED = "transistor", "mixed"
 LIBERTY_OF_PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}
 LOGIC = ROOT / "build" / "rtl" / "sequencer_logic_{liberty}.vvp"
+# Any XSPICE element makes ngspice cut the truncation tolerance trtol from 7 to 1, which doubles the
+# time points of a conversion; xtrtol keeps the transistor view's 7, so both views step alike (note on
+# the gate-level sequencer)
+MIXED_OPTIONS = " xtrtol=7"
 
 PORTS = ("vinp vinn vref clk rst_n trim0 trim1 trim2 " + " ".join(f"dout{bit}" for bit in range(10))
          + " drdy vdd vddd vss")
@@ -101,6 +105,9 @@ def logic_model(corner):
     path = Path(str(LOGIC).format(liberty=liberty))
     if not path.is_file():
         raise SimulationError(f"{path} is missing; run make rtl")
+    # ngspice lowercases the model line, sim_args included, and d_cosim then finds no Verilog ports
+    if str(path) != str(path).lower():
+        raise SimulationError(f"{path} has capitals, which ngspice lowercases in sim_args; work in a folder without them")
     # delay is added to every output of d_cosim and is 1 ns unless set
     return f'.model sequencer_logic d_cosim simulation="ivlng" sim_args=["{path}"] delay=1e-12'
 
@@ -225,7 +232,7 @@ def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_fro
         "cload_drdy drdy 0 10f",
         extra,
         "",
-        f".options {options}",
+        f".options {options}{MIXED_OPTIONS if view == MIXED else ''}",
         ".save v(drdy) " + " ".join(f"v(dout{bit})" for bit in range(10)) + " v(clk) i(vsup) i(vlogic) i(vref_src) "
         + STAGE1_NODES + "".join(f" v({probe})" for probe in probes),
         f".tran 0.2n {stop:.6e} 0 {MAX_STEP:.3g} uic",

@@ -4,14 +4,15 @@
 import math
 
 from . import codes
-from .adc import Corner, Timing, convert_parts
+from .adc import MIXED, TRANSISTOR, Corner, Timing, convert_parts
 from .ngspice import SimulationError, report, run_bench
-from .trim import walk
+from .trim import row_band, verdict, walk
 
 # Residues spread over both signs and the stage-2 quarters; the second and fifth lie within 0.05 LSB1 of a transition
 DC_INPUTS_LSB1 = (-27.93, -19.04, -10.62, -3.19, 2.03, 9.71, 17.44, 26.88)
 
-# Each input is converted in a run of its own
+# Each input is converted in a run of its own, with the sequencer's mixed view, whose code arithmetic and
+# output latches run in Icarus (note on the gate-level sequencer)
 
 # The trim tries codes on four inputs whose residues stay spread under a latch offset of 0.3 LSB1, and converts
 # the other four only at the code it keeps
@@ -27,7 +28,8 @@ START_CODE = {"tt": 4, "ss_cold": 0, "ff_hot": 7}
 
 # POWER
 # The nominal typical run serves the power row alone, which reads a whole period of each conversion and
-# all of the logic's current, so it converts four inputs at the middle code and no trim
+# all of the logic's current, so it converts four inputs at the middle code and no trim, with the
+# sequencer at transistor level
 POWER_INPUTS = (0, 2, 5, 7)
 
 # A code whose stage-2 parts hardly follow the residue gives no slope to walk on. The walk then stops at
@@ -51,7 +53,7 @@ class Trim:
 
     def convert(self, code, indices, tag):
         results = convert_parts(self.corner, [[self.vin[index]] for index in indices], code, self.timing,
-                                name=f"{self.name}_code{code}{tag}_")
+                                name=f"{self.name}_code{code}{tag}_", view=MIXED)
         missing = [index for index, result in zip(indices, results) if None in result.codes]
         if missing:
             raise SimulationError(f"code {code}: no code for inputs {missing}")
@@ -90,7 +92,8 @@ class Trim:
 def power_run(corner, timing):
     """Power over whole periods of conversions at the middle code, with the sequencer at transistor level."""
     vin = [DC_INPUTS_LSB1[index] * codes.LSB1 for index in POWER_INPUTS]
-    results = convert_parts(corner, [[value] for value in vin], UNTRIMMED, timing, name="power", whole_period=True)
+    results = convert_parts(corner, [[value] for value in vin], UNTRIMMED, timing, name="power", whole_period=True,
+                            view=TRANSISTOR)
     power = {"i_logic": [], "i_vdd": [], "i_vref": []}
     for result in results:
         waves = result.waves
@@ -130,7 +133,6 @@ def main():
     figures = {
         "inl_lsb": codes.line_distance(found, sampled),
         "worst_error_lsb": codes.worst_error(found, sampled),
-        "trim_code": code,
         "gain_from_codes": trim.gains[code],
         "trim_runs": len(trim.gains),
         "trim_stopped": int(trim.stopped),
@@ -139,6 +141,7 @@ def main():
         "stopped_runs": sum(result.retries for runs in trim.results.values() for result in runs.values()),
     }
     figures |= {f"trim_gain_code{key}": value for key, value in sorted(trim.gains.items())}
+    figures |= verdict(code, trim.gains, row_band())
     figures |= {f"code{index}": value for index, value in enumerate(found)}
     report(codes.check_finite(figures))
 

@@ -1,8 +1,8 @@
-"""A few DC conversions at one corner, printing each code beside its ideal value."""
+"""A few DC conversions at one corner with the sequencer's mixed view, printing each code beside its ideal value."""
 
 
 from . import codes
-from .adc import Corner, convert
+from .adc import MIXED, Corner, convert
 from .ngspice import report, run_bench
 
 INPUTS_V = (-0.6, 0.0123, 0.45)
@@ -10,7 +10,7 @@ INPUTS_V = (-0.6, 0.0123, 0.45)
 
 def main():
     corner = Corner.from_environment()
-    result = convert(corner, INPUTS_V, 4, name="demo")
+    result = convert(corner, INPUTS_V, 4, name="demo", view=MIXED)
     figures = {}
     for index, (vin, code) in enumerate(zip(result.vin, result.codes)):
         figures[f"input{index}_mv"] = vin * 1e3

@@ -1,12 +1,13 @@
-"""Slow full-scale ramp of 32 conversions, after a trim by conversions of the DC inputs."""
+"""Slow full-scale ramp of 32 conversions, after a trim by conversions of the DC inputs, both with the mixed view."""
 
 
 import numpy as np
 
 from . import codes
-from .adc import Corner, Timing, convert_parts
+from .adc import MIXED, Corner, Timing, convert_parts
 from .adc_dc import Trim
 from .ngspice import SimulationError, report, run_bench
+from .trim import row_band, verdict
 
 # 2.019 LSB1 a conversion, so successive residues differ. Each conversion runs alone on the ramp's slope.
 RAMP_LSB1 = (-31.3, 31.3)
@@ -21,7 +22,7 @@ def main():
     timing = Timing()
     slope = float(vin[1] - vin[0]) / timing.period
     parts = [[float(value)] for value in vin]
-    results = convert_parts(corner, parts, code, timing, name="ramp", ramp=slope)
+    results = convert_parts(corner, parts, code, timing, name="ramp", ramp=slope, view=MIXED)
     found = [value for result in results for value in result.codes]
     sampled = [value for result in results for value in result.vin]
     missing = sum(value is None for value in found)
@@ -31,13 +32,13 @@ def main():
     figures = {
         "worst_error_lsb": codes.worst_error(found, sampled),
         "mean_error_lsb": float(np.mean(errors)),
-        "trim_code": code,
         "run_seconds_longest": max(result.run_seconds for result in results),
         "retried_runs": sum(result.retries > 0 for result in results)
         + sum(result.retries > 0 for runs in trim.results.values() for result in runs.values()),
         "stopped_runs": sum(result.retries for result in results)
         + sum(result.retries for runs in trim.results.values() for result in runs.values()),
     }
+    figures |= verdict(code, trim.gains, row_band())
     report(codes.check_finite(figures))
 
 

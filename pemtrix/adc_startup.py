@@ -3,7 +3,7 @@
 import math
 
 from . import codes
-from .adc import Corner, Timing, convert
+from .adc import MIXED, TRANSISTOR, Corner, Timing, convert
 from .ngspice import report, run_bench
 
 RAMP = 400e-9
@@ -14,6 +14,10 @@ INPUTS_LSB1 = (10.7, -18.3, 3.35)
 IDEAL_LIMIT_LSB = 8
 SETTLED_LIMIT_LSB = 2
 UNTRIMMED = 4
+# At tt the figures are the transistor-level sequencer's own power-up. ss_cold and ff_hot run the mixed
+# view, whose code arithmetic and output latches sit in Icarus; every cell that a supply ramp or an
+# analog handshake can upset stays at transistor level there too (note on the gate-level sequencer)
+VIEW = {"tt": TRANSISTOR}
 
 
 def missed(strobes, next_rises):
@@ -56,7 +60,7 @@ def main():
     skipped = math.ceil((RAMP - timing.start) / timing.period)
     count = skipped + AFTER_RAMP
     vin = [INPUTS_LSB1[index % len(INPUTS_LSB1)] * codes.LSB1 for index in range(count)]
-    result = convert(corner, vin, UNTRIMMED, timing, name="startup", startup=RAMP)
+    result = convert(corner, vin, UNTRIMMED, timing, name="startup", startup=RAMP, view=VIEW.get(corner.name, MIXED))
     after = list(range(skipped, count))
     rises = [timing.start + (index + 1) * timing.period for index in after]
     figures = {

@@ -1,13 +1,14 @@
 """Held residue inside whole conversions at tt against ra_core's own bench at the same residue and trim code, and the
-same conversions with the mixed view of the sequencer."""
+same conversions with the mixed view of the sequencer; at a mismatch sample of another corner, the views alone."""
 
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from . import codes, ra_bench, views
-from .adc import MIXED, Corner, Timing, convert_parts
+from .adc import MIXED, TRANSISTOR, Corner, Timing, convert_parts
 from .ngspice import SimulationError, report, run_bench, run_folder, signoff_files
 
 # Inputs in LSB1 that leave about +0.3 and -0.3 LSB1 after stage 1, so that the held residue is
@@ -127,12 +128,38 @@ def deviation_pct(in_circuit, block):
     return float(np.max(np.abs(change_pct(in_circuit, block))))
 
 
+def views_only(corner, timing, vin):
+    """Inputs in both views of the sequencer, both views at once, and what tells them apart."""
+    with ThreadPoolExecutor(2) as pool:
+        runs = {view: pool.submit(convert_parts, corner, [[value] for value in vin], TRIM, timing, name=f"held_{view}",
+                                  probes=PROBES, view=view) for view in (TRANSISTOR, MIXED)}
+        transistor, mixed = runs[TRANSISTOR].result(), runs[MIXED].result()
+    for value, result in zip(vin, transistor):
+        if result.codes[0] is None:
+            raise SimulationError(f"no code for the input of {value * 1e3:.2f} mV")
+    figures = views.summary([(views.conversion(a, corner.vdd), views.conversion(b, corner.vdd))
+                             for a, b in zip(mixed, transistor)])
+    for index, result in enumerate(transistor):
+        figures[f"held_converter_mv_{index}"] = views.held_residue(result.waves, corner.vdd, result.sampling[0]) * 1e3
+    figures["run_seconds_mixed"] = sum(result.run_seconds for result in mixed)
+    figures["run_seconds_transistor"] = sum(result.run_seconds for result in transistor)
+    figures["retried_runs"] = sum(result.retries > 0 for result in transistor + mixed)
+    return figures
+
+
 def main():
     corner = Corner.from_environment()
-    if corner.name != "tt":
-        raise SimulationError(f"the held residue is compared at tt, not {corner.name}")
     timing = Timing()
     vin = [value * codes.LSB1 for value in INPUTS_LSB1]
+    # the block comparison and the hold instant are judged at nominal tt. A mismatch sample at another
+    # corner compares the two views of the sequencer alone, on one input, so that two samples take both
+    # signs of the residue
+    if corner.name != "tt" or corner.seed:
+        index = (int(corner.seed or 1) - 1) % len(vin)
+        figures = views_only(corner, timing, [vin[index]])
+        figures["input_index"] = index
+        report(codes.check_finite(figures))
+        return
     results = convert_parts(corner, [[value] for value in vin], TRIM, timing, name="held", probes=PROBES)
     in_circuit, residues = [], []
     for value, result in zip(vin, results):

@@ -1,5 +1,7 @@
-"""Residue gain of ra_core: trim search at the corner's temperature, gain at every code, linearity."""
+"""Residue gain of ra_core: trim search at the corner's temperature, gain at every code (at the search's codes alone for a mismatch sample), linearity."""
 
+
+import os
 
 from pemtrix import ngspice, ra_bench, residue, trim
 
@@ -33,9 +35,33 @@ def measure_codes(corner, temp=None, tag=""):
     return gains, runs
 
 
-def figures(corner):
-    gains, runs = measure_codes(corner)
-    code, _ = trim.search(lambda k: gains[k], ra_bench.TARGET)
+def search_codes(corner, temp=None, tag=""):
+    """Span gain at the three codes of the binary trim search alone, one deck a code.
+
+    A mismatch sample is judged on its trimmed gain only, so it needs the codes that the search
+    visits and not the eight codes of the trim-step rows, which are judged at the nominal run.
+    """
+    runs = {}
+    points = [p * LSB1 for p in CODE_POINTS]
+
+    def measure(code):
+        runs[code] = ra_bench.run(code, points, f"code{code}{tag}", corner["vdd"], corner["vref"], corner["vicm"], temp,
+                                  precharge=corner["precharge"])
+        return residue.slope(points, [c["held"] for c in runs[code]])
+
+    code, gains = trim.search(measure, ra_bench.TARGET)
+    # where no trial reached the target the search ends at code 0, which it never tried
+    if code not in gains:
+        gains[code] = measure(code)
+    return code, gains, runs
+
+
+def figures(corner, sample=False):
+    if sample:
+        code, gains, runs = search_codes(corner)
+    else:
+        gains, runs = measure_codes(corner)
+        code, _ = trim.search(lambda k: gains[k], ra_bench.TARGET)
 
     sweep = ra_bench.run(code, [p * LSB1 for p in SWEEP_POINTS], "sweep",
                          corner["vdd"], corner["vref"], corner["vicm"], precharge=corner["precharge"])
@@ -47,21 +73,18 @@ def figures(corner):
     _, span_trip = residue.window(points, [c["trip"] for c in conversions], SPAN * LSB1)
     _, span_frozen = residue.window(points, [c["frozen"] for c in conversions], SPAN * LSB1)
 
-    steps = residue.steps_pct([gains[k] for k in range(8)])
     wrong_sign = sum(1 for x, c in zip(points, conversions) if abs(x) >= 0.25 * LSB1 and c["dec"] != (x > 0))
-    found = {
-        "gain": residue.slope(span_x, span_held),
-        "gain_untrimmed": gains[4],
-    }
-    found.update({f"gain_code{k}": gains[k] for k in range(8)})
+    found = {"gain": residue.slope(span_x, span_held), "gain_untrimmed": gains[4]}
+    found.update({f"gain_code{k}": gains[k] for k in sorted(gains)})
+    found.update(trim.verdict(code, gains, trim.row_band()))
+    if not sample:
+        steps = residue.steps_pct([gains[k] for k in range(8)])
+        found.update({"trim_step_max_pct": max(steps), "trim_step_min_pct": min(steps)})
     found.update({
-        "trim_code": code,
         "gain_trip": residue.slope(span_x, span_trip),
         "gain_hold": residue.slope(span_x, span_frozen),
         "linearity_lsb2": residue.deviation(span_x, span_held) / ra_bench.LSB2,
         "monotonic": residue.monotonic(points, held),
-        "trim_step_max_pct": max(steps),
-        "trim_step_min_pct": min(steps),
         "sign_errors": wrong_sign,
         "t_done_ns": max(c["t_done"] for c in conversions) * 1e9,
         "t_valid_ns": max(c["t_valid"] for c in conversions) * 1e9,
@@ -71,7 +94,7 @@ def figures(corner):
 
 
 def main():
-    ngspice.report(figures(ra_bench.corner()))
+    ngspice.report(figures(ra_bench.corner(), sample=bool(os.environ.get("SIGNOFF_SEED"))))
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 
 from pemtrix import ngspice, ra_bench, residue, trim
-from pemtrix.ra_gain import CODE_POINTS, LSB1, measure_codes
+from pemtrix.ra_gain import CODE_POINTS, LSB1, search_codes
 
 
 def gain_at(corner, code, temp):
@@ -13,14 +13,13 @@ def gain_at(corner, code, temp):
 
 
 def figures(corner):
-    gains, _ = measure_codes(corner, temp=27, tag="_27c")
-    code, _ = trim.search(lambda k: gains[k], ra_bench.TARGET)
+    # the binary search visits three codes, as a die's trim at 27 C does
+    code, gains, _ = search_codes(corner, temp=27, tag="_27c")
     return {
         "gain_27c": gains[code],
         "gain_0c": gain_at(corner, code, 0),
         "gain_70c": gain_at(corner, code, 70),
-        "trim_code": code,
-    }
+    } | trim.verdict(code, gains, trim.row_band())
 
 
 def main():

@@ -1,6 +1,13 @@
-"""Binary search of the timer trim code."""
+"""Trim search of the timer: binary by block runs, or a walk by conversions."""
 
 import math
+import sys
+import tomllib
+from pathlib import Path
+
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "pemtrix.limits.toml"
+ROW = "residue_gain_trimmed"
+CODES = 8
 
 
 def search(measure, target, bits=3):
@@ -72,3 +79,32 @@ def walk(measure, target, start=4, step=0.05, limit=3, codes=8):
             break
         take(trial)
     return _nearest(measured, target), measured
+
+
+# CHOICE
+def row_band(path=LIMITS, row=ROW):
+    """Lowest and highest gain that the trimmed-gain row of the specification takes."""
+    with open(path, "rb") as limits:
+        spec = tomllib.load(limits)
+    for entry in spec.get("spec", []):
+        if entry.get("name") == row:
+            return float(entry["min"]), float(entry["max"])
+    raise ValueError(f"{path} has no row {row}")
+
+
+def verdict(code, gains, band, codes=CODES):
+    """Figures of the chosen code, with a message on stderr where its gain misses the row.
+
+    The gain falls as the code rises, so a miss at code 0 from below or at the top code from above means
+    that no code reaches the row.
+    """
+    low, high = band
+    if code not in gains:
+        raise ValueError(f"code {code} was chosen but never measured")
+    gain = gains[code]
+    inside = low <= gain <= high
+    if not inside:
+        edge = (gain < low and code == 0) or (gain > high and code == codes - 1)
+        reach = "no code reaches the row" if edge else "the nearest code tried misses the row"
+        print(f"trim: code {code} gives {gain:.4g}, outside {low:g} to {high:g}; {reach}", file=sys.stderr)
+    return {"trim_code": code, "trim_gain": gain, "trim_in_row": int(inside)}

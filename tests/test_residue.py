@@ -183,6 +183,30 @@ def test_measure_codes_gives_each_code_its_own_gain(monkeypatch, order):
     assert len(runs[3]) == len(ra_gain.CODE_POINTS)
 
 
+# gain at code k as offset - slope * k; the target is 32
+@pytest.mark.parametrize("offset, slope, visited, expected", [
+    (40.6, 2.0, [4, 6, 5], 4),     # the target inside the codes
+    (40.6, -2.0, [4, 6, 7], 7),    # a gain that rises with the code walks to the top code
+    (20.6, -0.2, [4, 2, 1, 0], 0),  # every code short of the target: code 0 is measured as well
+])
+def test_a_sample_measures_only_the_codes_of_the_search(monkeypatch, offset, slope, visited, expected):
+    from pemtrix import ra_gain
+
+    seen = []
+
+    def fake_run(codes, residues, name, vdd, vref, vicm, temp=None, precharge=None):
+        seen.append(codes)
+        return [{"held": (offset - slope * codes) * x} for x in residues]
+
+    monkeypatch.setattr(ra_bench, "run", fake_run)
+    code, gains, runs = ra_gain.search_codes({"vdd": 1.2, "vref": 0.9, "vicm": 0.45, "precharge": 2e-9})
+    # one deck a code
+    assert seen == visited
+    assert set(gains) == set(visited) and set(runs) == set(visited)
+    assert code == expected
+    assert gains[code] == pytest.approx(offset - slope * code, rel=1e-9)
+
+
 def test_the_corner_sets_the_precharge_time(monkeypatch):
     for key, value in {"SIGNOFF_VDD": "1.08", "SIGNOFF_VREF": "0.9", "SIGNOFF_VICM": "0.45", "SIGNOFF_TEMP": "0"}.items():
         monkeypatch.setenv(key, value)

@@ -74,3 +74,33 @@ def test_a_failed_measurement_propagates():
 
     with pytest.raises(RuntimeError):
         trim.search(measure, 32.0)
+
+
+# CHOICE
+def test_the_row_band_comes_from_the_limits():
+    low, high = trim.row_band()
+    assert 0 < low < 32 < high
+
+
+def test_a_missing_row_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "other"\nmin = 1\nmax = 2\n')
+    with pytest.raises(ValueError):
+        trim.row_band(path)
+
+
+@pytest.mark.parametrize("code, gain, inside, message", [
+    (4, 32.1, 1, ""),
+    (0, 13.4, 0, "no code reaches"),
+    (7, 44.0, 0, "no code reaches"),
+    (3, 28.0, 0, "nearest code tried"),
+])
+def test_the_verdict_says_where_the_trim_misses_the_row(capsys, code, gain, inside, message):
+    found = trim.verdict(code, {code: gain}, (29.44, 34.56))
+    assert found == {"trim_code": code, "trim_gain": gain, "trim_in_row": inside}
+    assert message in capsys.readouterr().err
+
+
+def test_a_code_never_measured_fails():
+    with pytest.raises(ValueError):
+        trim.verdict(2, {4: 32.0}, (29.44, 34.56))

@@ -72,3 +72,21 @@ def test_missing_or_unfinished_runs_fail():
     tiny = views.conversion(run(BITS, LATCHES, 0.0002), VDD)
     with pytest.raises(codes.MeasurementError):
         views.compare(tiny, tiny)
+
+
+def test_the_logic_model_refuses_a_path_that_ngspice_would_lowercase(tmp_path, monkeypatch):
+    from pemtrix import adc
+    from pemtrix.adc import Corner
+    from pemtrix.ngspice import SimulationError
+
+    corner = Corner(1.2, 0.9, 0.45, 27.0, "tt", "tt", "")
+    for folder, fails in (("lower", False), ("Upper", True)):
+        path = tmp_path / folder / "sequencer_logic_{liberty}.vvp"
+        path.parent.mkdir()
+        (path.parent / "sequencer_logic_typ.vvp").write_text("")
+        monkeypatch.setattr(adc, "LOGIC", path)
+        if fails or str(tmp_path) != str(tmp_path).lower():
+            with pytest.raises(SimulationError):
+                adc.logic_model(corner)
+        else:
+            assert str(path.parent) in adc.logic_model(corner)
