@@ -231,7 +231,7 @@ The design after the replica timer and the first drawing of ``ra_core`` was revi
    * - 30
      - The sign-off took 12.4 CPU-hours and 104 minutes on eight cores, so CI could neither grow nor run on two cores.
      - fatal for landing
-     - In part. Each single-conversion run now ends 1.5 ns after its ``drdy`` instead of at the next clock edge, which took 14% off a conversion at tt (153 to 131 s). The mixed view of the sequencer is built and checked, but a conversion in it cost more than at transistor level (note on the gate-level sequencer), so the benches keep the transistor view. The nominal typical run of ``adc_dc`` serves the power row alone with four conversions. The sign-off run of commit 0aa4e25 still took 10.25 CPU-hours and 83.4 minutes on eight cores, against 5 CPU-hours and 45 minutes.
+     - In part. Each single-conversion run ends 1.5 ns after its ``drdy`` (14% off a conversion). ngspice had cut trtol to 1 for the mixed view's XSPICE devices; with ``xtrtol=7`` a mixed-view conversion costs about 88 s against 130 s at transistor level, and the DC samples, the ramp, the demo and the start-up at ss_cold and ff_hot use it. The samples of ``ra_gain`` and the 27 C search of ``ra_temp`` measure only the codes of the binary search. The sign-off run of commit 01bf130, with the model and the flow added, took 8.77 CPU-hours and 77.7 minutes on eight cores, against 5 CPU-hours and 45 minutes; the 72 conversions that the DC rows' nine samples need at least cost about 1.8 CPU-hours alone.
      - The README's table of CPU per bench, and the busy CPU and wall time of the last ``.ci/run``.
    * - 31
      - A null fired beside the comparator decisions cancels the replica's comparator offset, not its offset as an amplifier, which differs by about 7.7 mV sigma.
@@ -252,9 +252,9 @@ The design after the replica timer and the first drawing of ``ra_core`` was revi
      - A row demanding equal codes from both views fails on numerics at tt, because the time grid alone moved codes by 1 LSB.
      - serious
      - The views are compared on equal stage-1 bits, D2 within 1 LSB2 and the held residue within 1%, on inputs at least 0.2 LSB1 from a stage-1 transition.
-     - ``logic_views_agree`` in ``held_residue`` at tt.
+     - ``logic_views_agree`` in ``held_residue`` at tt, and ``logic_views_agree_corners`` on one input in each of two mismatch samples at ss_cold and ff_hot.
    * - 35
      - At 30 s and 150 s a conversion the locked rows alone need 4.8 to 5.1 CPU-hours before the model, the replica bench and the flow.
      - serious
-     - One conversion was measured in each view with ``rusage all`` before the budget was set (note on the gate-level sequencer). The budget is not met: see finding 30.
+     - One conversion was measured in each view with ``rusage all`` before the budget was set (note on the gate-level sequencer): 73 to 89 s in the mixed view and 116 s at transistor level on an idle machine, not the 30 s the plan assumed. The budget is not met: see finding 30.
      - The README's busy CPU and wall time of the last ``.ci/run``.

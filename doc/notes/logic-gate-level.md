@@ -26,7 +26,15 @@ We ran one conversion at tt (12.3 mV, code 518, schematic, one ngspice thread, t
 | The same with the output bridges only, driven by constant digital sources | 157.1 s | 16,340 | 3,220 | |
 | The same with the input bridges and Icarus only, no output bridge | 144.2 s | 16,354 | 3,223 | |
 
-An iteration costs 9.5 ms in the mixed view against 12.5 ms at transistor level, as the device count predicts. The mixed view, however, takes twice the time points. In the 55 ns of the conversion the median step falls from 26 ps to 10.6 ps, while the idle parts of the period, where the 0.2 ns step limit rules, keep 5 points a nanosecond in both views. The doubling does not come from the SDF delays (none in the sixth run), from a bridge toggling near its threshold (seventh run) or from the bridges' default 1 pF input load (eighth run). The last three runs show that any event-driven element in the circuit doubles the points, even a set of output bridges whose digital side never changes, and that the transistor part alone converts in 90 s. So a conversion in the mixed view costs about 35% more CPU than at transistor level, and every converter bench keeps the transistor-level sequencer. A view that avoided ngspice's event-driven elements would save about a third of a conversion.
+An iteration costs 9.5 ms in the mixed view against 12.5 ms at transistor level, as the device count predicts. The mixed view, however, took twice the time points. In the 55 ns of the conversion the median step fell from 26 ps to 10.6 ps, while the idle parts of the period, where the 0.2 ns step limit rules, kept 5 points a nanosecond in both views. The doubling did not come from the SDF delays (none in the sixth run), from a bridge toggling near its threshold (seventh run) or from the bridges' default 1 pF input load (eighth run). The last three runs showed that any event-driven element in the circuit doubles the points, even a set of output bridges whose digital side never changes.
+
+### Cause and fix: ngspice sets trtol to 1
+
+With any XSPICE `A` device in a circuit, ngspice-45 reduces the truncation tolerance trtol from its default of 7 to 1 and prints "Reducing trtol to 1 for xspice 'A' devices" (the string is in the binary; the benches' logs did not show it). A chain of eight kit inverters with one constant adc_bridge on the side reproduces it: 1377 time points alone, 2289 with the bridge, 2289 alone at trtol 1, and 2289 with the bridge at any trtol from 1 to 50, since the reduction overrides the option. The option `xtrtol` sets the value that XSPICE circuits take instead ("Override trtol to 7 for xspice 'A' devices"), and with `xtrtol=7` the chain with the bridge takes 1377 points again.
+
+The mixed view therefore runs with `xtrtol=7`, the truncation tolerance of the transistor view, so that both views step by the same rule. One conversion at tt (12.3 mV, code 4, schematic, idle machine) now gives code 518 and stage-1 sum 34 in both views, with 9,219 iterations, 1,645 accepted and 561 rejected points in the mixed view against 9,232, 1,649 and 569 at transistor level. It took 73 to 89 s of CPU against 116 s at transistor level in the same conditions, 23 to 37% less. The iteration limit itl4 (20, 40 or 100) did not change a single iteration, so the rejected points are truncation rejects and not Newton failures.
+
+ngspice also lowercases the model line, so a `sim_args` path with capitals names a file that does not exist, and d_cosim then reports "mismatched XSPICE/co-simulator input counts: 18/0". The benches treat that message as fatal, and `pemtrix/adc.py` refuses such a path before it writes a deck.
 
 Ending each single-conversion run 1.5 ns after its `drdy`, rather than after the next clock edge, drops the idle tail of the period and takes 14% off a conversion. Every whole-circuit bench now does so, except the power run of `adc_dc`, which reads whole periods.
 

@@ -71,6 +71,24 @@ Trapezoidal integration takes 16 to 22% fewer iterations than gear. With steps o
 
 ## Runs that end after drdy
 
-A single conversion's run now stops 1.5 ns after its `drdy`, after first waiting for the previous `drdy` to fall, instead of 2 ns after the next clock edge. The idle tail held a quarter of the time points, at the 0.2 ns step limit, and dropping it took a conversion at tt from 153.5 to 131.4 s of CPU (note on the gate-level sequencer). Only the power run of `adc_dc` still reads whole periods. The mixed view of the sequencer, with its code arithmetic in Icarus, cost about 35% more than the transistor-level sequencer, so it saves nothing here.
+A single conversion's run now stops 1.5 ns after its `drdy`, after first waiting for the previous `drdy` to fall, instead of 2 ns after the next clock edge. The idle tail held a quarter of the time points, at the 0.2 ns step limit, and dropping it took a conversion at tt from 153.5 to 131.4 s of CPU (note on the gate-level sequencer). Only the power run of `adc_dc` still reads whole periods. The mixed view of the sequencer, with its code arithmetic in Icarus, then cost about 35% more than the transistor-level sequencer, because ngspice cuts trtol to 1 in any circuit with an XSPICE device (see below).
 
 The sign-off run of commit 0aa4e25 (`.ci/run` on a clean clone, eight cores, schematic) took 83.4 minutes and 10.25 CPU-hours of busy machine time. `adc_dc` used 216 CPU-minutes over 100 conversions, about 130 s each, and `ra_gain`, now with three mismatch samples at every corner, 137 minutes with its planted fault. The split by bench is in the README.
+
+## Mixed view and shorter trim searches
+
+With `xtrtol=7` the mixed view steps as the transistor view does, and a conversion at tt took 73 to 89 s of CPU against 116 s at transistor level on the same machine (note on the gate-level sequencer). The trim conversions and the eight inputs of `adc_dc`'s mismatch samples, the trim and ramp of `adc_ramp`, `adc_demo` and `adc_startup` at ss_cold and ff_hot now use it. Single runs at one corner each (`signoff sim`, schematic) gave:
+
+| Run | Before (sign-off run of 0aa4e25) | Now | Figures |
+|---|---|---|---|
+| `adc_dc`, ff_hot, three samples | 1440 to 1522 s each | 1037 to 1054 s each | inl 0.84 to 2.38 LSB, worst error 2.46 to 12.46 LSB, trim codes 2 to 7, as before |
+| `adc_startup`, ff_hot | 679 s | 559 s | 0 missed, first good conversion 0, as before |
+| `adc_demo`, tt | 6 minutes | 220 s | codes 169, 518 and 769, as before |
+| `ra_gain`, ss_cold, three samples | 490 to 493 s each | 343 to 354 s each | gains 13.41, 15.03 and 20.08 at code 0, as before |
+| `ra_temp`, tt | 647 s | 275 s | 32.72 at 0 C, 30.82 at 70 C, code 4, as before |
+
+The samples of `ra_gain` and the 27 C search of `ra_temp` measure only the codes of the binary search (three, or four where every code falls short and the search ends on code 0), one deck a code, since no row reads the other codes there. The nominal runs of `ra_gain` still measure all eight codes, which the trim-step rows read.
+
+Two settings were tried and dropped. A largest step of 200 ps in the core's bench, instead of 100 ps, saved 14% of `ra_gain` at tt but moved the gain at code 4 from 32.30 to 32.60 and the trimmed code from 4 to 5. The Newton iteration limit itl4 changed no iteration of a conversion, so its rejected steps are truncation rejects.
+
+The sign-off run of commit 01bf130 (`.ci/run` on a clean clone, eight cores, schematic), with the model and the sequencer's OpenROAD flow added, took 77.7 minutes and 8.77 CPU-hours of busy machine time, against 10.25 hours and 83.4 minutes before. `adc_dc` used 150 CPU-minutes, its 96 mixed-view conversions about 88 s each, and `adc_ramp` 61. The split by bench is in the README. Every figure of the gain, DC, ramp, speed and start-up rows is as in the run before, except the fitted-line distance of `adc_dc` at tt sample 2, 3.04 LSB against 2.95, and the mixed and transistor views agreed on every compared conversion at all three corners.
