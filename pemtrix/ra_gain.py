@@ -1,7 +1,8 @@
-"""Residue gain of ra_core: trim search at the corner's temperature, gain at every code (at the search's codes alone for a mismatch sample), linearity."""
+"""Residue gain of ra_core: trim search at the corner's temperature, gain at every code (at the search's codes alone for a mismatch sample), linearity at nominal."""
 
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 from pemtrix import ngspice, ra_bench, residue, trim
 
@@ -22,16 +23,13 @@ def held_name(point):
 
 
 def measure_codes(corner, temp=None, tag=""):
-    """Span gain at all eight codes from one deck, and the conversions behind each."""
-    codes = [code for code in range(8) for _ in CODE_POINTS]
-    residues = [p * LSB1 for _ in range(8) for p in CODE_POINTS]
-    conversions = ra_bench.run(codes, residues, f"codes{tag}", corner["vdd"], corner["vref"], corner["vicm"], temp,
-                               corner["precharge"])
-    runs, gains = {}, {}
+    """Span gain at all eight codes, one deck a code and the decks side by side, and the conversions behind each."""
     points = [p * LSB1 for p in CODE_POINTS]
-    for code in range(8):
-        runs[code] = conversions[code * len(CODE_POINTS):(code + 1) * len(CODE_POINTS)]
-        gains[code] = residue.slope(points, [c["held"] for c in runs[code]])
+    with ThreadPoolExecutor(8) as pool:
+        futures = {code: pool.submit(ra_bench.run, code, points, f"code{code}{tag}", corner["vdd"], corner["vref"],
+                                     corner["vicm"], temp, corner["precharge"]) for code in range(8)}
+        runs = {code: future.result() for code, future in futures.items()}
+    gains = {code: residue.slope(points, [c["held"] for c in runs[code]]) for code in range(8)}
     return gains, runs
 
 
@@ -63,9 +61,13 @@ def figures(corner, sample=False):
         gains, runs = measure_codes(corner)
         code, _ = trim.search(lambda k: gains[k], ra_bench.TARGET)
 
-    sweep = ra_bench.run(code, [p * LSB1 for p in SWEEP_POINTS], "sweep",
-                         corner["vdd"], corner["vref"], corner["vicm"], precharge=corner["precharge"])
-    grid = sorted(zip(CODE_POINTS + SWEEP_POINTS, runs[code] + sweep), key=lambda pair: pair[0])
+    # A mismatch sample is judged on its trimmed gain alone, which is the five-point span slope of the code
+    # that its search keeps, so it takes no sweep. The nominal run adds the small residues and the
+    # over-range that the law's rows read.
+    extra = [] if sample else SWEEP_POINTS
+    sweep = [] if sample else ra_bench.run(code, [p * LSB1 for p in extra], "sweep", corner["vdd"], corner["vref"],
+                                           corner["vicm"], precharge=corner["precharge"])
+    grid = sorted(zip(CODE_POINTS + extra, runs[code] + sweep), key=lambda pair: pair[0])
     points = [p * LSB1 for p, _ in grid]
     conversions = [c for _, c in grid]
     held = [c["held"] for c in conversions]

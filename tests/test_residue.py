@@ -175,7 +175,8 @@ def test_measure_codes_gives_each_code_its_own_gain(monkeypatch, order):
     from pemtrix import ra_gain
 
     def fake_run(codes, residues, name, vdd, vref, vicm, temp=None, precharge=None):
-        return [{"held": (40.0 - order * 2.0 * code) * x} for code, x in zip(codes, residues)]
+        each = [codes] * len(residues) if isinstance(codes, int) else codes
+        return [{"held": (40.0 - order * 2.0 * code) * x} for code, x in zip(each, residues)]
 
     monkeypatch.setattr(ra_bench, "run", fake_run)
     gains, runs = ra_gain.measure_codes({"vdd": 1.2, "vref": 0.9, "vicm": 0.45, "precharge": 2e-9})
@@ -279,3 +280,25 @@ def test_valid_after_clk_ra_falls_is_late():
     with pytest.raises(ngspice.SimulationError):
         ra_bench.conversions(ngspice.values(_printed(1, tvalid=late)), 1, 1.2)
     assert ra_bench.conversions(ngspice.values(_printed(1, tvalid=t0 + 5.5e-9)), 1, 1.2)
+
+
+def test_a_sample_takes_no_sweep_and_prints_the_gain_of_its_code(monkeypatch):
+    from pemtrix import ra_gain
+
+    seen = []
+
+    def fake_run(codes, residues, name, vdd, vref, vicm, temp=None, precharge=None):
+        seen.append(name)
+        each = [codes] * len(residues) if isinstance(codes, int) else codes
+        return [{"held": (40.6 - 2.0 * code) * x, "trip": x, "frozen": x, "dec": x > 0, "t_done": 1e-9,
+                 "t_valid": 2e-9} for code, x in zip(each, residues)]
+
+    monkeypatch.setattr(ra_bench, "run", fake_run)
+    corner = {"vdd": 1.2, "vref": 0.9, "vicm": 0.45, "precharge": 2e-9}
+    found = ra_gain.figures(corner, sample=True)
+    assert "sweep" not in seen
+    assert found["trim_code"] == 4
+    assert found["gain"] == pytest.approx(found["gain_code4"], rel=1e-9)
+    seen.clear()
+    nominal = ra_gain.figures(corner)
+    assert "sweep" in seen and "trim_step_max_pct" in nominal
