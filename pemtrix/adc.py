@@ -55,10 +55,10 @@ RETRY_OPTIONS = (
 TRANSISTOR, MIXED = "transistor", "mixed"
 LIBERTY_OF_PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}
 LOGIC = ROOT / "build" / "rtl" / "sequencer_logic_{liberty}.vvp"
-# Any XSPICE element makes ngspice cut the truncation tolerance trtol from 7 to 1, which doubles the
-# time points of a conversion; xtrtol keeps the transistor view's 7, so both views step alike (note on
-# the gate-level sequencer)
-MIXED_OPTIONS = " xtrtol=7"
+# Any XSPICE element makes ngspice cut the truncation tolerance trtol to 1, which doubles the time
+# points of a conversion; xtrtol gives the mixed view the transistor view's trtol of 15 (signoff
+# header), so both views step alike (notes on the gate-level sequencer and on whole-circuit cost)
+MIXED_OPTIONS = " xtrtol=15"
 
 PORTS = ("vinp vinn vref clk rst_n trim0 trim1 trim2 " + " ".join(f"dout{bit}" for bit in range(10))
          + " drdy vdd vddd vss")
