@@ -258,3 +258,73 @@ The design after the replica timer and the first drawing of ``ra_core`` was revi
      - serious
      - One conversion was measured in each view with ``rusage all`` before the budget was set (note on the gate-level sequencer): 73 to 89 s in the mixed view and 116 s at transistor level on an idle machine, not the 30 s the plan assumed. The budget is not met: see finding 30.
      - The README's busy CPU and wall time of the last ``.ci/run``.
+
+Review of the nulled timer plan
+-------------------------------
+
+The plan of the nulled replica timer (note on that plan) was given, with the specification, to a reviewer who had no part in it, before any of it was built. The reviewer read the plan against the specification, the architecture and the findings above, checked its numbers by hand, and ran small decks of its own: a full-size latch at the planned sizes with 300 ohm and 0.55 pF a side at tt (1.08, 1.2 and 1.32 V, 0 and 70 C), ss_cold and ff_hot, a strong-arm sense stage of replica fingers, latches at three input common modes, and a Monte Carlo of the planned search in Python (seed 12345). Those decks are not part of the project. No mismatch Monte Carlo was run in SPICE for this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - Switches in the sources of the cross-coupled NMOS pair, open until the outputs' common mode drops, leave the outputs no path to the input pair. In the reviewer's latch deck the outputs fell by 0.0000 V in 15 ns at all seven conditions, so neither decisions nor amplification resolve.
+     - fatal
+     - Open. The pair must conduct during integration, for example with its gates on a common node and the cross-coupling closed at regeneration, released for latch and replica by one signal. The mode offset is measured on the changed latch before the timer is sized.
+     - ``mode_offset`` over 30 samples (pending).
+   * - 37
+     - A clocked strong-arm sense stage on the divider nodes decides once at its clock and cannot wait for a crossing: in the reviewer's deck it chose the uncrossed side at all three corners, so ``done`` never rises. Its own offset, about 12 mV sigma by hand, moves the gain by 11 to 17% a sigma and is outside the null.
+     - fatal
+     - Open. The detector must be continuous in time and nulled with the replica, or the ratio must be folded into the replica; its delay is shown in units of tau at three corners, or the gate delay is budgeted.
+     - The replica bench over 30 samples, still to be written.
+   * - 38
+     - The ratio of the output drops does not scale with vdd while V_eq does, so the gain spreads 1.28 to 1 over 1.08 to 1.32 V at tt alone. The gain goes as about (k - 1)/(k + 1) times the common-mode drop, so 5.4% steps of k gave 7.8 to 14% steps of gain and code 0 over code 7 of 1.79 to 2.21. The replica is compressed by 4 to 27% at the fire.
+     - fatal
+     - Open. The detection level is to scale as V_eq does, be blanked on a level rather than a delay, and have its steps sized from the measured gain at each corner, with the replica linear at the fire.
+     - ``ra_gain`` at every corner (``trim_steps_even``, the stretch row of the untrimmed gain).
+   * - 39
+     - The NMOS pair weighs 0.44 to 2.16 in the replica's amplifier offset over supply and corner, so its offset is about 17 mV sigma at tt and 29 to 34 mV at ss_cold and at tt and 1.08 V (hand), beyond a null range of plus or minus 58 mV for 5 to 9% of dies. The nulled offset drifts by about 1.16 mV sigma from 27 to 70 C.
+     - fatal
+     - Open. The mode offset is fixed first, the null's range sized for 4 sigma at the worst corner, and the drift either re-nulled in the background or carried in ``ra_temp`` from the 27 C null.
+     - The replica bench's remaining offset at every corner, and ``ra_temp``.
+   * - 40
+     - Replica gates reset to ``vref`` sit about 36 mV above the top plates' common mode at amplification, which moved the gain by -1.4% at tt, +8.8% at ss_cold and -7.4% at ff_hot in the reviewer's deck.
+     - serious
+     - Open. V_eq is to be applied as plus and minus half on the two gates, and the gates held at the top plates' common mode.
+     - ``ra_gain`` on the real stage-1 array at every corner.
+   * - 41
+     - One replica tail finger of 6 um by 1 um has about 1.6 mV sigma, and 1% of replica tail current moves the gain by 1.3 to 3.2% over the corners, so the tail ratio alone is 6.9 to 10.2% of gain at 3 sigma.
+     - serious
+     - Open. More replica fingers in the common-centroid tail array, and the measured leverage in the budget.
+     - The replica bench's untrimmed gain spread over 30 samples.
+   * - 42
+     - The gate node is about 660 fF with every array, so V_eq is 32.7 mV and the range plus or minus 57.8 mV. A truncating bisection leaves 0.29 mV rms, and with 0.7 mV of decision noise and a majority of three on the last bit the residual is 0.61 mV rms (5.6% of V_eq at 3 sigma, against 5%). The replica's noise gives about 2.1% rms of gain jitter at every amplification.
+     - serious
+     - Open. Rounding or a half-step offset, one redundant step, a majority of five on the last two bits, V_eq units held at vss during the null, V_eq of 40 mV or more, and the jitter in the model.
+     - The replica bench from a supply ramp, and the model.
+   * - 43
+     - About 5 fF of parasitics on a bridged sub-array leave holes of about 1.2 mV at each carry of the main array.
+     - moderate
+     - Open. A sub-array whose full scale is about 25% above one main unit, and a search on the real weights.
+     - The replica bench's remaining offset.
+   * - 44
+     - Gates reset while ``clk_ra`` is low cut a null fire during stage 1 in half, leaving only acquisition (40 ns at 5 MS/s, 20 ns at 10 MS/s). Conversions made during the null end on the bounded stop and are wrong by up to about 15 LSB. The null must wait for ``ra_bias``, whose master cannot mirror into 1 um tails.
+     - serious
+     - Open. The null's own one-shot drives its resets, with a bias-good start and one redundant step; ``adc_startup`` starts from an unknown null register and counts bounded-stop codes as failures; ``ra_bias`` gets an L = 1 um master.
+     - ``adc_startup`` and the replica bench from a supply ramp.
+   * - 45
+     - Divider and trim segments load only the replica, about 6% of its output, worth +8 to +19% of gain over the corners, and a load that moves with the code is a capacitive imbalance of the kind that spreads as 1/(gm/ID).
+     - serious
+     - Open. Equal series loads on both replica outputs at every code, the same fraction on the latch or counted in the quarter load, and a null after the trim.
+     - ``ra_gain`` at every corner.
+   * - 46
+     - The stage-2 DAC unit is 4.45 fF, so a quarter load of 2 fF MIMs does not copy its ratio of fringe to area; the plan's count of about 60 MIMs is about 220; the common-mode detector's midpoint has no reset level.
+     - minor
+     - Open. The replica's load is built of the DAC's own unit, about 32 a side, the cost recounted, and every floating node given a reset.
+     - The drawn core's checks.

@@ -56,9 +56,12 @@ TRANSISTOR, MIXED = "transistor", "mixed"
 LIBERTY_OF_PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}
 LOGIC = ROOT / "build" / "rtl" / "sequencer_logic_{liberty}.vvp"
 # Any XSPICE element makes ngspice cut the truncation tolerance trtol to 1, which doubles the time
-# points of a conversion; xtrtol gives the mixed view the transistor view's trtol of 15 (signoff
-# header), so both views step alike (notes on the gate-level sequencer and on whole-circuit cost)
-MIXED_OPTIONS = " xtrtol=15"
+# points of a conversion; xtrtol gives the mixed view the transistor view's trtol, so both views step
+# alike (notes on the gate-level sequencer and on whole-circuit cost)
+TRUNCATION = 15
+# A held residue read to better than 1% needs the default trtol of 7: at 15 the two views' held
+# residues differed by 1.57% on one input at tt, against 0.22% at 7 (note on whole-circuit cost)
+FINE_TRUNCATION = 7
 
 PORTS = ("vinp vinn vref clk rst_n trim0 trim1 trim2 " + " ".join(f"dout{bit}" for bit in range(10))
          + " drdy vdd vddd vss")
@@ -171,13 +174,20 @@ def pwl(points, scale=1.0, offset=0.0):
     return "pwl(" + " ".join(f"{time:.6e} {offset + scale * value:.6f}" for time, value in points) + ")"
 
 
+def truncation(view, fine):
+    """Options that set the truncation tolerance of a deck, over the signoff header's trtol of TRUNCATION."""
+    tolerance = FINE_TRUNCATION if fine else TRUNCATION
+    return (f" trtol={tolerance}" if fine else "") + (f" xtrtol={tolerance}" if view == MIXED else "")
+
+
 def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_from=0, options=OPTIONS, probes=(),
-         netlist=None, view=TRANSISTOR, whole_period=False):
+         netlist=None, view=TRANSISTOR, whole_period=False, fine=False):
     """A deck of len(vin) conversions, from every supply ramped up from zero (startup seconds) with uic.
 
     The bootstrapped and floating nodes of the converter have no operating point, so no run starts from one.
     netlist replaces the cell netlist that signoff hands the bench, for a bench's own edited copy. The run
     ends shortly after the last conversion's drdy, or with whole_period after the clock edge that follows it.
+    fine takes the finer truncation tolerance, for a bench that reads held voltages rather than codes.
     """
     header, signoff_netlist = signoff_files()
     netlist = netlist or signoff_netlist
@@ -232,7 +242,7 @@ def deck(corner, vin, trim, timing, ramp=False, startup=None, extra="", ramp_fro
         "cload_drdy drdy 0 10f",
         extra,
         "",
-        f".options {options}{MIXED_OPTIONS if view == MIXED else ''}",
+        f".options {options}{truncation(view, fine)}",
         ".save v(drdy) " + " ".join(f"v(dout{bit})" for bit in range(10)) + " v(clk) i(vsup) i(vlogic) i(vref_src) "
         + STAGE1_NODES + "".join(f" v({probe})" for probe in probes),
         f".tran 0.2n {stop:.6e} 0 {MAX_STEP:.3g} uic",
@@ -301,7 +311,7 @@ def stopped_on_timestep(path):
 
 
 def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False, startup=None, warmup=0, probes=(),
-            netlist=None, view=TRANSISTOR, whole_period=False):
+            netlist=None, view=TRANSISTOR, whole_period=False, fine=False):
     """Run len(vin) conversions and read their codes, after warmup conversions of the first input that are not read.
 
     Each node in probes is saved as well, and its waveform is in the result's waves under its name.
@@ -314,7 +324,7 @@ def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False,
     seconds = 0.0
     for retries, options in enumerate((OPTIONS, *RETRY_OPTIONS)):
         text, stop = deck(corner, played, trim, timing, ramp, startup, ramp_from=warmup, options=options, probes=probes,
-                          netlist=netlist, view=view, whole_period=whole_period)
+                          netlist=netlist, view=view, whole_period=whole_period, fine=fine)
         try:
             log = run(text, folder, "conversions", minutes=60)
         except SimulationError:
@@ -346,10 +356,10 @@ def convert(corner, vin, trim, timing=None, folder=None, name="adc", ramp=False,
 
 
 def convert_parts(corner, parts, trim, timing=None, folder=None, name="adc", ramp=False, probes=(), netlist=None,
-                  view=TRANSISTOR, whole_period=False):
+                  view=TRANSISTOR, whole_period=False, fine=False):
     """Several independent runs, one ngspice process each, at most WORKERS at a time."""
     with ThreadPoolExecutor(min(len(parts), WORKERS)) as pool:
         futures = [pool.submit(convert, corner, part, trim, timing, folder, f"{name}{index}", ramp, probes=probes,
-                               netlist=netlist, view=view, whole_period=whole_period)
+                               netlist=netlist, view=view, whole_period=whole_period, fine=fine)
                    for index, part in enumerate(parts)]
         return [future.result() for future in futures]

@@ -132,7 +132,7 @@ def views_only(corner, timing, vin):
     """Inputs in both views of the sequencer, both views at once, and what tells them apart."""
     with ThreadPoolExecutor(2) as pool:
         runs = {view: pool.submit(convert_parts, corner, [[value] for value in vin], TRIM, timing, name=f"held_{view}",
-                                  probes=PROBES, view=view) for view in (TRANSISTOR, MIXED)}
+                                  probes=PROBES, view=view, fine=True) for view in (TRANSISTOR, MIXED)}
         transistor, mixed = runs[TRANSISTOR].result(), runs[MIXED].result()
     for value, result in zip(vin, transistor):
         if result.codes[0] is None:
@@ -160,7 +160,7 @@ def main():
         figures["input_index"] = index
         report(codes.check_finite(figures))
         return
-    results = convert_parts(corner, [[value] for value in vin], TRIM, timing, name="held", probes=PROBES)
+    results = convert_parts(corner, [[value] for value in vin], TRIM, timing, name="held", probes=PROBES, fine=True)
     in_circuit, residues = [], []
     for value, result in zip(vin, results):
         if result.codes[0] is None:
@@ -173,7 +173,7 @@ def main():
     copy = (run_folder() / "netlist_done_delay50.spice").resolve()
     copy.write_text(delayed_netlist(netlist.read_text(), DELAY))
     delayed = convert_parts(corner, [[value] for value in vin], TRIM, timing, name="held_delay50_", probes=PROBES,
-                            netlist=copy)
+                            netlist=copy, fine=True)
     held_delayed, done_shift = [], []
     for value, plain, result in zip(vin, results, delayed):
         if result.codes[0] is None:
@@ -187,7 +187,8 @@ def main():
     change = change_pct(held_delayed, in_circuit)
 
     # the same inputs with the sequencer's mixed view, against the plain runs
-    mixed = convert_parts(corner, [[value] for value in vin], TRIM, timing, name="held_mixed", probes=PROBES, view=MIXED)
+    mixed = convert_parts(corner, [[value] for value in vin], TRIM, timing, name="held_mixed", probes=PROBES, view=MIXED,
+                          fine=True)
     compared = views.summary([(views.conversion(a, corner.vdd), views.conversion(b, corner.vdd))
                               for a, b in zip(mixed, results)])
 

@@ -90,3 +90,24 @@ def test_the_logic_model_refuses_a_path_that_ngspice_would_lowercase(tmp_path, m
                 adc.logic_model(corner)
         else:
             assert str(path.parent) in adc.logic_model(corner)
+
+
+def test_truncation_is_the_same_in_both_views_and_finer_for_held_voltages():
+    from pemtrix.adc import FINE_TRUNCATION, MIXED, TRANSISTOR, TRUNCATION, truncation
+
+    assert truncation(TRANSISTOR, False) == ""
+    assert truncation(MIXED, False) == f" xtrtol={TRUNCATION}"
+    assert truncation(TRANSISTOR, True) == f" trtol={FINE_TRUNCATION}"
+    assert truncation(MIXED, True) == f" trtol={FINE_TRUNCATION} xtrtol={FINE_TRUNCATION}"
+    assert FINE_TRUNCATION < TRUNCATION
+
+
+def test_the_mixed_view_takes_the_headers_truncation_tolerance():
+    import re
+    import tomllib
+    from pathlib import Path
+
+    from pemtrix.adc import TRUNCATION
+
+    config = tomllib.loads((Path(__file__).parents[1] / "signoff" / "pemtrix.toml").read_text())
+    assert re.search(r"\btrtol=(\d+)", config["spice"]["options"]).group(1) == str(TRUNCATION)

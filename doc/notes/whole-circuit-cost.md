@@ -92,3 +92,32 @@ The samples of `ra_gain` and the 27 C search of `ra_temp` measure only the codes
 Two settings were tried and dropped. A largest step of 200 ps in the core's bench, instead of 100 ps, saved 14% of `ra_gain` at tt but moved the gain at code 4 from 32.30 to 32.60 and the trimmed code from 4 to 5. The Newton iteration limit itl4 changed no iteration of a conversion, so its rejected steps are truncation rejects.
 
 The sign-off run of commit 01bf130 (`.ci/run` on a clean clone, eight cores, schematic), with the model and the sequencer's OpenROAD flow added, took 77.7 minutes and 8.77 CPU-hours of busy machine time, against 10.25 hours and 83.4 minutes before. `adc_dc` used 150 CPU-minutes, its 96 mixed-view conversions about 88 s each, and `adc_ramp` 61. The split by bench is in the README. Every figure of the gain, DC, ramp, speed and start-up rows is as in the run before, except the fitted-line distance of `adc_dc` at tt sample 2, 3.04 LSB against 2.95, and the mixed and transistor views agreed on every compared conversion at all three corners.
+
+## Truncation tolerance 15, and the floor that is left
+
+The header of `signoff/pemtrix.toml` now gives ngspice trtol 15 instead of its default of 7, and the mixed view takes `xtrtol=15`, so both views still step by one rule. Runs at one corner each (`signoff sim`, schematic, the two settings side by side on an otherwise idle machine):
+
+| Run | trtol 7 | trtol 15 | Figures at 15 against 7 |
+|---|---|---|---|
+| `ra_gain`, tt, nominal and three samples | 1434 s | 1182 s | nominal gain at code 4 32.59 against 32.66, untrimmed 32.22 against 32.30, trim code 4 in both, steps 2.90 to 4.09% against 2.93 to 3.96%, distance from the line 0.868 against 0.879 LSB2; sample gains 22.37 to 28.56 against 22.45 to 28.60, trim code 0 in both |
+| `adc_dc`, ss_cold, nominal and two samples (mixed view) | 828, 838 and 830 s | 658, 721 and 740 s | the same codes in the nominal run and sample 1; in sample 2 one code of eight 460 against 459 and the fitted-line distance 5.26 against 5.39 LSB; one process in each sample stopped on the time step at 15 and gave its figures on the first repeat, none at 7 |
+
+A held voltage is another matter. `held_residue` at tt with every deck at 15 held 286.75 and -293.21 mV in the converter against 281.88 and -290.85 mV at 7, and its two views of the sequencer differed by 1.57% on one input, against the row's 1% and 0.22% at 7, so `logic_views_agree` failed. The converter's decks in `held_residue` therefore take trtol 7 (and `xtrtol=7`) on top of the header, and at tt they again gave 281.88 and -290.85 mV, views within 0.22%, and 5.45% against the block bench, whose own held residue moved from 298.7 to 298.1 mV at 15 (`signoff sim signoff/pemtrix.toml held_residue --corner tt --samples 0`, both settings). The benches that read codes keep 15.
+
+Earlier single decks at 15 gave the same codes as at 7: 16 of 16 compared conversions at ff_hot, with 18 to 20% fewer Newton iterations, and the three conversions of `adc_demo` at tt (169, 518 and 769, 22,520 against 28,064 iterations). A gain that moves by 0.2% and one code of 24 that moves by 1 LSB are inside what the rows resolve; the benches keep reltol 1e-4, which moved codes by 3 LSB when loosened (above).
+
+Two other cuts went in with it. The mismatch samples of `ra_gain` no longer sweep the residue over the span at the trimmed code, since no row reads the law of a sample, and the nominal run's eight codes run as eight decks side by side rather than one after another (the same figures as before at tt, and less wall time). The model's planted fault is judged on a project row of the SNDR at tt alone (`sndr_near_nyquist_typical`, at least 54 dB), the one corner where the row is met without the fault, so the fault runs the model once instead of three times.
+
+### Why 5 CPU-hours is out of reach with the locked rows
+
+The cost of one whole-circuit conversion is set by the devices that ngspice evaluates at every Newton iteration. On the runs above an iteration costs about 4.2 ms with the analog blocks alone and about 9.8 ms with the mixed view's sequencer, of which the cells kept at transistor level (about 600 MOS in the racing cells, the strobe gates, the token and decision latches, and the cells on analog nets) take about 3.9 ms. Those cells cannot move into Icarus: the tightest race that finding 33 names has 49 ps of margin, and the mixed view's delays are off the transistors' by -46 to +70 ps (note on the gate-level sequencer), so an Icarus copy of those cells could decide the race the other way. With every other cell of the sequencer already in Icarus, a conversion would still cost about 63 s.
+
+The locked rows ask for about 180 whole-circuit conversions a run: eight or twelve in each of the nine mismatch samples of `adc_dc` plus its nominal and power runs, the 44 of `adc_ramp`, the start-up and speed runs, and the held-residue check with its view comparison. At 63 s that is 3.15 CPU-hours, the block benches (`ra_gain` with three trimmed samples at each corner, `ra_temp`, `mode_offset` over 30 samples, the model) need about 2.5 more, and synthesis, the layout checks, the logic benches and the planted faults about 0.6. The floor is about 6.25 CPU-hours against the 5 that the run must fit, and 3.5 for two cores; the present run is above that floor by the sequencer cells that are still at transistor level outside the races.
+
+Three recorded attempts have brought the run from 12.4 to 8.77 CPU-hours and further (the README gives the figure of the run of the tree that lands):
+
+1. The mixed view of the sequencer with the transistor view's truncation tolerance (`xtrtol`), 23 to 37% off a conversion.
+2. Trapezoidal integration with steps of at most 0.2 ns, runs that end 1.5 ns after `drdy`, and trim searches in the samples of `ra_gain` and in `ra_temp` that measure only the codes they visit.
+3. trtol 15 in both views, no sweep in the samples of `ra_gain`, the model's fault at tt alone, and the nominal codes of `ra_gain` side by side.
+
+The budget row stays in `signoff/pending` as `ci:busy_cpu` with the figure of the run that lands. What would close it is fewer conversions in the locked rows themselves, or a sequencer whose racing cells are modelled to within their margin at gate level, which ngspice's digital event queue with the SDF of one Liberty does not give.
