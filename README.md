@@ -56,7 +56,7 @@ The planted faults in the trim segments and the code correction were caught; the
 | `held_residue` | both views: at tt the comparison `logic_views_agree` shares the transistor-level conversions of the held residue check, and at ss_cold and ff_hot `logic_views_agree_corners` converts one input in each of two mismatch samples |
 | `logic_margin` | gate level in Icarus, the mixed view's Icarus part with its delays scaled by 0.66 and 1.52 |
 
-ngspice cuts the truncation tolerance trtol from 7 to 1 in any circuit with an XSPICE device, which doubled the time points of a mixed-view conversion. The option `xtrtol=7` keeps the transistor view's tolerance, and a conversion in the mixed view then takes 23 to 37% less CPU than at transistor level, with the same codes (the note on the gate-level sequencer).
+ngspice cuts the truncation tolerance trtol to 1 in any circuit with an XSPICE device, which doubled the time points of a mixed-view conversion. The option `xtrtol` gives the mixed view the transistor view's tolerance, and a conversion in the mixed view then takes 23 to 37% less CPU than at transistor level, with the same codes (the note on the gate-level sequencer). The benches run at trtol 15 rather than ngspice's 7, which took 12 to 21% off a conversion and moved one code of 24 by 1 LSB. `held_residue`, which reads held voltages to 1%, keeps 7 in both views, because at 15 its two views differed by 1.57% (the note on whole-circuit cost).
 
 ## Sign-off
 
@@ -89,6 +89,7 @@ Other targets are `make layout` (draws `ra_core` into `build/layout/ra_core.gds`
 | `tests/` | pytest cases, the logic bench, and planted faults |
 | `signoff/` | Configuration, the copy of the locked rows, and the pending list |
 | `doc/` | Block interfaces, design review, design notes |
+| `study/` | First cuts of the next replica timer, its offset null and the mode-offset trials, as patches on the tree and the scripts that ran them (not used by the sign-off) |
 
 ## Run times
 
