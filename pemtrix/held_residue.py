@@ -14,6 +14,9 @@ from .ngspice import SimulationError, report, run_bench, run_folder, signoff_fil
 # Inputs in LSB1 that leave about +0.3 and -0.3 LSB1 after stage 1, so that the held residue is
 # near a third of its span and a gain error shows in it
 INPUTS_LSB1 = (3.8, -6.8)
+# Four more inputs for the comparison with the block bench alone, leaving about +0.45, +0.15, -0.15 and
+# -0.45 LSB1 (the residue is the input's fraction of an LSB1 less a half), so that six residues cover the span
+SPAN_LSB1 = (7.95, -2.35, 1.35, -8.95)
 TRIM = 4
 PROBES = ("xadc.outp_a", "xadc.outm_a", "xadc.xcore.closed", "xadc.done", *views.LATCH_PROBES)
 
@@ -160,9 +163,10 @@ def main():
         figures["input_index"] = index
         report(codes.check_finite(figures))
         return
-    results = convert_parts(corner, [[value] for value in vin], TRIM, timing, name="held", probes=PROBES, fine=True)
+    checked = vin + [value * codes.LSB1 for value in SPAN_LSB1]
+    results = convert_parts(corner, [[value] for value in checked], TRIM, timing, name="held", probes=PROBES, fine=True)
     in_circuit, residues = [], []
-    for value, result in zip(vin, results):
+    for value, result in zip(checked, results):
         if result.codes[0] is None:
             raise SimulationError(f"no code for the input of {value * 1e3:.2f} mV")
         residues.append(residue_after_stage1(value, result.stage1[0]))
@@ -175,7 +179,7 @@ def main():
     delayed = convert_parts(corner, [[value] for value in vin], TRIM, timing, name="held_delay50_", probes=PROBES,
                             netlist=copy, fine=True)
     held_delayed, done_shift = [], []
-    for value, plain, result in zip(vin, results, delayed):
+    for value, plain, result in zip(vin, results, delayed):  # the first results are those of vin
         if result.codes[0] is None:
             raise SimulationError(f"no code for the input of {value * 1e3:.2f} mV with done delayed")
         if result.stage1[0] != plain.stage1[0]:
@@ -184,13 +188,13 @@ def main():
         held_delayed.append(views.held_residue(result.waves, corner.vdd, result.sampling[0]))
         done_shift.append(done_before_open(result.waves, corner.vdd, result.sampling[0])
                           - done_before_open(plain.waves, corner.vdd, plain.sampling[0]))
-    change = change_pct(held_delayed, in_circuit)
+    change = change_pct(held_delayed, in_circuit[:len(vin)])
 
     # the same inputs with the sequencer's mixed view, against the plain runs
     mixed = convert_parts(corner, [[value] for value in vin], TRIM, timing, name="held_mixed", probes=PROBES, view=MIXED,
                           fine=True)
     compared = views.summary([(views.conversion(a, corner.vdd), views.conversion(b, corner.vdd))
-                              for a, b in zip(mixed, results)])
+                              for a, b in zip(mixed, results[:len(vin)])])
 
     bench = ra_bench.corner()
     block = [c["held"] for c in ra_bench.run(TRIM, residues, "block", bench["vdd"], bench["vref"], bench["vicm"],

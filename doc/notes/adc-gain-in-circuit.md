@@ -44,3 +44,18 @@ We changed the block bench one step at a time towards the converter and ran `hel
 The precharge and the common mode were real differences and are kept, and so are the reference and the clock edge, because they are what the core sees in the converter. About 20% remains, and `held_residue_check` stays pending with it.
 
 The same runs show where most of the held residue comes from. At `done` the held residue was 225 mV in the block bench and 249 mV in the converter, and it grew by another 45% before the stage-2 switches opened 1.9 ns later (328 and 361 mV). The outputs go on regenerating for about 0.5 ns after `done`, until `stop` has opened the tail and the header. The hold instant is therefore set as much by the delay of the stop path as by the timer, and that delay moves with the corner. The 10% between the benches is already there at `done`, so it comes from the fire up to the trip, which the next runs must take apart node by node.
+
+## Six residues over the span
+
+`held_residue` now converts four more inputs at tt (7.95, -2.35, 1.35 and -8.95 LSB1) beside its two, so that the comparison with the block bench covers the span, and the row takes the worst of the six. The delayed and mixed-view runs keep the two inputs. With `signoff sim signoff/pemtrix.toml held_residue --corner tt --samples 0` (schematic, trim code 4, trtol 7):
+
+| Residue (LSB1) | Converter (mV) | Block bench (mV) | Difference |
+|---|---|---|---|
+| -0.55 | -420.55 | -468.22 | -10.2% |
+| -0.30 | -290.85 | -290.93 | 0.0% |
+| -0.15 | -144.61 | -158.49 | -8.8% |
+| +0.15 | 136.45 | 167.54 | -18.6% |
+| +0.30 | 281.88 | 298.14 | -5.5% |
+| +0.55 | 419.99 | 474.45 | -11.5% |
+
+The inputs meant for plus and minus 0.45 LSB1 came out at minus and plus 0.55, because stage 1 took the other side of its last decision there, so the six residues span plus and minus 0.55 LSB1. Near zero the converter holds about 937 mV per LSB1 against 1087 in the block bench (0.86 of it), at plus and minus 0.3 about 0.97, and at the ends about 0.89. The two laws differ in shape as well as in gain, so no single trim code makes them agree, and the cause is still to be found among the differences listed above. `held_residue_check` stays pending with 18.56%.
