@@ -207,7 +207,7 @@ The design after the replica timer and the first drawing of ``ra_core`` was revi
      - Away from the two residues that ``held_residue`` checks, the converter held 15.5% above and 20.2% below the block bench.
      - serious
      - Open. The cause is still to be found among the DAC load and precharge, stage-2 kickback, the hold instant and the reference network. The trim of ``adc_dc`` stays a trim by conversions, so the DC rows do not rest on the block bench's gain.
-     - ``held_residue_check`` (pending); six or more residues are still to be added.
+     - ``held_residue_check`` (pending), now at six residues from -0.55 to +0.55 LSB1: the converter holds 0.86 of the block bench's residue near zero and 0.89 at the ends at tt (note on the residue gain inside the converter).
    * - 26
      - The mode offset is -24.6 and +22.3 mV at mean minus and plus 3 sigma against 2 mV, set by the cross-coupled NMOS pair, which is drawn back to back without dummies.
      - serious
