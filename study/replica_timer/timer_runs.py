@@ -62,7 +62,7 @@ def netlist(folder, cells_dir):
     return path
 
 
-def run_one(corner, code, tag, cells_dir, saves, points):
+def run_one(corner, code, tag, cells_dir, saves, points, vref=False):
     folder = ROOT / "build" / "study" / "replica_timer" / tag / f"{corner}_c{code}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -72,6 +72,9 @@ def run_one(corner, code, tag, cells_dir, saves, points):
         os.environ["SIGNOFF_HEADER"] = str(header(folder, corner))
         os.environ["SIGNOFF_NETLIST"] = str(netlist(folder, cells_dir))
         text = ra_bench.deck(code, residues, vdd, 0.9, 0.45, None, PRECHARGE[corner])
+    if vref:
+        # variants whose core takes the stage-1 reference
+        text = text.replace(" done vdd 0 ra_core", " done vdd 0 vref ra_core")
     if saves:
         text = text.replace(".tran", f".save {saves}\n.tran", 1).replace("\n.end\n", "\n.control\nrun\nwrite wave.raw\n.endc\n.end\n")
     (folder / "deck.sp").write_text(text)
@@ -108,11 +111,12 @@ def main():
     parser.add_argument("--save", default="")
     parser.add_argument("--points", default=",".join(str(p) for p in POINTS))
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--vref", action="store_true")
     args = parser.parse_args()
     jobs = [(c, int(k)) for c in args.corners.split(",") for k in args.codes.split(",")]
     points = [float(p) for p in args.points.split(",")]
     with ThreadPoolExecutor(args.workers) as pool:
-        results = list(pool.map(lambda job: run_one(job[0], job[1], args.tag, args.cells, args.save, points), jobs))
+        results = list(pool.map(lambda job: run_one(job[0], job[1], args.tag, args.cells, args.save, points, args.vref), jobs))
     for r in results:
         print(f"{r['corner']:8s} code {r['code']}  gain {r['gain']:7.2f}  trip {r['gain_trip']:7.2f}  "
               f"lin {r['lin']:5.2f}  t_done {r['t_done']:6.2f} ns  held {' '.join(f'{h*1e3:7.1f}' for h in r['held'])} "

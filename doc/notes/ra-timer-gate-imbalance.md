@@ -6,7 +6,8 @@ This is a first cut of the next replica timer, after the review of the nulled ti
 |---|---|
 | `gate-imbalance.patch` | first cut, `ra_timer` only, 1.67 um injection MIMs |
 | `start-three-inverters.patch`, `start-on-clk-b.patch`, `start-wide-stop-gate.patch` | the matched-start trials, with `s2_sample` |
-| `matched-start.patch` | this cut: start on `clk_b`, 1.44 um injection MIMs |
+| `matched-start.patch` | start on `clk_b`, 1.44 um injection MIMs |
+| `half-size-vdd-level.patch`, `half-size-vref-level.patch` | half-size replica with reset gate nodes (last section) |
 
 Its ports are those of the present `ra_timer`, so `ra_core` places it as before.
 
@@ -116,3 +117,43 @@ The gate node doubles to about 160 fF. By hand, with about 286 fF of array and 4
 - The gate nodes load each top plate with about 80 fF through stage 1, which lowers the array's attenuation from about 0.87 to about 0.7 (hand estimate from the capacitances). The latch then runs longer for the same held gain, and its input-referred noise rises by the same ratio.
 - The averaged gate nodes sit 6.5 mV (tt) and 4.5 mV (ss_cold) above the top plates' common mode at the fire, from the charge of the plate and averaging switches (first cut).
 - Not run on this cut: `ra_gain` at ff_hot and the supply crossings, `ra_temp`, `mode_offset`, `ra_core_tran` and every whole-circuit bench.
+
+## Reset gate nodes and a half-size replica
+
+The gate nodes no longer touch the top plates. While `amp` is low each gate node (`gp`, `gm`) is held at a precharge level and a small level MIM (`lvp`, `lvm`) at vss. When `amp` rises the two share their charge through a 2 um PMOS (gate `a3`) and stay joined through the amplification, and the equalizer (now 2 um) averages the sides as before. The replica is half the latch's output path: every device, load switch, boost and precharge of the quarter copy doubled, 68 units of the DAC's MIM on each output (64 would be half the DACs, and four more set the gain), and the detector inverters doubled (0.6 um and 4 um). Each gate node is about 160 fF, half a top plate. The injection MIMs are 2.35 um. The two cuts kept are `half-size-vdd-level.patch` (gate level divided from vdd) and `half-size-vref-level.patch` (divided from vref).
+
+With the plates free, the top plates' common mode at the fire is 876 to 877 mV at every corner and supply (`top_p`, `top_m` of the scratch decks), so it follows vref and not vdd. A MIM divider of vdd therefore cannot give it:
+
+| Scratch deck, code 0 | tt | ss_cold | ff_hot | tt, 1.08 V | tt, 1.32 V |
+|---|---|---|---|---|---|
+| Gate CM, divider of vdd (`half-size-vdd-level.patch`), mV | 880 | 793 | 965 | | |
+| Gain, divider of vdd | 38.24 | 26.48 | 43.68 | | |
+| Gate CM, divider of vref (`half-size-vref-level.patch`), mV | 868 | 872 | 864 | 869 | 867 |
+| Gain, divider of vref | 37.39 | 34.54 | 40.27 | 36.88 | 38.76 |
+| Gain at code 7, divider of vref | 25.93 | 25.88 | 27.86 | | |
+| V_eq at the fire, mV | 32.7 | 29.6 | 35.8 | 29.4 | 36.0 |
+| `t_done`, `t_valid` (ns), divider of vref | 4.65, 6.75 | 8.90, 11.87 | 3.17, 4.96 | 6.66, 9.20 | 3.68, 5.50 |
+
+The figures come from `python3 study/replica_timer/timer_runs.py TAG --cells CELLS [--vref] --corners ... --codes 0,7` on a patched copy and `python3 study/replica_timer/summarize.py TAG`, with the gate nodes read just before the fire by `python3 study/replica_timer/probe.py` from a run saved with `--save`. The replica's tail sits close to the edge of saturation, so every 10 mV of input common mode below the latch's costs it about 2.5% of gain (the first vdd divider, 107 mV low at ss_cold, gave 23.81 against 29.78 at tt). The vref variant takes vref as a new last port of `ra_timer` and `ra_core`, and the scratch decks join it to the stage-1 reference (`--vref`). The project's benches and `pemtrix_adc` do not have that port yet, so only the vdd divider runs on the project's benches.
+
+The gain follows the replica's load closely. With 64 units (variants of the vref cut that differ only in that count) the gain at code 0 was 29.78 (tt) and 28.93 (ss_cold), with 72 units 46.27 and 40.12, and the detector size moved it by under 1%. The extra units cost tracking, since the divider of vref spreads 1.17 to 1 over the three corners at 68 units against 1.03 at 64 units. Over all five points it spreads 1.17 to 1.
+
+`signoff sim signoff/pemtrix.toml ra_gain --corner tt --samples 0` on the vdd-divider cut met every row at tt:
+
+| Figure | tt |
+|---|---|
+| `gain`, `trim_code` | 32.87, 1 |
+| `gain_untrimmed` (code 4) | 28.22 |
+| `gain_code0`, `gain_code7` | 34.02, 24.37 (1.40 to 1) |
+| `trim_step_min_pct`, `trim_step_max_pct` | 4.42, 4.88 |
+| `linearity_lsb2`, `monotonic` | 0.88, 1 |
+| `gain_trip`, `gain_hold` | 25.02, 33.03 |
+| `t_done_ns`, `t_valid_ns` | 4.62, 6.90 |
+
+What is not met on this cut:
+
+- The vref level needs a port on `ra_timer`, `ra_core`, the benches and `pemtrix_adc`. With a divider of vdd the gain spreads 1.65 to 1.
+- Gain at code 0 spreads 1.17 to 1 (vref variant), against 1.05 for the quarter replica. The gain should be brought back with a slower replica tail instead of extra load units, and this has not been tried.
+- V_eq scales with vdd and is 29.6 mV at ss_cold (32.7 mV at tt).
+- Code 0 over code 7 is 1.33 at ss_cold.
+- Replica noise, mismatch, `ra_temp`, `mode_offset` and `ra_core_tran` were not run.
