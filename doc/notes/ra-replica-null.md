@@ -63,3 +63,56 @@ The noise figure holds the outputs at 0.05 to 0.25 V below vdd with `clk` high, 
 - **Supply.** Every weight scales with vdd, while the offset does not. A supply that moves by 1% after the null leaves 1% of the nulled offset, up to about 1.5 mV at 4 sigma at ss_cold.
 - This is the present replica, not the rebuilt one. Its cross-coupled NMOS (0.5 by 0.13 um) dominates the offset, and the larger pair of the rebuild will need a smaller range.
 - The hold MIM's reset level, the switch's injection and the V_eq units are included, but the V_eq step is not, and no amplifying fire with the null applied was run.
+
+
+We repeated the study on two half-size replicas in `study/replica_null/replica_null_half.sp`. In `replica_half` every device of `replica_study` is twice as wide, the cross-coupled pairs are two fingers (NMOS 2 x 0.5/0.13 um, PMOS 2 x 1/0.13 um a side), the load MIMs are 13.4 um square and the output wires 2 fF. `replica_half_wide` is the same with its NMOS pair at 2 x 1/0.13 um a side, so its fingers are the latch's. The gate nodes sit on the hold MIMs and reset to 0.877 V as before, so nothing of the replica loads the stage-1 top plates. The earlier files are unchanged, and `study/replica_null/replica_half.py` runs every step (`offset`, `noise`, `weights`, `null`) on either replica.
+
+### Actuator and search
+
+`null_dac_half` is the earlier actuator with its top coarse groups at 22 and 11 units. Its weights are expected about 1% below the earlier ones, which gives about 253 mV of range at ss_cold and a smallest group of about 0.49 mV at ff_hot. That is 4.5 sigma of the half replica's driven-gate offset at ss_cold (50.3 mV). Each group still reaches at most the sum of all smaller groups plus the smallest one. The overlap is 1.07 units at the 22 and 11 groups. The wide replica needs well under half of this range, but we kept one actuator for both.
+
+The schedule is twelve fires, two a conversion over six conversions. The nine larger groups take one fire each, and the smallest group is set by the majority of three fires. In the earlier model this beat ten single fires by 4 to 8% at every corner. The residual is found as before, by an eight-step bisection over plus or minus 6 mV with the code held and no noise.
+
+### Results
+
+Every figure is from a run over seeds 1 to 30 unless marked. `replica_half.py` is run from `study/replica_null/`, and writes into `build/study/replica_null_half/`.
+
+| Figure | Replica | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Offset, gates driven (mV): mean, sigma | half | | -8.03, 50.28 | | run, `replica_half.py offset --corners ss_cold --replicas replica_half replica_half_wide` |
+| | half, wide NMOS | | -2.42, 18.67 | | same run |
+| Offset, gates on the hold nodes (mV): mean, sigma | half | -4.45, 27.81 | -9.90, 66.02 | -2.06, 15.27 | residual plus the code's nominal weights from the null runs, `null_model_half.py` |
+| | half, wide NMOS | -1.52, 14.34 | -5.41, 34.34 | -0.83, 9.52 | same |
+| Input-referred noise above 1 MHz (mV rms) | half | 0.474 | 1.071 | 0.284 | estimate, `replica_half.py noise` |
+| | half, wide NMOS | 0.240 | 0.437 | 0.204 | same |
+| Input-referred noise, 1 kHz to 1 MHz (mV rms) | half | 0.214 | 0.632 | 0.093 | same |
+| | half, wide NMOS | 0.078 | 0.187 | 0.059 | same |
+| Integration window (ns) | half | 1.41 | 2.17 | 1.05 | run, same script |
+| | half, wide NMOS | 1.31 | 1.90 | 1.01 | same |
+| Actuator range, sum of weights (mV) | both | 279 | 250 | 309 | run, `replica_half.py weights` |
+| Smallest group (mV) | both | 0.446 | 0.401 | 0.491 | same run |
+| Residual after the null with noise (mV): mean, sigma, worst | half | 0.059, 0.459, 0.867 | 0.078, 0.918, 1.898 | 0.095, 0.330, 0.773 | run, `replica_half.py null --corners CORNER --noise-mv HALF WIDE` with the noise above |
+| | half, wide NMOS | -0.017, 0.284, -0.633 | -0.139, 0.463, -1.289 | -0.044, 0.287, 0.633 | same runs |
+| Residual over 400 power-ups of each die (mV rms) | half | 0.498 | 1.037 | 0.361 | model, `null_model_half.py` |
+| | half, wide NMOS | 0.329 | 0.460 | 0.319 | same |
+| Spread between power-ups of one die (mV rms) | half | 0.497 | 1.036 | 0.353 | same model |
+| | half, wide NMOS | 0.320 | 0.458 | 0.296 | same |
+| Fires | both | 12 | 12 | 12 | |
+
+No die saturated the code, and the largest hold-node offset was 145 mV (half, ss_cold), inside the 250 mV range.
+
+### Findings
+
+- **Size alone does not help much.** Doubling every device took the ss_cold driven-gate offset from 56.8 to 50.3 mV, not to the 40 mV that area scaling predicts, and the noise estimate only from 1.217 to 1.071 mV. The offsets of the two replicas are almost the same die by die. The kit's mismatch model draws a length error of 2 nm on every device that does not shrink with width, and at L = 0.13 um in the cross-coupled pairs this term stays. The half replica's residual at ss_cold (0.92 mV) is barely below the quarter's (0.97 mV).
+- **The NMOS pair sets it.** With 1 um NMOS fingers the driven-gate offset falls to 18.7 mV and the noise estimate to 0.44 mV at ss_cold, and the residual is 0.46 mV of sigma, under the 0.5 mV target at every corner.
+- **Hold-node offset grows with the replica.** On the hold nodes, the offset is 1.28 times the driven-gate figure die by die for the half replica and 1.74 times for the wide one, against about 1.1 for the quarter replica. The input devices' kickback now works against the same 21.65 um hold MIM. For the half replica the 250 mV range is only 3.8 sigma of the hold-node figure at ss_cold. The wide replica has 7.3 sigma of range, so its top group can go.
+- **Power-ups.** The spread between power-ups is the whole residual in the model, so a trim found once will see it after every later power-up.
+
+We therefore expect the 0.5 mV target at ss_cold to need the half-size replica with 2 x 1/0.13 um NMOS a side, and not a larger replica of the present proportions. By the noise's scaling from quarter to half (0.88 per doubling), the present proportions would not reach 0.5 mV at any practical size.
+
+### Open points
+
+- The wide replica's margin (0.46 against 0.5 mV) rests on its `.noise` estimate, which fell by 2.4 times for a change of the NMOS pair alone. It must be confirmed by a transient-noise run before the size is fixed.
+- Thirty dies give the sigma to about 13%.
+- The V_eq units were not resized. With the same six units V_eq is about 35 mV at 1.08 V, and it will fall with a larger hold MIM.
+- The hold MIM was not scaled with the replica, and its size against the hold-node excess was not explored.

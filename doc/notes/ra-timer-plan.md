@@ -83,11 +83,11 @@ The review (design review, review of the nulled timer plan, rows 36 to 46) showe
 | Part | What was built | Result | Note |
 |---|---|---|---|
 | Imbalance and tracking | V_eq as a step on the replica's own gate nodes, which follow the top plates through stage 1 and are averaged before the fire; a quarter copy of the boosted switch into 32 DAC units; trim on V_eq; a bounded stop | untrimmed gain 29.27, 25.27 and 30.60 at tt, ss_cold and ff_hot on `ra_gain` (1.21 to 1, against 2.5 to 1 now), every tt row met; with the latch started through the gate that stops it, 1.05 to 1 on scratch decks, but `valid` then overruns the bench's window at ss_cold | note on the replica timer with a voltage imbalance |
-| Offset null | a study copy of the present replica with split gate nodes and a ten-group capacitive DAC with overlap, searched in ten fires by a Python stand-in for the logic | replica offset 29, 57 and 19 mV of sigma at tt, ss_cold and ff_hot; 0.74, 0.97 and 0.61 mV left after the null, set by the quarter replica's own noise (about 0.53, 1.2 and 0.35 mV a fire, estimate) | note on nulling the replica's offset |
+| Offset null | a study copy of the present replica with split gate nodes and a ten-group capacitive DAC with overlap, searched in ten fires by a Python stand-in for the logic | replica offset 29, 57 and 19 mV of sigma at tt, ss_cold and ff_hot; 0.74, 0.97 and 0.61 mV left after the null, set by the quarter replica's own noise (about 0.53, 1.2 and 0.35 mV a fire, estimate); a half-size replica with the latch's 1 um NMOS fingers left 0.28, 0.46 and 0.29 mV after twelve fires, on a noise estimate still to be checked in transient | note on nulling the replica's offset |
 | Mode offset | the NMOS pair's gates held at vdd, then released by the replica | with the gates at vdd 0.66 mV sigma over five samples but a compressed law (3 LSB2); with the release 1.27 mV sigma over six samples (-3.63 to +4.01 mV at 3 sigma) and every `ra_gain` tt row met, but the imbalance had to grow and the trim spans only 4% | note on the mode offset |
 
 What the next plan takes from them:
 - The voltage imbalance on the replica's gates is the way to track the corners, and the latch must start through the same gate that stops it, so that the stop path's delay cancels.
 - The gate nodes should be reset to a generated level at the top plates' expected common mode rather than follow the plates, since 80 fF on each plate lowers the array's attenuation from about 0.87 to about 0.7.
-- A quarter replica is too noisy for a 0.5 mV null, and its offset at ss_cold (57 mV of sigma) needs a range of about 250 mV. The replica grows to at least half size, with a larger NMOS pair, once its gates no longer load the top plates.
+- A quarter replica is too noisy for a 0.5 mV null, and its offset at ss_cold (57 mV of sigma) needs a range of about 250 mV. Doubling every device helped little, because the kit's length error at L = 0.13 um does not shrink with width; the half-size replica with the latch's 1 um NMOS fingers met 0.5 mV at every corner. Its gates must then be reset to a level divided from vref, since the top plates' common mode at the fire follows vref (876 to 877 mV at every corner) and a divider of vdd spread the gain 1.65 to 1.
 - The NMOS pair's release must come from a signal that does not carry the replica's mismatch, and the amplifier-only terms of about 1 mV suggest taking the centring decisions in the amplifying configuration, which a bench variant brought to +0.74 and +0.67 mV in two samples.
