@@ -64,6 +64,7 @@ The noise figure holds the outputs at 0.05 to 0.25 V below vdd with `clk` high, 
 - This is the present replica, not the rebuilt one. Its cross-coupled NMOS (0.5 by 0.13 um) dominates the offset, and the larger pair of the rebuild will need a smaller range.
 - The hold MIM's reset level, the switch's injection and the V_eq units are included, but the V_eq step is not, and no amplifying fire with the null applied was run.
 
+## Half-size replicas
 
 We repeated the study on two half-size replicas in `study/replica_null/replica_null_half.sp`. In `replica_half` every device of `replica_study` is twice as wide, the cross-coupled pairs are two fingers (NMOS 2 x 0.5/0.13 um, PMOS 2 x 1/0.13 um a side), the load MIMs are 13.4 um square and the output wires 2 fF. `replica_half_wide` is the same with its NMOS pair at 2 x 1/0.13 um a side, so its fingers are the latch's. The gate nodes sit on the hold MIMs and reset to 0.877 V as before, so nothing of the replica loads the stage-1 top plates. The earlier files are unchanged, and `study/replica_null/replica_half.py` runs every step (`offset`, `noise`, `weights`, `null`) on either replica.
 
