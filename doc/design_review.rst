@@ -231,7 +231,7 @@ The design after the replica timer and the first drawing of ``ra_core`` was revi
    * - 30
      - The sign-off took 12.4 CPU-hours and 104 minutes on eight cores, so CI could neither grow nor run on two cores.
      - fatal for landing
-     - In part. Each single-conversion run ends 1.5 ns after its ``drdy`` (14% off a conversion). ngspice had cut trtol to 1 for the mixed view's XSPICE devices; with ``xtrtol=7`` a mixed-view conversion costs about 88 s against 130 s at transistor level, and the DC samples, the ramp, the demo and the start-up at ss_cold and ff_hot use it. The samples of ``ra_gain`` and the 27 C search of ``ra_temp`` measure only the codes of the binary search. The sign-off run of commit 01bf130, with the model and the flow added, took 8.77 CPU-hours and 77.7 minutes on eight cores, against 5 CPU-hours and 45 minutes; the 72 conversions that the DC rows' nine samples need at least cost about 1.8 CPU-hours alone.
+     - In part. Each single-conversion run ends 1.5 ns after its ``drdy`` (14% off a conversion). ngspice had cut trtol to 1 for the mixed view's XSPICE devices; with ``xtrtol=7`` a mixed-view conversion costs about 88 s against 130 s at transistor level, and the DC samples, the ramp, the demo and the start-up at ss_cold and ff_hot use it. The samples of ``ra_gain`` and the 27 C search of ``ra_temp`` measure only the codes of the binary search. The sign-off run of commit 01bf130, with the model and the flow added, took 8.77 CPU-hours and 77.7 minutes on eight cores, against 5 CPU-hours and 45 minutes; the 72 conversions that the DC rows' nine samples need at least cost about 1.8 CPU-hours alone. With trtol 15 in the benches that read codes and fewer block runs, the run of commit 1f4661a took 8.34 CPU-hours and 93.2 minutes, two hung mixed-view processes lengthening the wall time; the floor of the locked rows is about 6.25 CPU-hours (note on whole-circuit cost), so the row stands as ``ci:busy_cpu`` in ``signoff/pending``.
      - The README's table of CPU per bench, and the busy CPU and wall time of the last ``.ci/run``.
    * - 31
      - A null fired beside the comparator decisions cancels the replica's comparator offset, not its offset as an amplifier, which differs by about 7.7 mV sigma.

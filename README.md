@@ -16,33 +16,24 @@ Every device is an sg13_lv MOS or a cap_cmim. The blocks, their ports and the ha
 
 ## Results
 
-The table below is the last full sign-off run, `.ci/run` on a clean clone of commit 01bf130 on eight cores, at the corners of the specification (tt 1.2 V 27 C, ss_cold 1.08 V 0 C, ff_hot 1.32 V 70 C). Every figure comes from the schematic, because the converter's benches do not simulate the drawn core yet. The run leaves its full table in `build/signoff/pemtrix/spec/table.md`. Every row that it missed stands in `signoff/pending` with its figure and reason. Its verdict was SIGNOFF FAIL, because the model's planted fault could not be judged while the SNDR row fails at ss_cold and ff_hot without it; that fault is now listed in `signoff/pending` too, and the tree differs from that commit in that list and in documents only.
+The last full sign-off run was `.ci/run` on a clean clone of commit 1f4661a on eight cores, at the corners of the specification (tt 1.2 V 27 C, ss_cold 1.08 V 0 C, ff_hot 1.32 V 70 C). Every figure comes from the schematic, because the converter's benches do not simulate the drawn core yet. Its full table was lost when a later partial run emptied its folder, so below are the figures it printed: the worst value and the range of each missed row. Its verdict was SIGNOFF FAIL, only because the planted stage-1 capacitor fault of the model was now caught while its pending row still stood; that row is removed, and the tree differs from that commit in `signoff/pending` and in documents only. Every missed row stands in `signoff/pending` with its figure and reason.
 
-| Figure | tt | ss_cold | ff_hot | Limit | Bench |
-|---|---|---|---|---|---|
-| Residue gain, trimmed, samples 1 to 3 (each trimmed on its own) | 22.42, 23.35, 28.34 | 13.41, 15.03, 20.08 | 35.76, 32.03, 37.68 | 29.44 to 34.56 | `ra_gain` |
-| Residue gain without mismatch, trimmed (code) and untrimmed | 32.66 (4), 32.29 | 21.57 (0), 18.59 | 44.21 (7), 46.03 | 26.24 to 37.76 untrimmed (stretch) | `ra_gain` |
-| Held residue, largest distance from its line | 0.88 LSB2 | 0.30 LSB2 | 2.17 LSB2 | 1 LSB2 (project row) | `ra_gain` |
-| Held residue monotonic over plus and minus 0.75 LSB1 | yes | yes | yes | yes (project row) | `ra_gain` |
-| Trim steps, smallest and largest | 2.94%, 3.97% | 2.49%, 3.97% | 1.94%, 2.55% | above 0, at most 6% (project rows) | `ra_gain` |
-| Residue gain with the 27 C code, 0 / 70 C | 32.72 / 30.82 | 21.45 / 19.95 | 46.66 / 43.33 | 28.8 to 35.2 | `ra_temp` |
-| Held residue in the converter against the block bench | 5.64% | | | 2% (project row) | `held_residue` |
-| Mixed and transistor-level sequencer, conversions that disagree | 0 of 2 (held residue within 0.22%) | 0 of 2 samples (within 0.21%) | 0 of 2 samples (within 0.62%) | 0 (project rows) | `held_residue` |
-| Latch threshold as amplifier less as comparator, 30 samples | -12.06 to +15.49 mV in 21 samples (sigma 7.93 mV), 9 without a figure | | | plus or minus 2 mV at 3 sigma (project row) | `mode_offset` |
-| Stage-2 comparator offset sigma, 30 seeds | 5.48 to 6.54 mV over the three corners, worst at ff_hot | | | 12 mV | `s2_comp` |
-| Start-up: missed conversions, first good conversion | 0, 0 | 0, 0 | 0, 0 | 0, 8 | `adc_startup` |
-| DC inputs: distance from the fitted line, samples 1 to 3 | 6.97, 3.04, 3.73 LSB | 6.12, 5.38, 6.09 LSB | 2.38, 1.49, 0.84 LSB | 2 LSB | `adc_dc` |
-| DC inputs: worst error, samples 1 to 3 | 24.14, 6.42, 10.42 LSB | 32.46, 10.42, 13.42 LSB | 12.46, 2.46, 5.46 LSB | 8 LSB | `adc_dc` |
-| Power at 5 MS/s, middle trim code | 62.4 uW (logic 20.4 uW) | | | 100 uW | `adc_dc` |
-| Ramp of 32 conversions, worst error | 1.70 LSB | | | 3 LSB | `adc_ramp` |
-| Cycle, 20 ns acquisition, slowest trim, 0 / 70 C | | 101.8 / 108.9 ns | | 200 ns (100 ns stretch) | `adc_speed` |
-| Stage-1 top-plate droop at ff, 70 C, 1.08 V | | | -0.0034 mV | 0.2 mV (project row) | `s1_dac_tran` |
-| Logic bench, failures and unknown outputs | 0 and 0 (RTL and three SDF corners) | | | 0 (also at 0.66 and 1.52 times the Icarus part's delays) | `logic_bench`, `logic_margin` |
-| Sequencer routed by the stock OpenROAD flow: violations, setup and hold slack at slow and fast | 0; 0 and 0.159 ns (slow), 0 and 0.118 ns (fast); 321 cells, 2745 um2 | | | 0, and no negative slack | `logic_flow` |
-| Model, worst of 20 seeds near Nyquist: SNDR, SFDR (stretch) | 55.13, 61.73 dB | 46.61, 61.05 dB | 44.12, 57.55 dB | 54 dB, 64 dB | `model` |
-| Model residue gain against the transistors' | 1.86% | 0.84% | 2.96% | 5% | `model` |
+| Row | Figure in the last run | Limit | Bench |
+|---|---|---|---|
+| `residue_gain_trimmed`, three samples a corner | 13.37 to 38.14, 8 of 9 outside | 29.44 to 34.56 | `ra_gain` |
+| `residue_gain_untrimmed` (stretch), no mismatch | 18.56 (ss_cold) to 45.90 (ff_hot), tt inside | 26.24 to 37.76 | `ra_gain` |
+| `residue_gain_cold` / `residue_gain_hot`, 27 C code | 21.39 to 46.50 / 19.92 to 43.22, tt met | 28.8 to 35.2 | `ra_temp` |
+| `residue_linearity` | 0.30 to 2.16 LSB2, ff_hot missed | 1 LSB2 (project row) | `ra_gain` |
+| `held_residue_check`, six residues at tt | 18.56% | 2% (project row) | `held_residue` |
+| `mode_offset`, 30 samples at tt | 9 samples without a figure | 2 mV at 3 sigma (project row) | `mode_offset` |
+| `dc_linearity`, `function_every_corner` | no figure at tt sample 2 and ff_hot sample 2 (a mixed-view process stopped working) | 2 LSB, 8 LSB | `adc_dc` |
+| `sndr_near_nyquist`, worst of 20 seeds | 44.19 (ff_hot) to 55.20 dB (tt) | 54 dB | `model` |
+| `sfdr` (stretch) | 57.63 to 61.68 dB | 64 dB | `model` |
+| `conversion_time` / `conversion_time_10msps` (stretch), ss_cold 0 and 70 C | 101.96 to 109.16 ns | 200 ns / 100 ns | `adc_speed` |
 
-The planted faults in the trim segments and the code correction were caught; the model's fault (a stage-1 capacitor drawn two units instead of one) took the SNDR at tt from 55.13 to 30.98 dB, but cannot be judged while the row fails at ss_cold and ff_hot. The model takes its mode offset at the project row's bound, which the measured samples exceed, so its SNDR is optimistic (note on the behavioural model). The residue amplifier holds its trimmed gain at tt without mismatch, and misses it at ss_cold and ff_hot and in every mismatch sample at tt and ss_cold. The timer's replica has about as much offset as its built-in imbalance, and its capacitive imbalance is a current ratio that does not follow the regeneration over the corners (the note on the replica timer, and findings 22 and 23 of the design review). The DC rows miss for the same reasons. The drawn core passes DRC and LVS in `signoff/ra_core.toml`, but its extracted gain at tt is 48.63 against 25.53 on its schematic, because the replica carries full-size wires (note on the drawn core against its schematic). It is shown in `doc/ra_core_layout.png` (written by `make layout`).
+The other 23 rows were met: `function_typical` (the ramp), `conversion_time`, `power`, `startup_drdy`, `startup_time`, `stage2_comparator_offset_sigma`, `model_gain_agreement`, the seven logic bench and flow rows, `top_plate_droop_fast_low_supply`, `residue_monotonic`, both `logic_margin` rows, `logic_views_agree` and `logic_views_agree_corners`, both trim-step rows, and `sndr_near_nyquist_typical`, the row on which the model's planted fault was caught. The planted faults in the trim segments and the code correction were caught too. The run printed no figure for a met row; the figures of those rows in the run before (commit 01bf130, the same circuits at trtol 7) are in `doc/datasheet.md`. The drawn core passes DRC and LVS in `signoff/ra_core.toml`, and its extracted gain at tt is 48.63 against 25.53 on its schematic, because the replica carries full-size wires (note on the drawn core against its schematic). It is shown in `doc/ra_core_layout.png` (written by `make layout`).
+
+The residue amplifier holds its trimmed gain at tt without mismatch and misses it at ss_cold and ff_hot and in mismatch samples: the timer's replica has about as much offset as its built-in imbalance, and its capacitive imbalance is a current ratio that does not follow the regeneration over the corners (note on the replica timer, findings 22 and 23 of the design review). The DC rows miss for the same reasons. The timer that replaces it has a written plan, an independent review of that plan (design review, rows 36 to 46) and first cuts in `study/`: a replica with its imbalance as a voltage on its own gates spreads the untrimmed gain 1.21 to 1 over the corners on `ra_gain` (2.5 to 1 now), a half-size replica with the latch's NMOS fingers nulls its offset to 0.28 to 0.46 mV of sigma, and a released NMOS pair takes the mode offset to 1.27 mV of sigma in six samples (notes on the plan, on the replica timer with a voltage imbalance, on nulling the replica's offset and on the mode offset).
 
 ## Sequencer views
 
@@ -93,21 +84,19 @@ Other targets are `make layout` (draws `ra_core` into `build/layout/ra_core.gds`
 
 ## Run times
 
-The last sign-off run took 77.7 minutes of wall time on eight cores, 60.5 of them in the spec check and 16.7 in the planted faults. The machine's busy CPU over the run, read from the kernel's counters by `.ci/run`, was 8.77 hours, against the 5 CPU-hours that CI aims at (3.5 to land on two cores) and the 45 minutes of wall time. The run before, of commit 0aa4e25, took 10.25 CPU-hours and 83.4 minutes without the model and the flow. Such a run would still take about four and a half hours on two cores, so it cannot land there yet.
+The last sign-off run took 93.2 minutes of wall time on eight cores. The machine's busy CPU over the run, read from the kernel's counters by `.ci/run`, was 8.34 hours, against the 5 CPU-hours that CI aims at (3.5 to land on two cores) and 45 minutes of wall time. Two mixed-view ngspice processes of `adc_dc` stopped working in that run, all their threads waiting, and held their slots for the bench's 60-minute limit with little CPU, which lengthened the wall time. The run before (commit 01bf130, trtol 7) took 8.77 CPU-hours and 77.7 minutes. The run's per-bench CPU was lost with its folder (see Results); the split below is that of the run before, with the cuts made since.
 
-The CPU of each command bench below is the user and system time of its simulations, which the bench prints as `cpu_seconds`. The rest of the busy time (about 0.67 hours) is the nine `mode_offset` samples that gave no figure and so printed no CPU time, `s2_comp`, the logic benches, synthesis, the layout and the checks of the drawn core.
-
-| Bench | Runs in a sign-off | What a run converts | Sequencer | CPU (minutes) |
+| Bench | Runs in a sign-off | What a run converts | Sequencer | CPU in the run before (minutes) |
 |---|---|---|---|---|
-| `adc_dc` | 10 | 4 whole periods at tt for power; 8 or 12 conversions in each mismatch sample (four trim inputs at one or two codes, then the other four) | transistor for power, mixed in the samples | 150 |
-| `ra_gain` | 12, and 3 more for the planted fault | 48 amplifications of the core alone at nominal, 23 or 28 in a mismatch sample (the search's codes and the sweep) | | 77, and 26 for the fault |
+| `adc_dc` | 10 | 4 whole periods at tt for power; 8 or 12 conversions in each mismatch sample | transistor for power, mixed in the samples | 150 |
+| `ra_gain` | 12, and 3 more for the planted fault | 48 amplifications of the core alone at nominal (eight codes side by side now), the search's codes in a mismatch sample, no sweep now | | 77, and 26 for the fault |
 | `adc_ramp` | 1 | 44 (12 trim conversions at two codes and 32 ramp conversions) | mixed | 61 |
 | `mode_offset` | 30 | 17 of the core alone | | 47 in the 21 runs that printed it |
 | `adc_startup` | 3 | 7, in one process | transistor at tt, mixed at ss_cold and ff_hot | 29 |
-| `held_residue` | 5 | 6 at tt (two inputs, with 50 ps added after `done` and in the mixed view) and 2 of the core alone; 2 in each sample at ss_cold and ff_hot (one input in both views) | both | 27 |
-| `model` | 3, and 3 more for the planted fault | 15 to 20 amplifications of the core for the 27 C trim, the 13-point law, and one `.noise` run | | 20, and 19 for the fault |
-| `ra_temp` | 3 | 25 or 30 of the core alone (the 27 C search's codes, then 0 and 70 C) | | 18 |
+| `held_residue` | 5 | at tt 10 (six inputs, two of them again with 50 ps added after `done` and in the mixed view) and 6 of the core alone; 2 in each sample at ss_cold and ff_hot | both | 27 (with two inputs) |
+| `model` | 3, and 1 more for the planted fault (3 before) | 15 to 20 amplifications of the core, the 13-point law, and one `.noise` run | | 20, and 19 for the fault |
+| `ra_temp` | 3 | 25 or 30 of the core alone | | 18 |
 | `adc_speed` | 2 | 3, in one process | transistor | 12 |
 | `logic_flow` | 1 | the stock OpenROAD flow and two OpenSTA runs | | 1.5 |
 
-A mixed-view conversion cost about 88 s of CPU in this run (8464 s over the 96 conversions of `adc_dc`'s samples) against about 130 s at transistor level in the run before. The cuts that bought nothing lost are in the note on whole-circuit cost: the mixed view with the transistor view's truncation tolerance, and trim searches in `ra_gain`'s samples and `ra_temp` that measure only the codes they visit. The floor that remains is the locked rows themselves: 72 whole-circuit conversions for the nine mismatch samples of the DC rows alone, at about 90 s each, before any trim, and the model, the flow and the extracted core still to grow into it.
+The cuts since that run are trtol 15 in the benches that read codes (12 to 21% off a conversion), no sweep in `ra_gain`'s samples, the model's fault at tt alone and `ra_gain`'s nominal codes side by side; `held_residue` grew to six inputs. The floor that remains is the locked rows themselves: about 180 whole-circuit conversions, of which even with every cell outside the races in Icarus each costs about 63 s, plus about 2.5 CPU-hours of block benches, about 6.25 CPU-hours in all (note on whole-circuit cost). The budget row stands in `signoff/pending` as `ci:busy_cpu`.

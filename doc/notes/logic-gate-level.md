@@ -45,3 +45,8 @@ In the sign-off run of commit 0aa4e25, `held_residue` repeated the comparison: i
 `held_residue` converts its two inputs in both views at tt and compares what a wrong view would change: the stage-1 bits, D2 from the stage-2 decision latches (within 1 LSB2) and the held residue on DAC a (within 1%), as `logic_views_agree`. Both inputs leave about 0.3 LSB1 of residue, 0.2 LSB1 from a stage-1 transition. The comparison at one mismatch sample of ss_cold and ff_hot is not run, since no bench there uses the mixed view.
 
 Where ngspice rejects a step after Icarus has run past it, d_cosim prints "time reversal in Icarus Shim VPI". Icarus cannot go back, so an input seen in the rejected step counts at the later time. One conversion printed 16 of these. The benches do not treat the message as an error, and the comparison above covers its effect.
+
+## Mixed-view processes that stop working
+
+In the sign-off run of commit 1f4661a two mixed-view processes of `adc_dc` (tt sample 2, code 4, the second group of inputs, and ff_hot sample 2, code 7) stopped working 34 and 69 s of CPU into their run, with `xtrtol=15`. Both ngspice processes then had three threads, the main one and two of the d_cosim shim, and all three waited on a futex with no CPU from then on. Neither had written its log. The bench's 60-minute limit ended them, the bench failed for that sample, and the DC rows printed no figure there. We have not reproduced it, so we cannot yet say whether the truncation tolerance plays a part; the run before, at `xtrtol=7`, gave figures in every sample. The limit on a run should then be one of progress rather than of time alone, for example a run that writes no time point for some minutes of wall time being ended and repeated once, which is still to be built.
+

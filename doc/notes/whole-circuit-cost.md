@@ -120,4 +120,4 @@ Three recorded attempts have brought the run from 12.4 to 8.77 CPU-hours and fur
 2. Trapezoidal integration with steps of at most 0.2 ns, runs that end 1.5 ns after `drdy`, and trim searches in the samples of `ra_gain` and in `ra_temp` that measure only the codes they visit.
 3. trtol 15 in both views, no sweep in the samples of `ra_gain`, the model's fault at tt alone, and the nominal codes of `ra_gain` side by side.
 
-The budget row stays in `signoff/pending` as `ci:busy_cpu` with the figure of the run that lands. What would close it is fewer conversions in the locked rows themselves, or a sequencer whose racing cells are modelled to within their margin at gate level, which ngspice's digital event queue with the SDF of one Liberty does not give.
+The sign-off run of commit 1f4661a (`.ci/run` on a clean clone, eight cores, schematic), with these cuts and `held_residue` at six inputs, took 8.34 CPU-hours and 93.2 minutes. Two of its mixed-view processes stopped working and held their slots for 60 minutes each with little CPU (note on the gate-level sequencer), which set the wall time. Its per-bench CPU was not kept. The budget row stays in `signoff/pending` as `ci:busy_cpu` with that figure. What would close it is fewer conversions in the locked rows themselves, or a sequencer whose racing cells are modelled to within their margin at gate level, which ngspice's digital event queue with the SDF of one Liberty does not give.
