@@ -62,7 +62,7 @@ Two commands do all the set-up on a fresh machine with the kit and the tools:
 | `make` | Synthesises the sequencer, writes both of its netlists, and converts three DC inputs at tt, printing each code beside its ideal value |
 | `make test` | Runs pytest, draws the core, then `signoff run` on `signoff/ra_core.toml` and `signoff/pemtrix.toml`, and prints `signoff/pending` |
 
-On the schematic at tt, `make` on this tree printed codes 169, 518 and 769 for -600, 12.3 and 450 mV, against ideal codes of 170.17, 518.5 and 767.5 (`adc_demo` with the mixed view, 220 s of CPU on one core).
+On the schematic at tt, `make` on this tree printed codes 169, 518 and 769 for -600, 12.3 and 450 mV, against ideal codes of 170.17, 518.5 and 767.5 (`adc_demo` with the mixed view at trtol 15, 295 s of CPU on one core, with a sign-off check running beside it).
 
 Other targets are `make layout` (draws `ra_core` into `build/layout/ra_core.gds` and renders `doc/ra_core_layout.png`), `make tables` (gm/ID and gate-delay tables in `build/tables`), `make rtl`, `make logic_bench`, `make logic_margin` (the logic bench with the Icarus part's delays scaled), `make logic_flow` (the sequencer through the stock OpenROAD flow, timed at slow and fast) and `make lock` (copies the locked rows). While designing, one bench runs at one corner with `signoff sim signoff/pemtrix.toml BENCH --corner tt`.
 
