@@ -58,7 +58,7 @@ First review
    * - 9
      - A slow tail bias and a sequencer that waits for ``done`` could hang after power-up.
      - serious
-     - ``ra_bias`` is always on. A rising clock edge ends any conversion and still raises ``drdy``.
+     - ``ra_bias`` is always on. A rising clock edge ends any conversion and still raises ``drdy``. The sequencer has no power-on reset, so ``rst_n`` is held low until the supplies have settled.
      - ``adc_startup`` (rows startup_drdy and startup_time). ``logic_bench`` withholds ``valid`` and ``done``.
    * - 10
      - The SNDR budget left out quantisation.

@@ -16,7 +16,7 @@ Every device is an sg13_lv MOS or a cap_cmim. The blocks, their ports and the ha
 
 ## Results
 
-The last full sign-off run was `.ci/run` on a clean clone of commit 1f4661a on eight cores, at the corners of the specification (tt 1.2 V 27 C, ss_cold 1.08 V 0 C, ff_hot 1.32 V 70 C). Every figure comes from the schematic, because the converter's benches do not simulate the drawn core yet. Its full table was lost when a later partial run emptied its folder, so below are the figures it printed: the worst value and the range of each missed row. Its verdict was SIGNOFF FAIL, only because the planted stage-1 capacitor fault of the model was now caught while its pending row still stood; that row is removed, and the tree differs from that commit in `signoff/pending` and in documents only. Every missed row stands in `signoff/pending` with its figure and reason.
+The last full sign-off run was `.ci/run` on a clean clone of commit 1f4661a on eight cores, at the corners of the specification (tt 1.2 V 27 C, ss_cold 1.08 V 0 C, ff_hot 1.32 V 70 C). Every figure comes from the schematic core, because the converter's benches do not simulate the drawn core yet. On the drawn core, the slow ramp at tt fails `function_typical`, and no trim code brings the residue gain into its band at tt. The run's full table was lost when a later partial run emptied its folder, so below are the figures it printed: the worst value and the range of each missed row. Its verdict was SIGNOFF FAIL, only because the planted stage-1 capacitor fault of the model was now caught while its pending row still stood; that row is removed, and the tree differs from that commit in `signoff/pending` and in documents only. Every missed row stands in `signoff/pending` with its figure and reason.
 
 | Row | Figure in the last run | Limit | Bench |
 |---|---|---|---|
@@ -31,9 +31,9 @@ The last full sign-off run was `.ci/run` on a clean clone of commit 1f4661a on e
 | `sfdr` (stretch) | 57.63 to 61.68 dB | 64 dB | `model` |
 | `conversion_time` / `conversion_time_10msps` (stretch), ss_cold 0 and 70 C | 101.96 to 109.16 ns | 200 ns / 100 ns | `adc_speed` |
 
-The other 23 rows were met: `function_typical` (the ramp), `conversion_time`, `power`, `startup_drdy`, `startup_time`, `stage2_comparator_offset_sigma`, `model_gain_agreement`, the seven logic bench and flow rows, `top_plate_droop_fast_low_supply`, `residue_monotonic`, both `logic_margin` rows, `logic_views_agree` and `logic_views_agree_corners`, both trim-step rows, and `sndr_near_nyquist_typical`, the row on which the model's planted fault was caught. The planted faults in the trim segments and the code correction were caught too. The run printed no figure for a met row; the figures of those rows in the run before (commit 01bf130, the same circuits at trtol 7) are in `doc/datasheet.md`. The drawn core passes DRC and LVS in `signoff/ra_core.toml`, and its extracted gain at tt is 48.63 against 25.53 on its schematic, because the replica carries full-size wires (note on the drawn core against its schematic). It is shown in `doc/ra_core_layout.png` (written by `make layout`).
+The other 23 rows were met on the schematic core: `function_typical` (the ramp), `conversion_time`, `power`, `startup_drdy`, `startup_time`, `stage2_comparator_offset_sigma`, `model_gain_agreement`, the seven logic bench and flow rows, `top_plate_droop_fast_low_supply`, `residue_monotonic`, both `logic_margin` rows, `logic_views_agree` and `logic_views_agree_corners`, both trim-step rows, and `sndr_near_nyquist_typical`, the row on which the model's planted fault was caught. The planted faults in the trim segments and the code correction were caught too. The run printed no figure for a met row; the figures of those rows in the run before (commit 01bf130, the same circuits at trtol 7) are in `doc/datasheet.md`. The drawn core passes DRC and LVS in `signoff/ra_core.toml`, and its extracted gain at tt is 48.63 against 25.53 on its schematic, because the replica carries full-size wires (note on the drawn core against its schematic). It is shown in `doc/ra_core_layout.png` (written by `make layout`).
 
-The residue amplifier holds its trimmed gain at tt without mismatch and misses it at ss_cold and ff_hot and in mismatch samples: the timer's replica has about as much offset as its built-in imbalance, and its capacitive imbalance is a current ratio that does not follow the regeneration over the corners (note on the replica timer, findings 22 and 23 of the design review). The DC rows miss for the same reasons. The timer that replaces it has a written plan, an independent review of that plan (design review, rows 36 to 46) and first cuts in `study/`: a replica with its imbalance as a voltage on its own gates spreads the untrimmed gain 1.21 to 1 over the corners on `ra_gain` (2.5 to 1 now), a half-size replica with the latch's NMOS fingers nulls its offset to 0.28 to 0.46 mV of sigma, and a released NMOS pair takes the mode offset to 1.27 mV of sigma in six samples (notes on the plan, on the replica timer with a voltage imbalance, on nulling the replica's offset and on the mode offset).
+On the schematic core, the residue amplifier holds its trimmed gain at tt without mismatch and misses it at ss_cold and ff_hot and in mismatch samples: the timer's replica has about as much offset as its built-in imbalance, and its capacitive imbalance is a current ratio that does not follow the regeneration over the corners (note on the replica timer, findings 22 and 23 of the design review). The DC rows miss for the same reasons. The timer that replaces it has a written plan, an independent review of that plan (design review, rows 36 to 46) and first cuts in `study/`: a replica with its imbalance as a voltage on its own gates spreads the untrimmed gain 1.21 to 1 over the corners on `ra_gain` (2.5 to 1 now), a half-size replica with the latch's NMOS fingers nulls its offset to 0.28 to 0.46 mV of sigma, and a released NMOS pair takes the mode offset to 1.27 mV of sigma in six samples (notes on the plan, on the replica timer with a voltage imbalance, on nulling the replica's offset and on the mode offset).
 
 ## Sequencer views
 

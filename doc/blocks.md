@@ -51,7 +51,7 @@ Decision i (0 to 6) sets one control bit. With `dec_ra = 1` (positive residue) d
 - `clk_ra` rising fires the latch. With `amp` low it is a comparator: it regenerates fully, and `valid` rises with `dec` equal to the sign of `inp - inm`.
 - With `amp` high, `s2_sample` connects the latch outputs to both stage-2 DACs, and the timer's replica fires with the latch. `done` rises when the replica has decided. The sequencer raises `amp` only while the latch is in reset, so the DAC top plates are precharged with the latch outputs. When the timer fires, `done` asserts `stop` at once, which freezes both latch outputs. After the DACs have settled onto the frozen outputs, the switches open and stay open until `amp` falls. The DAC equalizers act only while the switches are closed and `clk_ra` is low, so they clear the last held residue before the amplifying fire and never touch the new one. Then `stop` is released, the latch finishes its regeneration and `valid` rises with the sign of the held residue.
 - In amplifier mode `valid` never rises before the stage-2 switches are open.
-- `trim2 trim1 trim0` is a binary code from 0 to 7. A higher code adds imbalance to the replica, fires `done` earlier and lowers the gain in even steps. Code 4 is the untrimmed setting.
+- `trim2 trim1 trim0` is a binary code from 0 to 7. A higher code adds imbalance to the replica, fires `done` earlier and lowers the gain. Code 4 is the untrimmed setting.
 
 ## Stage 2
 

@@ -11,7 +11,7 @@ The design is not signed off. Several rows of the specification are still missed
 | `vinp`, `vinn` | analog in | Differential input, -0.9 V to +0.9 V differential around a 0.45 V common mode |
 | `vref` | analog in | Reference, 0.9 V; full scale is twice `vref` differential |
 | `clk` | in | Conversion clock; high for acquisition, the falling edge samples |
-| `rst_n` | in | Active-low reset of the sequencer |
+| `rst_n` | in | Active-low reset of the sequencer. Hold it low until `vdd`, `vddd` and `vref` have settled. The sequencer has no power-on reset, and without this reset a slow supply ramp can leave it where `drdy` never rises. |
 | `trim0` to `trim2` | in | Timer trim code, 0 to 7; code 4 is the untrimmed setting |
 | `dout0` to `dout9` | out | Output code, offset binary, valid while `drdy` is high |
 | `drdy` | out | Rises when the code is registered, falls at the next sampling edge |
@@ -26,7 +26,7 @@ The design is not signed off. Several rows of the specification are still missed
 | Sampling instant | falling edge of `clk` |
 | Conversion, sampling edge to `drdy`, slowest trim code | at most 200 ns at ss, 1.08 V, 0 and 70 C |
 
-A rising edge of `clk` ends an unfinished conversion, registers the decisions made so far and raises `drdy`. The code follows the first good conversion after the supply ramp, with the clock running.
+A rising edge of `clk` ends an unfinished conversion, registers the decisions made so far and raises `drdy`. After `rst_n` is released, the code follows the first good conversion, with the clock running.
 
 ## Supply and reference
 
@@ -39,11 +39,11 @@ A rising edge of `clk` ends an unfinished conversion, registers the decisions ma
 
 ## Trim
 
-The residue gain is set by a 3-bit code on `trim0` to `trim2`. Each step lowers the gain by about 3 to 4%, and the eight codes cover about plus and minus 18% around code 4. The code of a die is found once at 27 C at its process and supply: convert a few DC inputs, read the gain from the stage-2 part of the codes against their residues, and keep the code nearest a gain of 32. The benches `ra_gain` (binary search on the core's held residue) and `adc_dc` (a walk by conversions) do the same.
+The residue gain is set by a 3-bit code on `trim0` to `trim2`, and a higher code lowers it. On the schematic core each step lowers the gain by about 3 to 4% at tt (rows `trim_steps_monotonic` and `trim_steps_even` under Figures), and the codes reach further above code 4 than below it. On the drawn core the steps are smaller and uneven. The code of a die is found once at 27 C at its process and supply: convert a few DC inputs, read the gain from the stage-2 part of the codes against their residues, and keep the code nearest a gain of 32. The benches `ra_gain` (binary search on the core's held residue) and `adc_dc` (a walk by conversions) do the same.
 
 ## Figures
 
-Every figure names the run that made it and whether it comes from the schematic or the extracted core. The table and plots are of the run of commit 01bf130, whose circuits are those of this tree; the benches have since moved to trtol 15 and `held_residue` to six residues. The later run of commit 1f4661a printed only its missed rows, which `signoff/pending` gives with that run's figures. The table below is written by `scripts/datasheet.py` from the values of that run, row by row and corner by corner.
+Every figure names the run that made it and whether it comes from the schematic or the extracted core. The figures of the converter and of its residue amplifier are of the schematic core: on the drawn core, the slow ramp at tt fails `function_typical`, and no trim code brings the residue gain into its band at tt. The table and plots are of the run of commit 01bf130, whose circuits are those of this tree; the benches have since moved to trtol 15 and `held_residue` to six residues. The later run of commit 1f4661a printed only its missed rows, which `signoff/pending` gives with that run's figures. The table below is written by `scripts/datasheet.py` from the values of that run, row by row and corner by corner.
 
 <!-- rows: written by scripts/datasheet.py -->
 Figures of the sign-off run `.ci/run` on a clean clone of commit 01bf130 (eight cores), at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). Netlist says whether a figure comes from the schematic, from the extracted core (layout) or from the configured logic; the rows of the configuration `pemtrix` come from the schematic, because its benches do not simulate the drawn core yet.
