@@ -16,7 +16,7 @@ Every device is an sg13_lv MOS or a cap_cmim. The blocks, their ports and the ha
 
 ## Results
 
-The last full sign-off run was `.ci/run` on a clean clone of commit 1f4661a on eight cores, at the corners of the specification (tt 1.2 V 27 C, ss_cold 1.08 V 0 C, ff_hot 1.32 V 70 C). Every figure comes from the schematic core, because the converter's benches do not simulate the drawn core yet. On the drawn core, the slow ramp at tt fails `function_typical`, and no trim code brings the residue gain into its band at tt. The run's full table was lost when a later partial run emptied its folder, so below are the figures it printed: the worst value and the range of each missed row. Its verdict was SIGNOFF FAIL, only because the planted stage-1 capacitor fault of the model was now caught while its pending row still stood; that row is removed, and the tree differs from that commit in `signoff/pending` and in documents only. Every missed row stands in `signoff/pending` with its figure and reason.
+The last full sign-off run was `.ci/run` on a clean clone of commit 0875e96 on eight cores, at the corners of the specification (tt 1.2 V 27 C, ss_cold 1.08 V 0 C, ff_hot 1.32 V 70 C). Every figure comes from the schematic core, because the converter's benches do not simulate the drawn core yet. On the drawn core, the slow ramp at tt fails `function_typical`, and no trim code brings the residue gain into its band at tt. Below are the worst value and the range of each missed row that it printed, and the figures of the DC samples from the benches' logs. Its verdicts were SIGNOFF OPEN on both configurations, and the tree differs from that commit in `signoff/pending` and in documents only. Every missed row stands in `signoff/pending` with its figure and reason.
 
 | Row | Figure in the last run | Limit | Bench |
 |---|---|---|---|
@@ -26,12 +26,12 @@ The last full sign-off run was `.ci/run` on a clean clone of commit 1f4661a on e
 | `residue_linearity` | 0.30 to 2.16 LSB2, ff_hot missed | 1 LSB2 (project row) | `ra_gain` |
 | `held_residue_check`, six residues at tt | 18.56% | 2% (project row) | `held_residue` |
 | `mode_offset`, 30 samples at tt | 9 samples without a figure | 2 mV at 3 sigma (project row) | `mode_offset` |
-| `dc_linearity`, `function_every_corner` | no figure at tt sample 2 and ff_hot sample 2 (a mixed-view process stopped working) | 2 LSB, 8 LSB | `adc_dc` |
+| `dc_linearity`, `function_every_corner` | 0.84 to 6.97 LSB and 2.46 to 32.46 LSB in 8 samples; no figure at tt sample 2 (a mixed-view process stopped working) | 2 LSB, 8 LSB | `adc_dc` |
 | `sndr_near_nyquist`, worst of 20 seeds | 44.19 (ff_hot) to 55.20 dB (tt) | 54 dB | `model` |
 | `sfdr` (stretch) | 57.63 to 61.68 dB | 64 dB | `model` |
 | `conversion_time` / `conversion_time_10msps` (stretch), ss_cold 0 and 70 C | 101.96 to 109.16 ns | 200 ns / 100 ns | `adc_speed` |
 
-The other 23 rows were met on the schematic core: `function_typical` (the ramp), `conversion_time`, `power`, `startup_drdy`, `startup_time`, `stage2_comparator_offset_sigma`, `model_gain_agreement`, the seven logic bench and flow rows, `top_plate_droop_fast_low_supply`, `residue_monotonic`, both `logic_margin` rows, `logic_views_agree` and `logic_views_agree_corners`, both trim-step rows, and `sndr_near_nyquist_typical`, the row on which the model's planted fault was caught. The planted faults in the trim segments and the code correction were caught too. The run printed no figure for a met row; the figures of those rows in the run before (commit 01bf130, the same circuits at trtol 7) are in `doc/datasheet.md`. The drawn core passes DRC and LVS in `signoff/ra_core.toml`, and its extracted gain at tt is 48.63 against 25.53 on its schematic, because the replica carries full-size wires (note on the drawn core against its schematic). It is shown in `doc/ra_core_layout.png` (written by `make layout`).
+The other 23 rows were met on the schematic core: `function_typical` (the ramp), `conversion_time`, `power`, `startup_drdy`, `startup_time`, `stage2_comparator_offset_sigma`, `model_gain_agreement`, the seven logic bench and flow rows, `top_plate_droop_fast_low_supply`, `residue_monotonic`, both `logic_margin` rows, `logic_views_agree` and `logic_views_agree_corners`, both trim-step rows, and `sndr_near_nyquist_typical`, the row on which the model's planted fault was caught. The planted faults in the trim segments and the code correction were caught too. Its report gives the worst figure of each met row, among them 1.01 LSB for `function_typical`, 62.57 uW for `power` and 109.16 ns for `conversion_time`; the table of every row by corner in `doc/datasheet.md` is of the run of commit 01bf130 (the same circuits at trtol 7), since the datasheet's generator needs every DC sample's codes. The drawn core passes DRC and LVS in `signoff/ra_core.toml`, and its extracted gain at tt is 48.63 against 25.53 on its schematic, because the replica carries full-size wires (note on the drawn core against its schematic). It is shown in `doc/ra_core_layout.png` (written by `make layout`).
 
 On the schematic core, the residue amplifier holds its trimmed gain at tt without mismatch and misses it at ss_cold and ff_hot and in mismatch samples: the timer's replica has about as much offset as its built-in imbalance, and its capacitive imbalance is a current ratio that does not follow the regeneration over the corners (note on the replica timer, findings 22 and 23 of the design review). The DC rows miss for the same reasons. The timer that replaces it has a written plan, an independent review of that plan (design review, rows 36 to 46) and first cuts in `study/`: a replica with its imbalance as a voltage on its own gates spreads the untrimmed gain 1.21 to 1 over the corners on `ra_gain` (2.5 to 1 now), a half-size replica with the latch's NMOS fingers nulls its offset to 0.28 to 0.46 mV of sigma, and a released NMOS pair takes the mode offset to 1.27 mV of sigma in six samples (notes on the plan, on the replica timer with a voltage imbalance, on nulling the replica's offset and on the mode offset).
 
@@ -84,19 +84,19 @@ Other targets are `make layout` (draws `ra_core` into `build/layout/ra_core.gds`
 
 ## Run times
 
-The last sign-off run took 93.2 minutes of wall time on eight cores. The machine's busy CPU over the run, read from the kernel's counters by `.ci/run`, was 8.34 hours, against the 5 CPU-hours that CI aims at (3.5 to land on two cores) and 45 minutes of wall time. Two mixed-view ngspice processes of `adc_dc` stopped working in that run, all their threads waiting, and held their slots for the bench's 60-minute limit with little CPU, which lengthened the wall time. The run before (commit 01bf130, trtol 7) took 8.77 CPU-hours and 77.7 minutes. The run's per-bench CPU was lost with its folder (see Results); the split below is that of the run before, with the cuts made since.
+The last sign-off run (commit 0875e96) took 85.0 minutes of wall time on eight cores. The machine's busy CPU over the run, read from the kernel's counters by `.ci/run`, was 7.97 hours, against the 5 CPU-hours that CI aims at (3.5 to land on two cores) and 45 minutes of wall time. One mixed-view ngspice process of `adc_dc` (tt sample 2) stopped working in that run, all its threads waiting, and held its slot for the bench's 60-minute limit with little CPU, which lengthened the wall time. The run of commit 1f4661a, with the same circuits, took 8.34 CPU-hours and 93.2 minutes with two such processes. The split below is the sum of the `cpu_seconds` that each bench run of the last run printed.
 
-| Bench | Runs in a sign-off | What a run converts | Sequencer | CPU in the run before (minutes) |
+| Bench | Runs in a sign-off | What a run converts | Sequencer | CPU in the last run (minutes) |
 |---|---|---|---|---|
-| `adc_dc` | 10 | 4 whole periods at tt for power; 8 or 12 conversions in each mismatch sample | transistor for power, mixed in the samples | 150 |
-| `ra_gain` | 12, and 3 more for the planted fault | 48 amplifications of the core alone at nominal (eight codes side by side now), the search's codes in a mismatch sample, no sweep now | | 77, and 26 for the fault |
-| `adc_ramp` | 1 | 44 (12 trim conversions at two codes and 32 ramp conversions) | mixed | 61 |
-| `mode_offset` | 30 | 17 of the core alone | | 47 in the 21 runs that printed it |
-| `adc_startup` | 3 | 7, in one process | transistor at tt, mixed at ss_cold and ff_hot | 29 |
-| `held_residue` | 5 | at tt 10 (six inputs, two of them again with 50 ps added after `done` and in the mixed view) and 6 of the core alone; 2 in each sample at ss_cold and ff_hot | both | 27 (with two inputs) |
-| `model` | 3, and 1 more for the planted fault (3 before) | 15 to 20 amplifications of the core, the 13-point law, and one `.noise` run | | 20, and 19 for the fault |
-| `ra_temp` | 3 | 25 or 30 of the core alone | | 18 |
-| `adc_speed` | 2 | 3, in one process | transistor | 12 |
-| `logic_flow` | 1 | the stock OpenROAD flow and two OpenSTA runs | | 1.5 |
+| `adc_dc` | 10 | 4 whole periods at tt for power; 8 or 12 conversions in each mismatch sample | transistor for power, mixed in the samples | 128 in the 9 runs that finished |
+| `ra_gain` | 12, and 3 more for the planted fault | 48 amplifications of the core alone at nominal (eight codes side by side now), the search's codes in a mismatch sample, no sweep now | | 64, and 28 for the fault |
+| `adc_ramp` | 1 | 44 (12 trim conversions at two codes and 32 ramp conversions) | mixed | 53 |
+| `mode_offset` | 30 | 17 of the core alone | | 39 in the 21 runs that printed it |
+| `adc_startup` | 3 | 7, in one process | transistor at tt, mixed at ss_cold and ff_hot | 25 |
+| `held_residue` | 5 | at tt 10 (six inputs, two of them again with 50 ps added after `done` and in the mixed view) and 6 of the core alone; 2 in each sample at ss_cold and ff_hot | both | 36 |
+| `model` | 3, and 1 more for the planted fault (3 before) | 15 to 20 amplifications of the core, the 13-point law, and one `.noise` run | | 17, and 6 for the fault |
+| `ra_temp` | 3 | 25 or 30 of the core alone | | 17 |
+| `adc_speed` | 2 | 3, in one process | transistor | 11 |
+| `logic_flow` | 1 | the stock OpenROAD flow and two OpenSTA runs | | 1.6 |
 
-The cuts since that run are trtol 15 in the benches that read codes (12 to 21% off a conversion), no sweep in `ra_gain`'s samples, the model's fault at tt alone and `ra_gain`'s nominal codes side by side; `held_residue` grew to six inputs. The floor that remains is the locked rows themselves: about 180 whole-circuit conversions, of which even with every cell outside the races in Icarus each costs about 63 s, plus about 2.5 CPU-hours of block benches, about 6.25 CPU-hours in all (note on whole-circuit cost). The budget row stands in `signoff/pending` as `ci:busy_cpu`.
+The floor that remains is the locked rows themselves: about 180 whole-circuit conversions, of which even with every cell outside the races in Icarus each costs about 63 s, plus about 2.5 CPU-hours of block benches, about 6.25 CPU-hours in all (note on whole-circuit cost). The budget row stands in `signoff/pending` as `ci:busy_cpu`.

@@ -43,7 +43,7 @@ The residue gain is set by a 3-bit code on `trim0` to `trim2`, and a higher code
 
 ## Figures
 
-Every figure names the run that made it and whether it comes from the schematic or the extracted core. The figures of the converter and of its residue amplifier are of the schematic core: on the drawn core, the slow ramp at tt fails `function_typical`, and no trim code brings the residue gain into its band at tt. The table and plots are of the run of commit 01bf130, whose circuits are those of this tree; the benches have since moved to trtol 15 and `held_residue` to six residues. The later run of commit 1f4661a printed only its missed rows, which `signoff/pending` gives with that run's figures. The table below is written by `scripts/datasheet.py` from the values of that run, row by row and corner by corner.
+Every figure names the run that made it and whether it comes from the schematic or the extracted core. The figures of the converter and of its residue amplifier are of the schematic core: on the drawn core, the slow ramp at tt fails `function_typical`, and no trim code brings the residue gain into its band at tt. The table and plots are of the run of commit 01bf130, whose circuits are those of this tree; the benches have since moved to trtol 15 and `held_residue` to six residues. The later run of commit 0875e96, with the same circuits, gave no codes for one DC sample, so the generator, which needs every sample's codes, could not redraw the table from it; `signoff/pending` gives that run's figures of the missed rows. The table below is written by `scripts/datasheet.py` from the values of that run, row by row and corner by corner.
 
 <!-- rows: written by scripts/datasheet.py -->
 Figures of the sign-off run `.ci/run` on a clean clone of commit 01bf130 (eight cores), at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). Netlist says whether a figure comes from the schematic, from the extracted core (layout) or from the configured logic; the rows of the configuration `pemtrix` come from the schematic, because its benches do not simulate the drawn core yet.

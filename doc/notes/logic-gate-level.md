@@ -48,5 +48,5 @@ Where ngspice rejects a step after Icarus has run past it, d_cosim prints "time 
 
 ## Mixed-view processes that stop working
 
-In the sign-off run of commit 1f4661a two mixed-view processes of `adc_dc` (tt sample 2, code 4, the second group of inputs, and ff_hot sample 2, code 7) stopped working 34 and 69 s of CPU into their run, with `xtrtol=15`. Both ngspice processes then had three threads, the main one and two of the d_cosim shim, and all three waited on a futex with no CPU from then on. Neither had written its log. The bench's 60-minute limit ended them, the bench failed for that sample, and the DC rows printed no figure there. We have not reproduced it, so we cannot yet say whether the truncation tolerance plays a part; the run before, at `xtrtol=7`, gave figures in every sample. The limit on a run should then be one of progress rather than of time alone, for example a run that writes no time point for some minutes of wall time being ended and repeated once, which is still to be built.
+In the sign-off run of commit 1f4661a two mixed-view processes of `adc_dc` (tt sample 2, code 4, the second group of inputs, and ff_hot sample 2, code 7) stopped working 34 and 69 s of CPU into their run, with `xtrtol=15`. Both ngspice processes then had three threads, the main one and two of the d_cosim shim, and all three waited on a futex with no CPU from then on. Neither had written its log. The bench's 60-minute limit ended them, the bench failed for that sample, and the DC rows printed no figure there. In the sign-off run of commit 0875e96, with the same circuits, the process at the same place (tt sample 2, code 4, the second group of inputs) stopped again 34 s of CPU into its run, while ff_hot sample 2 finished. A gdb backtrace of the stopped process showed each of its three threads waiting on a condition variable inside the shim: the main thread in the shim's `step` and `cr_yield_to_sim`, called from the d_cosim code model; one thread in `run_vvp`; and the Icarus thread in the VPI callback `next_advance_cb`. Each side waits for the other, which looks like a wake-up lost between ngspice and Icarus. Two runs stopped at the same place and the same CPU time, which points to the simulation's events there rather than to the load of the machine. We cannot yet say whether the truncation tolerance plays a part; the run of commit 01bf130, at `xtrtol=7`, gave figures in every sample. The limit on a run should then be one of progress rather than of time alone, for example a run that writes no time point for some minutes of wall time being ended and repeated once, which is still to be built.
 
